@@ -1,0 +1,43 @@
+KITS ?= sky130
+KIT ?= sky130
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml)
+
+.PHONY: all venv views structure lefs signoff test benchmark clean
+
+all: venv
+	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+views: venv
+	$(PY) -m jarlay.views --kit $(KIT) --out build
+
+structure: venv
+	$(PY) -m jarlay.structure --kit $(KIT) build/$(KIT)/gds
+
+# committed LEFs, held to the built ones by [[rebuilt]]
+lefs: views
+	mkdir -p views/$(KIT) && cp build/$(KIT)/lef/*.lef views/$(KIT)/
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: venv
+	$(PY) -m pytest -q
+	@for kit in $(KITS); do $(MAKE) --no-print-directory views structure KIT=$$kit || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
+
+benchmark: venv
+	@for kit in $(KITS); do $(PY) -m jarlay.views --kit $$kit --out build/benchmark --time || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,171 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = Path(__file__).parent / "kits"
+
+SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices")
+KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models")
+DEVICE_FIELDS = {
+    "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
+    "pmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
+}
+
+# every role that a primitive asks for
+ROLES = (
+    "active.width", "mos.width", "active.space",
+    "nwell.pactive_enclosure", "nwell.nactive_space", "nwell.ntap_enclosure", "nwell.ptap_space",
+    "nwell.width", "nwell.space",
+    "implant.active_enclosure", "implant.width", "implant.space", "tap.area",
+    "poly.width", "poly.space", "poly.active_space", "poly.tap_space", "poly.active_extension", "poly.endcap",
+    "contact.size", "contact.space", "contact.active_enclosure", "contact.active_enclosure_end",
+    "contact.tap_enclosure_end", "contact.poly_enclosure", "contact.poly_enclosure_end", "contact.gate_space",
+    "poly_contact.active_space", "poly_contact.pactive_space",
+    "poly_contact_implant.active_contact_space", "poly_contact_implant.width", "poly_contact_implant.space",
+    "poly_contact_implant.enclosure",
+    "metal.wide",
+)
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    gds: tuple
+    pin: tuple | None
+    label: tuple | None
+    lef: str | None
+
+
+class Kit:
+    def __init__(self, name, table):
+        self.name = name
+        self.table = table
+        for section in SECTIONS:
+            if section not in table:
+                raise KitError(f"kit {name}: section [{section}] is missing")
+        info = table["kit"]
+        for field in KIT_FIELDS:
+            if field not in info:
+                raise KitError(f"kit {name}: [kit] has no field '{field}'")
+        self.signoff_kit = info["signoff_kit"]
+        self.grid = int(info["grid_nm"])
+        self.vdd = float(info["vdd"])
+        self.corners = list(info["corners"])
+        self.models = info["models"]
+
+        self.layers = {}
+        for layer, entry in table["layers"].items():
+            if "gds" not in entry:
+                raise KitError(f"kit {name}: layer '{layer}' has no gds pair")
+            self.layers[layer] = Layer(layer, tuple(entry["gds"]), _pair(entry.get("pin")),
+                                       _pair(entry.get("label")), entry.get("lef"))
+
+        stack = table["stack"]
+        for field in ("conductors", "cuts", "routing"):
+            if field not in stack:
+                raise KitError(f"kit {name}: [stack] has no field '{field}'")
+        self.conductors = list(stack["conductors"])
+        self.cuts = list(stack["cuts"])
+        self.routing = list(stack["routing"])
+        if len(self.cuts) != len(self.conductors) - 1:
+            raise KitError(f"kit {name}: [stack] needs one cut between each pair of conductors")
+        for layer in self.conductors:
+            if layer in self.layers and (self.layers[layer].pin is None or self.layers[layer].lef is None):
+                raise KitError(f"kit {name}: conductor '{layer}' needs pin, label and lef entries")
+        for layer in self.conductors + self.cuts + ["active", "tap", "poly", "contact", "nwell", "nplus", "pplus"]:
+            if layer not in self.layers:
+                raise KitError(f"kit {name}: layer '{layer}' is missing from [layers]")
+
+        self.rules, self.cites, self.notes = {}, {}, {}
+        for rule, entry in table["rules"].items():
+            if "um" not in entry or "role" not in entry:
+                raise KitError(f"kit {name}: rule '{rule}' needs 'um' and 'role'")
+            role = entry["role"]
+            if entry.get("area"):
+                self.rules[role] = round(entry["um"] * 1e6)
+            else:
+                self.rules[role] = self._nm(entry["um"], rule)
+            self.cites[role] = rule
+        needed = list(ROLES)
+        for index, cut in enumerate(self.cuts):
+            above = self.conductors[index + 1]
+            needed += [f"{cut}.size", f"{cut}.space", f"{cut}.below_enclosure", f"{cut}.below_enclosure_end",
+                       f"{cut}.above_enclosure", f"{cut}.above_enclosure_end", f"{above}.width", f"{above}.space",
+                       f"{above}.area"]
+        needed += [f"{self.conductors[0]}.width", f"{self.conductors[0]}.space", f"{self.conductors[0]}.area",
+                   f"{self.conductors[0]}.contact_enclosure_end"]
+        for role in needed:
+            if role not in self.rules:
+                raise KitError(f"kit {name}: no rule has the role '{role}'")
+
+        self.arrays = {}
+        for cut, entry in table["arrays"].items():
+            self.arrays[cut] = (int(entry["threshold"]), self._nm(entry["space_um"], f"arrays.{cut}"))
+
+        self.devices = table["devices"]
+        for device, fields in DEVICE_FIELDS.items():
+            if device not in self.devices:
+                raise KitError(f"kit {name}: [devices.{device}] is missing")
+            for field in fields:
+                if field not in self.devices[device]:
+                    raise KitError(f"kit {name}: [devices.{device}] has no field '{field}'")
+
+    def _nm(self, um, what):
+        nm = round(um * 1000)
+        if abs(nm - um * 1000) > 1e-6 or nm % self.grid:
+            raise KitError(f"kit {self.name}: {what} = {um} um is not on the {self.grid} nm grid")
+        return nm
+
+    def rule(self, role):
+        if role not in self.rules:
+            raise KitError(f"kit {self.name}: no rule has the role '{role}'")
+        return self.rules[role]
+
+    def cite(self, role):
+        return self.cites.get(role, role)
+
+    def layer(self, name):
+        if name not in self.layers:
+            raise KitError(f"kit {self.name}: no layer '{name}'")
+        return self.layers[name]
+
+    def device(self, kind):
+        if kind not in self.devices:
+            raise KitError(f"kit {self.name}: no device '{kind}'")
+        return self.devices[kind]
+
+    def cut_between(self, lower, upper):
+        index = self.conductors.index(lower)
+        if self.conductors[index + 1] != upper:
+            raise KitError(f"kit {self.name}: {lower} and {upper} are not neighbours in the stack")
+        return self.cuts[index]
+
+    def snap_up(self, nm):
+        return int(math.ceil(nm / self.grid) * self.grid)
+
+
+def _pair(value):
+    return tuple(value) if value is not None else None
+
+
+_loaded = {}
+
+
+def load(name):
+    if name not in _loaded:
+        path = KITS / f"{name}.toml"
+        if not path.exists():
+            known = ", ".join(sorted(p.stem for p in KITS.glob("*.toml")))
+            raise KitError(f"unknown kit '{name}' (known: {known})")
+        with open(path, "rb") as handle:
+            try:
+                table = tomllib.load(handle)
+            except tomllib.TOMLDecodeError as error:
+                raise KitError(f"kit {name}: {path.name} does not parse: {error}") from None
+        _loaded[name] = Kit(name, table)
+    return _loaded[name]

@@ -1,0 +1,72 @@
+from ..circuit import Subckt
+from ..layout import Cell, Rect
+from .via_stack import cut_array
+
+KINDS = ("substrate", "nwell")
+
+
+def min_ring_width(kit):
+    contact = kit.rule("contact.size") + 2 * kit.rule("contact.active_enclosure")
+    cut0 = kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure")
+    return max(contact, cut0, kit.rule(f"{kit.conductors[0]}.width"))
+
+
+def ring_sides(inner, width):
+    """bottom, top, left, right; the horizontal sides own the corners"""
+    outer = inner.grow(width)
+    return [Rect(outer.x0, outer.y0, outer.x1, inner.y0), Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+            Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
+
+
+def side_run(band, trim):
+    return Rect(band.x0, band.y0 + trim, band.x1, band.y1 - trim)
+
+
+def draw_ring(cell, kit, kind, inner, width):
+    """tap ring around the hole inner; returns the metal1 rectangles of its four sides"""
+    if kind not in KINDS:
+        raise ValueError(f"{cell.name}: guard ring kind '{kind}' is not one of {', '.join(KINDS)}")
+    smallest = min_ring_width(kit)
+    if width < smallest:
+        raise ValueError(f"{cell.name}: ring width {width} nm is below {smallest} nm, the tap that one contact needs "
+                         f"(rule {kit.cite('contact.active_enclosure')})")
+    cell.check(width)
+    device = kit.device("nmos" if kind == "substrate" else "pmos")
+    first = kit.conductors[0]
+    contact = kit.rule("contact.size")
+    inset = (width - contact) // 2 // kit.grid * kit.grid
+    cover = kit.rule("cut0.above_enclosure")
+    metals = []
+    for index, side in enumerate(ring_sides(inner, width)):
+        cell.add_rect("tap", side)
+        if index < 2:
+            band = Rect(side.x0, side.y0 + inset, side.x1, side.y0 + inset + contact)
+            cut_array(cell, kit, "contact", band, kit.rule("contact.tap_enclosure_end"), 0)
+            cut_array(cell, kit, "cut0", band, kit.rule("cut0.above_enclosure_end"), 0)
+            metal = band.grow(0, cover)
+        else:
+            # the side bands reach into the corner bands; their cuts keep clear of the corner cuts
+            band = Rect(side.x0 + inset, side.y0 - width + inset, side.x0 + inset + contact, side.y1 + width - inset)
+            cut_array(cell, kit, "contact", side_run(band, width - inset + kit.rule("contact.space")), 0, 0)
+            cut_array(cell, kit, "cut0", side_run(band, width - inset + kit.rule("cut0.space")), 0, 0)
+            metal = band.grow(cover, 0)
+        cell.add_rect(first, band)
+        cell.add_rect("metal1", metal)
+        metals.append(metal)
+    grow = kit.rule("implant.active_enclosure")
+    for side in ring_sides(inner.grow(-grow), width + 2 * grow):
+        cell.add_rect(device["tap_implant"], side)
+    if device["well"]:
+        cell.add_rect(device["well"], inner.grow(width + kit.rule("nwell.ntap_enclosure")))
+    return metals
+
+
+def guard_ring(kit, kind, inner_width, inner_height, ring_width):
+    name = f"guard_ring_{kind}_w{inner_width}_h{inner_height}_r{ring_width}"
+    cell = Cell(name, kit)
+    cell.check(inner_width, inner_height)
+    if min(inner_width, inner_height) <= 0:
+        raise ValueError(f"{name}: the inside must be larger than zero")
+    metals = draw_ring(cell, kit, kind, Rect(0, 0, inner_width, inner_height), ring_width)
+    cell.port("b", "metal1", metals[0], draw=False)
+    return cell, Subckt(name, ("b",))

@@ -1,0 +1,243 @@
+from dataclasses import dataclass, field
+
+from ..circuit import Subckt
+from ..layout import Cell, Rect
+from .guard_ring import draw_ring
+from .via_stack import cut_array, draw_stack, enclosures
+
+TYPES = {"n": "nmos", "p": "pmos"}
+RING = {"nmos": "substrate", "pmos": "nwell"}
+PAD_NM = {"metal2": 500, "metal3": 800, "metal4": 1200}
+
+
+@dataclass
+class Row:
+    """what draw_row leaves for the cell around it"""
+    buses: dict = field(default_factory=dict)  # net: metal2 rect
+    gate_bus: Rect = None  # metal1
+    gate_contacts: list = field(default_factory=list)
+    dummy_straps: list = field(default_factory=list)  # (side, first-conductor rect) to join to the ring
+    diffusion: Rect = None
+    gates: list = field(default_factory=list)
+
+
+def check_device(kit, name, kind, width, length, fingers, dummies):
+    device = kit.device(kind)
+    w_min = max(round(device["w_min_um"] * 1000), kit.rule("mos.width"))
+    l_min = round(device["l_min_um"] * 1000)
+    w_max = round(device["finger_max_um"] * 1000)
+    for value, what in ((width, "finger width"), (length, "length")):
+        if value % kit.grid:
+            raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
+    if width < w_min:
+        raise ValueError(f"{name}: finger width {width} nm is below the {device['model']} minimum of {w_min} nm "
+                         f"(rule {kit.cite('mos.width')})")
+    if width > w_max:
+        raise ValueError(f"{name}: finger width {width} nm is above the kit's finger cap of {w_max} nm")
+    if length < l_min:
+        raise ValueError(f"{name}: length {length} nm is below the {device['model']} minimum of {l_min} nm "
+                         f"(rule {kit.cite('poly.width')})")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"{name}: fingers must be a whole number of at least 1, not {fingers}")
+    if not isinstance(dummies, int) or dummies < 1:
+        raise ValueError(f"{name}: dummies per end must be a whole number of at least 1, not {dummies}")
+
+
+def row_geometry(kit, length):
+    contact = kit.rule("contact.size")
+    inner = contact + 2 * kit.rule("contact.gate_space")
+    end = max(kit.rule("poly.active_extension"),
+              kit.rule("contact.gate_space") + contact + kit.rule("contact.active_enclosure_end"))
+    return inner, kit.snap_up(end), length + inner
+
+
+def column_centres(kit, length, gates):
+    inner, end, pitch = row_geometry(kit, length)
+    first = end - kit.rule("contact.gate_space") - kit.rule("contact.size") // 2
+    return [first + index * pitch for index in range(gates + 1)]
+
+
+def gate_left(kit, length, index):
+    inner, end, pitch = row_geometry(kit, length)
+    return end + index * pitch
+
+
+def strip(cell, kit, layer, rect):
+    """a first-conductor strip stretched along y until it meets its minimum area"""
+    area = kit.rule(f"{layer}.area")
+    if rect.width * rect.height < area:
+        need = kit.snap_up(-(-area // rect.width) + kit.grid)
+        extra = kit.snap_up((need - rect.height + 1) // 2)
+        rect = rect.grow(0, extra)
+    return cell.add_rect(layer, rect)
+
+
+def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, pad):
+    """one diffusion strip, active fingers between dummies; columns holds the net of every active
+    source/drain column, buses the metal2 bus order above the row (nearest first)"""
+    fingers = len(columns) - 1
+    gates = fingers + 2 * dummies
+    device = kit.device(kind)
+    first = kit.conductors[0]
+    contact = kit.rule("contact.size")
+    inner, end, pitch = row_geometry(kit, length)
+    right = 2 * end + gates * length + (gates - 1) * inner
+    row = Row()
+    row.diffusion = cell.add("active", 0, 0, right, width)
+    grow = kit.rule("implant.active_enclosure")
+    cell.add_rect(device["implant"], row.diffusion.grow(grow))
+
+    # nets of every column, dummies joined to their neighbour
+    nets = [columns[0]] * dummies + list(columns) + [columns[-1]] * dummies
+    centres = column_centres(kit, length, gates)
+
+    # gate contacts below the row
+    to_active = max(kit.rule("poly_contact.active_space"), kit.rule("poly_contact.pactive_space"))
+    poly_end = kit.rule("contact.poly_enclosure_end")
+    contact_top = -to_active
+    contact_bottom = contact_top - contact
+    bar = Rect(0, contact_bottom - poly_end, 0, contact_top + poly_end)
+    dummy_top = bar.y0 - kit.rule("poly.space")
+    dummy_bar = Rect(0, dummy_top - contact - 2 * poly_end, 0, dummy_top)
+    endcap = width + kit.rule("poly.endcap")
+
+    active = range(dummies, dummies + fingers)
+    for index in range(gates):
+        x0 = gate_left(kit, length, index)
+        bottom = bar.y0 if index in active else dummy_bar.y0
+        row.gates.append(cell.add("poly", x0, bottom, x0 + length, endcap))
+
+    # active gate bar and contacts
+    if fingers == 1:
+        middle = row.gates[dummies].cx
+        places = [middle]
+        spread = contact // 2 + kit.rule("contact.poly_enclosure")
+        cell.add("poly", middle - spread, bar.y0, middle + spread, bar.y1)
+    else:
+        places = [centres[dummies + index] for index in range(1, fingers)]
+        cell.add("poly", row.gates[dummies].x0, bar.y0, row.gates[dummies + fingers - 1].x1, bar.y1)
+    for x in places:
+        row.gate_contacts.append(cell.add("contact", x - contact // 2, contact_bottom, x + contact // 2, contact_top))
+    li_end = kit.rule(f"{first}.contact_enclosure_end")
+    strap = Rect(places[0] - contact // 2 - li_end, contact_bottom, places[-1] + contact // 2 + li_end, contact_top)
+    strap = strip_along_x(kit, first, strap)
+    cell.add_rect(first, strap)
+    cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
+    bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
+                     kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
+    middle_y = (strap.y0 + strap.y1) // 2 // kit.grid * kit.grid
+    row.gate_bus = Rect(strap.x0, middle_y - bus_height // 2 // kit.grid * kit.grid, strap.x1, 0)
+    row.gate_bus = Rect(row.gate_bus.x0, row.gate_bus.y0, row.gate_bus.x1, row.gate_bus.y0 + bus_height)
+
+    # dummy bars, contacts and straps to the ring
+    dummy_contact = Rect(0, dummy_bar.y0 + poly_end, 0, dummy_bar.y1 - poly_end)
+    spread = contact // 2 + kit.rule("contact.poly_enclosure")
+    contacts = []
+    for side, indices in (("left", range(dummies)), ("right", range(gates - dummies, gates))):
+        xs = [row.gates[index].cx for index in indices]
+        cell.add("poly", xs[0] - spread, dummy_bar.y0, xs[-1] + spread, dummy_bar.y1)
+        for x in xs:
+            contacts.append(cell.add("contact", x - contact // 2, dummy_contact.y0, x + contact // 2, dummy_contact.y1))
+        row.dummy_straps.append((side, Rect(xs[0] - contact // 2 - li_end, dummy_contact.y0,
+                                            xs[-1] + contact // 2 + li_end, dummy_contact.y1)))
+    implant_grow = kit.rule("poly_contact_implant.enclosure")
+    every = contacts + row.gate_contacts
+    cell.add("poly_contact_implant", min(r.x0 for r in every) - implant_grow, dummy_contact.y0 - implant_grow,
+             max(r.x1 for r in every) + implant_grow, contact_top + implant_grow)
+
+    # source and drain columns up to their buses
+    space2 = max(kit.rule(f"{layer}.space") for layer in kit.routing[1:kit.routing.index(pad[0]) + 1])
+    height = max(pad[1], kit.rule("cut1.size") + 2 * kit.rule("cut1.above_enclosure"))
+    base = endcap + kit.rule("metal2.space")
+    for order, net in enumerate(buses):
+        y0 = base + order * (height + space2)
+        row.buses[net] = Rect(0, y0, 0, y0 + height)
+    strip_width = max(kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"),
+                      kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure"))
+    below = kit.rule("contact.active_enclosure")
+    cover = kit.rule("cut1.above_enclosure")
+    for centre, net in zip(centres, nets):
+        column = Rect(centre - contact // 2, 0, centre + contact // 2, width)
+        cuts = cut_array(cell, kit, "contact", column, 0, below)
+        low, high = cuts[0].y0, cuts[-1].y1
+        strip(cell, kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end))
+        mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
+        bus = row.buses[net]
+        half = strip_width // 2 // kit.grid * kit.grid
+        metal = Rect(centre - half, mcons[0].y0 - kit.rule("cut0.above_enclosure_end"), centre - half + strip_width,
+                     bus.y1 - cover + kit.rule("cut1.below_enclosure_end"))
+        cell.add_rect("metal1", metal)
+        cut_array(cell, kit, "cut1", Rect(metal.x0, bus.y0, metal.x1, bus.y1), kit.rule("cut1.below_enclosure"), cover)
+    for net, bus in row.buses.items():
+        row.buses[net] = Rect(centres[0] - strip_width, bus.y0, centres[-1] + strip_width, bus.y1)
+    return row
+
+
+def strip_along_x(kit, layer, rect):
+    area = kit.rule(f"{layer}.area")
+    if rect.width * rect.height >= area:
+        return rect
+    need = -(-area // rect.height) + kit.grid
+    extra = kit.snap_up((need - rect.width + 1) // 2)
+    return rect.grow(extra, 0)
+
+
+def finish(cell, kit, kind, row, ring_width):
+    """buses drawn, guard ring around the content, dummy gates tied to the ring"""
+    for bus in row.buses.values():
+        cell.add_rect("metal2", bus)
+    cell.add_rect("metal1", row.gate_bus)
+    content = cell.bbox([layer for layer in cell.shapes if layer not in ("nplus", "pplus", "nwell")])
+    clearance = max(kit.rule("active.space"), kit.rule(f"{kit.conductors[0]}.space"), kit.rule("metal1.space"))
+    inner = content.grow(clearance)
+    metals = draw_ring(cell, kit, RING[kind], inner, ring_width)
+    for side, strap in row.dummy_straps:
+        if side == "left":
+            cell.add(kit.conductors[0], inner.x0 - ring_width, strap.y0, strap.x1, strap.y1)
+        else:
+            cell.add(kit.conductors[0], strap.x0, strap.y0, inner.x1 + ring_width, strap.y1)
+    cell.port("b", "metal1", metals[0], draw=False)
+    return inner
+
+
+def port_stack(cell, kit, net, bottom, top, rect):
+    if bottom == top:
+        cell.port(net, top, rect)
+    else:
+        draw_stack(cell, kit, bottom, top, rect)
+        cell.port(net, top, rect, draw=False)
+
+
+def parse_type(name, value):
+    if value not in TYPES:
+        raise ValueError(f"{name}: device type '{value}' is not one of n, p")
+    return TYPES[value]
+
+
+def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=290):
+    """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
+    kind = parse_type(name, type)
+    check_device(kit, name, kind, width, length, fingers, dummies)
+    if top not in PAD_NM:
+        raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
+    cell = Cell(name, kit)
+    columns = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
+    pad = PAD_NM[top]
+    row = draw_row(cell, kit, kind, width, length, "g", columns, dummies, ["d", "s"], (top, pad))
+
+    # ports: source and drain pads in the middle of their buses, gate pad left of the row
+    middle = (row.diffusion.x0 + row.diffusion.x1) // 2 // kit.grid * kit.grid
+    for net in ("d", "s"):
+        bus = row.buses[net]
+        port_stack(cell, kit, net, "metal2", top, Rect(middle - pad // 2, bus.y0, middle - pad // 2 + pad, bus.y1))
+    gate_pad = Rect(row.diffusion.x0 - kit.rule("metal1.space") - pad, row.gate_bus.y1 - pad,
+                    row.diffusion.x0 - kit.rule("metal1.space"), row.gate_bus.y1)
+    row.gate_bus = Rect(gate_pad.x0, row.gate_bus.y0, row.gate_bus.x1, row.gate_bus.y1)
+    port_stack(cell, kit, "g", "metal1", top, gate_pad)
+    finish(cell, kit, kind, row, ring_width)
+
+    subckt = Subckt(name, ("d", "g", "s", "b"))
+    subckt.mos(kit, kind, "d", "g", "s", "b", width * fingers, length, fingers)
+    for net in (columns[0], columns[-1]):
+        subckt.mos(kit, kind, net, "b", net, "b", width * dummies, length, dummies)
+    return cell.moved_to_origin(), subckt
