@@ -1,0 +1,46 @@
+# jarlay
+
+jarlay draws analog layout primitives, and the blocks made of them, for the SKY130 and IHP SG13G2 process kits. Every shape comes from one table of layers and rules per kit (`jarlay/kits/KIT.toml`), so a primitive is written once. Each cell is emitted as GDS, a SPICE subcircuit written from its parameters, and a LEF abstract.
+
+The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1's first part on SKY130: the kit table, the MOS row, guard rings, via stacks and the interdigitated current mirror.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | makes the virtual environment `.venv` and writes every view of every kit into `build/KIT/{gds,spice,lef}/` |
+| `make test` | the test command: pytest, the views, the structure check, `signoff run` on every configuration, then prints `signoff/pending` |
+| `make views KIT=sky130` | the views of one kit |
+| `make structure KIT=sky130` | the structure check (rings and dummies) on the built GDS of one kit |
+| `make lefs KIT=sky130` | copies the built LEFs to `views/KIT/`, where they are committed |
+| `make benchmark` | times drawing and writing the three views of every sweep cell |
+
+`.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
+
+## Tools the project needs
+
+Python 3.11 with `venv`, GNU make, and the following tools on PATH, which come with the machine and are not installed by the project: `signoff` (the project's sign-off), ngspice, Magic, Netgen and KLayout, with the kits under `$PDK_ROOT` (`sky130A`, and `ihp-sg13g2` for the second kit). The Python packages (gdstk, numpy, scipy, sympy, spicelib and pytest) are installed into `.venv` from `pyproject.toml`.
+
+`signoff run signoff/NAME.toml` judges a configuration: DRC (on SKY130 the kit's KLayout deck and Magic's full rules), LVS after Magic extraction, parasitic extraction, the LEF, the committed views, the benches over the locked corners and mismatch, and the planted faults. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
+
+## Kits
+
+| Kit | Supply | nmos | pmos | Ports of a cell on |
+|---|---|---|---|---|
+| sky130 | 1.8 V | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8 | metal2 to metal4, labelled on x/5 with pins on x/16 |
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `jarlay/kits/` | kit tables: layers, rules keyed by the kit's rule names, devices |
+| `jarlay/kit.py` | loads and checks a kit table |
+| `jarlay/layout.py`, `circuit.py`, `lef.py` | cells on an integer nanometre grid and the GDS, SPICE and LEF writers |
+| `jarlay/primitives/` | one module a primitive |
+| `jarlay/library.py` | the sweep of each kit: cell name to primitive and parameters |
+| `jarlay/structure.py` | the structure check |
+| `benches/` | ngspice decks of the sign-off's benches |
+| `signoff/` | sign-off configurations, the locked limits and the open-items list `pending` |
+| `views/KIT/` | committed LEF abstracts |
+| `doc/` | reference manual and the design review table |
+| `tests/` | pytest; `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted patches |
