@@ -11,7 +11,8 @@ def unit_pattern(ratio):
     return ["out"] * ratio + ["ref", "ref"] + ["out"] * ratio
 
 
-def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2", ring_width=290):
+def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2", ring_width=290,
+                   ring_size=None):
     """reference and output units in one row, the reference diode-connected; ports ref out s b"""
     kind = parse_type(name, type)
     if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
@@ -46,7 +47,7 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
     extra = kit.rule("cut1.below_enclosure_end") - kit.rule("cut1.below_enclosure")
     row.gate_bus = Rect(row.gate_bus.x0, row.gate_bus.y0, strap.x1 + extra, row.gate_bus.y1)
     cut_array(cell, kit, "cut1", landing, kit.rule("cut1.above_enclosure"), kit.rule("cut1.below_enclosure"))
-    finish(cell, kit, kind, row, ring_width)
+    finish(cell, kit, kind, row, ring_width, ring_size)
 
     subckt = Subckt(name, ("ref", "out", "s", "b"))
     units = unit_pattern(ratio)

@@ -182,14 +182,26 @@ def strip_along_x(kit, layer, rect):
     return rect.grow(extra, 0)
 
 
-def finish(cell, kit, kind, row, ring_width):
-    """buses drawn, guard ring around the content, dummy gates tied to the ring"""
+def finish(cell, kit, kind, row, ring_width, ring_size=None):
+    """buses drawn, guard ring around the content, dummy gates tied to the ring; ring_size, the inside
+    of the ring in nm, defaults to the content and its clearance"""
     for bus in row.buses.values():
         cell.add_rect("metal2", bus)
     cell.add_rect("metal1", row.gate_bus)
     content = cell.bbox([layer for layer in cell.shapes if layer not in ("nplus", "pplus", "nwell")])
-    clearance = max(kit.rule("active.space"), kit.rule(f"{kit.conductors[0]}.space"), kit.rule("metal1.space"))
+    roles = ("active.space", f"{kit.conductors[0]}.space", "metal1.space")
+    clearance = max(kit.rule(role) for role in roles)
     inner = content.grow(clearance)
+    if ring_size is not None:
+        width, height = ring_size
+        cell.check(width, height)
+        if width < inner.width or height < inner.height:
+            worst = max(roles, key=kit.rule)
+            raise ValueError(f"{cell.name}: ring inside {width} x {height} nm is smaller than the content and its "
+                             f"clearance, {inner.width} x {inner.height} nm (rule {kit.cite(worst)})")
+        dx = (width - inner.width) // 2 // kit.grid * kit.grid
+        dy = (height - inner.height) // 2 // kit.grid * kit.grid
+        inner = Rect(inner.x0 - dx, inner.y0 - dy, inner.x0 - dx + width, inner.y0 - dy + height)
     metals = draw_ring(cell, kit, RING[kind], inner, ring_width)
     for side, strap in row.dummy_straps:
         if side == "left":
@@ -214,7 +226,7 @@ def parse_type(name, value):
     return TYPES[value]
 
 
-def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=290):
+def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=290, ring_size=None):
     """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
     kind = parse_type(name, type)
     check_device(kit, name, kind, width, length, fingers, dummies)
@@ -234,7 +246,7 @@ def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_wid
                     row.diffusion.x0 - kit.rule("metal1.space"), row.gate_bus.y1)
     row.gate_bus = Rect(gate_pad.x0, row.gate_bus.y0, row.gate_bus.x1, row.gate_bus.y1)
     port_stack(cell, kit, "g", "metal1", top, gate_pad)
-    finish(cell, kit, kind, row, ring_width)
+    finish(cell, kit, kind, row, ring_width, ring_size)
 
     subckt = Subckt(name, ("d", "g", "s", "b"))
     subckt.mos(kit, kind, "d", "g", "s", "b", width * fingers, length, fingers)

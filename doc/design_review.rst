@@ -1,0 +1,214 @@
+Design review
+=============
+
+The plan (jarlay architecture) was reviewed once, before any design work, in
+three independent passes that read only the requirements and the plan. Each
+pass looked for one kind of failure (ordinary operation, limits and mode
+changes, and the budgets) and worked concrete cases in ngspice with the kits'
+models on stand-in sizings of the planned topology, not on the project's
+design. The table lists every finding of the review (Design review of the plan)
+with the case that failed, its severity, the fix made in the plan and the test
+or run that covers it. No limit of the specification's table was changed. Two
+changes were the plan's own: the row ``mos_current_error``, which the plan had
+added, was withdrawn because it measured the kit's contact resistance (R6), and
+CI runs the amplifier's rows at 17 corners while the full 45-point grid, before
+and after extraction, moved to the datasheet run (R5). A test or run that is
+not written yet is marked with the part it comes with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 28 9 25 18
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R1
+     - Dead operating point when the inputs follow the outputs
+     - SKY130 with the inputs tied to the outputs (the ``ac`` bench's
+       inductors, the ``offset`` loop). The ``.op`` solution has the outputs
+       and the tail at 0 V at tt, 27 °C and at every −40 °C corner. After a
+       1 µs supply ramp at ss, −40 °C, 1.71 V the amplifier is still dead at
+       20 µs. The pair is off, the CMFB turns the loads off and nothing pulls
+       the first-stage outputs down.
+     - Blocks a release
+     - Benches set the input common mode from their own source (``vcm_in``)
+       and feed back only the differential signal. The input common-mode
+       reference is chosen per kit for 0.15 V across the tail at ss, −40 °C
+       and low supply (about 1.0 V on SKY130). A new binding row ``startup``
+       is added. (The plan, sections Benches and Topology and budget.)
+     - Comes with the amplifier (release 2): the ``startup`` row at 17
+       corners, the tail current printed by every bench, and a bench case
+       with the inputs tied to the outputs that must show the dead point.
+   * - R2
+     - Common-mode loop unstable without capacitors across the sensing
+       resistors
+     - SG13G2 with a 100 kΩ rppd sense: common-mode crossover at 31 to
+       45 MHz with 22 to 32° of phase margin (SKY130 22 to 24°). The sense
+       node's pole (R/2 with about 70 fF) sits at the crossover.
+     - Blocks a release
+     - A 1:1 cap_array across the two resistors with its common plate on the
+       middle tap, sized by ``ota.py`` (150 fF gave 55 to 64°). (The plan,
+       section Topology and budget.)
+     - Comes with the amplifier (release 2): the ``cmfb_phase_margin`` row,
+       and a sizing test with the capacitors removed that must fail it.
+   * - R3
+     - Opening one CMFB resistor does not fail ``output_range`` on SKY130
+     - The sensed output is pinned at the reference and the other output
+       carries the whole swing. The span falls to 1.03 to 1.37 V (from 2.1 to
+       2.8 V), which is still above 1.0 V.
+     - Blocks a release, because the planted fault can't be caught
+     - ``output_range`` is twice the narrower single-ended span over which
+       each output's own gain stays within 6 dB of half the peak differential
+       gain. It equals the differential span when the amplifier is balanced.
+       (The plan, section Specification under Residue amplifier.)
+     - Comes with the amplifier (release 2): the planted CMFB-open fault on
+       both kits, with ``fails = "spec:output_range"``.
+   * - R4
+     - The ``cmfb`` bench can't break the loop
+     - The sign-off simulates one flat extracted subcircuit. A deck can attach
+       to an inner net but can't cut it, so no probe fits and
+       ``cmfb_phase_margin`` gets no value.
+     - Blocks a release
+     - Ports ``cm_sense`` (middle tap of the string) and ``cm_gate`` (gate of
+       the CMFB pair) are drawn apart and joined by every bench and by the
+       stage tile. (The plan, section Ports.)
+     - Comes with the amplifier (release 2): the ``cmfb`` bench on the
+       schematic and the extracted netlist, agreeing within 5°.
+   * - R5
+     - CI time does not close
+     - 5 corners × 9 conditions gave 712 amplifier runs for both kits. With
+       21 to 34 s measured for a step run and 22 to 92 s for a range sweep of
+       161 to 801 points, CI needed 44 to 108 minutes on 2 cores.
+     - Blocks every landing
+     - CI runs 17 corners (tt, and ss, ff, sf and fs at both temperature and
+       both supply extremes). The 45-point grid before and after extraction
+       moves to ``make datasheet``. Each bench has a CPU budget, and ``range``
+       becomes a closed-loop sweep of 40 to 60 points. (The plan, sections
+       Specification, Benches and Build, tests and CI.)
+     - CI wall time is watched in every closing note from this part on. The
+       bench times measured on the first extracted amplifier come with the
+       amplifier (release 2).
+   * - R6
+     - ``mos_current_error`` at VGS = VDS = supply can't pass
+     - SKY130 extraction puts 185 Ω per n-diffusion contact (585 Ω per
+       p-diffusion contact) in series with the channel. The minimum nfet reads
+       −6 % at tt, and 2 Ω on a W = 32 µm device reads −4.9 % at ff, against
+       a limit of ±2 %.
+     - Costs a respin
+     - The row is withdrawn, since it measured the kit's contact resistance
+       and not the layout. The MOS row is judged inside the mirror and the
+       pair, where the contact resistance cancels, and is characterised in
+       the datasheet. (The plan, section Sign-off.)
+     - In this part the MOS row is signed off inside the mirror by the
+       ``mirror`` bench (``mirror_ratio_error``), and ``mos_current_error`` is
+       not in the specification. The ``pair`` bench comes with the
+       differential pair, and the datasheet's MOS table comes with the
+       datasheets.
+   * - R7
+     - SG13G2 via and contact arrays break the large-array spacing rules
+     - A 2 × 2 µm Metal1 to Metal2 overlap gets 5 × 5 vias at 0.22 µm
+       spacing. V1.b1 to V4.b1 require 0.29 µm beyond 3 × 3 vias and Cnt.b1
+       requires 0.20 µm beyond 4 × 4 contacts (flagged by
+       ``sg13g2_maximal.drc``).
+     - Blocks a release until mended
+     - The kit table carries the threshold and the wider spacing, and the
+       array code applies them. (The plan, section Geometry.)
+     - The mechanism is in this part: ``cut_array`` in the via stack reads
+       the ``[arrays]`` section of the kit table. The SG13G2 sweep points of
+       3 × 3, 4 × 4 and 5 × 5 cuts and of guard-ring corners, with their DRC
+       run, come with the SG13G2 issue (release 1 on SG13G2).
+   * - R8
+     - gm/ID tables vary only length, but SG13G2 current density depends on
+       finger width
+     - An nmos at L = 0.5 µm carries 31.7, 39.2 and 48.6 µA/µm with fingers
+       of 2, 10 and 40 µm. A 27 µm single-finger pmos second stage gave
+       27.7 dB instead of 48.1 dB.
+     - Costs a respin
+     - The tables are swept at the unit finger width, which is stored with
+       them. The kit table caps the finger width (about 10 µm on SG13G2), and
+       every member of a pair or mirror shares one finger width. (The plan,
+       sections Geometry and Sizing.)
+     - The cap is in this part as ``finger_max_um`` per device in the SKY130
+       kit table. The gm/ID sweep and a test that re-simulates each device of
+       a sizing record against the tables' prediction come with the
+       amplifier's sizing (release 2).
+   * - R9
+     - SG13G2 gain budget has no margin
+     - The nmos gm/gds is 15 to 20 at L of 0.5 to 1 µm and 125 °C. Lengths
+       of 0.5/1/0.5/1 µm give 46.2 dB at ss, 125 °C, 1.14 V, and 50 dB is
+       reached only at 2/4/0.5/4 µm with the phase margin at 60.0°.
+     - Blocks a release or costs a respin
+     - A gain budget per stage at ss and ff, 125 °C and low supply (27 dB and
+       26 dB). Sensing resistors are at least 10 times the second stage's
+       output resistance. The first-stage loads are cascoded if two simple
+       stages can't close the budget. (The plan, section Topology and
+       budget.)
+     - Comes with the amplifier (release 2): ``ac`` and ``range`` on the
+       schematic at those points during sizing.
+   * - R10
+     - The step bench as first written gave 0.5 V, not 1 V
+     - An input step through Cs with Cs = Cf sees a gain of −1.
+     - Minor
+     - The bench steps the Cs bottom plates by 1 V differential in the
+       β = 0.5 loop, which gives the 1 V output step with the MDAC's feedback
+       factor and load. (The plan, section Benches.)
+     - Comes with the amplifier (release 2): the step size printed by the
+       ``step`` bench.
+   * - R11
+     - The open-loop AC against probe comparison could not pass as written
+     - It compared f\ :sub:`u` at β = 1 (104 MHz) with the crossover of the
+       β = 0.5 loop (51 MHz).
+     - Minor
+     - The probe runs in a differential unity-gain loop and is compared with
+       the open-loop AC. The margin of the β = 0.5 loop is reported
+       separately (``loop_phase_margin``). (The plan, section Benches.)
+     - Comes with the amplifier (release 2): the ``probe_ugf_error`` and
+       ``probe_pm_error`` rows.
+   * - R12
+     - Wrong sheet resistance for res_high_po
+     - The plan assumed about 2 kΩ/sq. The kit's model has 325 Ω/sq, and
+       2 kΩ/sq is res_xhigh_po.
+     - Minor
+     - Corrected, and long CMFB resistors are drawn as folded strings. (The
+       plan, section Primitives.)
+     - Comes with the passives issue: the hand calculation of a string's
+       resistance at 325 Ω/sq in the passives tests.
+   * - R13
+     - ``midpoint_error`` with C-only extraction sees no wiring resistance
+     - The extracted netlist holds the drawn resistor bodies and no wire
+       resistance.
+     - Minor
+     - No fix. The row is kept because it judges the drawn bodies, which LVS
+       does not compare, and the datasheet states what it does not cover.
+       (The plan, section Specification of the primitives.)
+     - Comes with the passives issue: the ``string`` bench.
+   * - R14
+     - Capacitor ratio at the smallest unit is fragile
+     - A 1 µm SKY130 MiM unit is 2.76 fF, so one stray wire crossing is
+       already 0.2 % of a small array.
+     - Minor
+     - The ``caps`` bench measures the arrays at the unit sizes the blocks
+       use. (The plan, section Specification of the primitives.)
+     - Comes with the passives issue: the choice of cells for the ``caps``
+       bench.
+   * - R15
+     - ``NAME:*`` rows cover nothing
+     - The sign-off notes such a row and skips it, so a miss without its own
+       row gives FAIL, not OPEN.
+     - Minor
+     - The project's copy of the open-items list gives each miss its own
+       ``NAME:CHECK:ITEM`` row, and a ``NAME:*`` row only allows it. (The
+       plan, section Open items.)
+     - Every CI run from this part on: ``make test`` runs ``signoff run`` on
+       every configuration and prints the open-items list.
+
+Not reviewed
+------------
+
+The review did not cover the LDO, the comparator pair, noise, Monte Carlo
+behaviour, the reset transient of a switched MDAC, or DRC and LVS of real
+drawings. The LDO gets its own design review before its issue is filed (the
+plan, section LDO).

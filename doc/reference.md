@@ -1,0 +1,64 @@
+# jarlay reference manual
+
+A primitive is a function of the kit table and its parameters that returns a cell and its subcircuit. Sizes are integer nanometres on the kit's 5 nm grid, and a shape off that grid is an error when it is made. Rules are asked for by role (for example `contact.gate_space`), and the kit table maps each role to the value of a rule named as in the kit's rule manual (`licon.11` on SKY130), so every error message names the rule it breaks.
+
+## MOS row
+
+One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. A dummy's diffusion joins its neighbouring terminal. The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
+
+| Parameter | Meaning |
+|---|---|
+| `type` | `n` or `p` |
+| `width` | finger width, from the device's minimum (0.42 µm on SKY130) to the kit's finger cap |
+| `length` | gate length, from the device's minimum |
+| `fingers` | active fingers, odd or even |
+| `dummies` | dummy gates at each end, at least 1 |
+| `top` | metal of the ports (`metal2` to `metal4`); a via stack brings each terminal up |
+
+| Port | Net |
+|---|---|
+| `d` | drain bus, pad in the middle of the row |
+| `g` | gate bus, pad left of the row |
+| `s` | source bus, pad in the middle of the row |
+| `b` | guard ring (metal1) |
+
+The subcircuit lists the active device (total width, finger count in `nf`) and one device for the dummies of each end, with its gate on `b` and both diffusions on the neighbouring terminal.
+
+## Current mirror
+
+Two reference units sit in the middle of the row with `ratio` output units on each side (`out`×r, `ref`, `ref`, `out`×r), so the reference is centred and the pattern is symmetric. Each unit has `fingers` fingers, which must be even so that every unit starts and ends on a shared source column. The reference is diode-connected inside the cell by a metal2 strap right of the row from the gate bus to the reference bus.
+
+| Parameter | Meaning |
+|---|---|
+| `type`, `width`, `length`, `dummies`, `top` | as for the MOS row |
+| `fingers` | fingers per unit, even |
+| `ratio` | output units per reference unit, 1 to 8 |
+
+| Port | Net |
+|---|---|
+| `ref` | reference input: drain and gate of the reference units |
+| `out` | output drain |
+| `s` | common source |
+| `b` | guard ring |
+
+## Guard ring
+
+A closed ring of tap with one run of contacts, local interconnect, contacts to metal1 and metal1 on each side. The horizontal sides own the corners, and the side runs of cuts keep one cut space clear of the corner runs. The ring width is at least one contact and its enclosure on both sides (0.25 µm on SKY130); the cells use 0.29 µm. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings.
+
+| Port | Net |
+|---|---|
+| `b` | body (metal1 of the bottom side) |
+
+## Via stack
+
+Metal on every level from `bottom` to `top` over one rectangle, and on every cut level between them the largest centred array of cuts that keeps both metals' enclosures. The larger one-direction enclosure goes on the rectangle's longer side. Every metal must meet its minimum width and area. Where a kit widens the cut space of large arrays, the kit table's `[arrays]` entry gives the threshold and the wider space, and the array code applies it. The MOS row and the mirror use stacks for their ports: 0.5 µm pads for metal2, 0.8 µm (2 × 2 cuts) for metal3 and 1.2 µm (3 × 3 cuts) for metal4.
+
+## Views
+
+| View | File | Form |
+|---|---|---|
+| GDS | `build/KIT/gds/CELL.gds` | top cell `CELL`, origin at the lower left of the bounding box, fixed timestamp |
+| SPICE | `build/KIT/spice/CELL.spice` | one `.subckt`, written from the parameters |
+| LEF | `build/KIT/lef/CELL.lef` | `CLASS BLOCK`, `SIZE` equal to the bounding box, each port's metal as a PIN, all other metal under OBS |
+
+Every port is labelled in the top cell on its metal's label datatype over a shape of that metal, with the pin shape on the pin datatype. The views of a cell are written together or not at all: a bad parameter raises `ValueError` naming the parameter, the value and the rule, and `python -m jarlay.views` then exits non-zero without leaving a file.
