@@ -117,7 +117,9 @@ not written yet is marked with the part it comes with.
      - The kit table carries the threshold and the wider spacing, and the
        array code applies them. (The plan, section Geometry.)
      - The mechanism is in this part: ``cut_array`` in the via stack reads
-       the ``[arrays]`` section of the kit table. The SG13G2 sweep points of
+       the ``[arrays]`` section of the kit table, and ``test_review.py``
+       gives a table with a 3 × 3 threshold and checks that a larger array
+       gets the wider space and a 3 × 3 array keeps its own. The SG13G2 sweep points of
        3 × 3, 4 × 4 and 5 × 5 cuts and of guard-ring corners, with their DRC
        run, come with the SG13G2 issue (release 1 on SG13G2).
    * - R8
@@ -132,7 +134,8 @@ not written yet is marked with the part it comes with.
        every member of a pair or mirror shares one finger width. (The plan,
        sections Geometry and Sizing.)
      - The cap is in this part as ``finger_max_um`` per device in the SKY130
-       kit table. The gm/ID sweep and a test that re-simulates each device of
+       kit table, and ``test_review.py`` draws a row at the cap and fails
+       one 5 nm past it. The gm/ID sweep and a test that re-simulates each device of
        a sizing record against the tables' prediction come with the
        amplifier's sizing (release 2).
    * - R9
