@@ -6,6 +6,7 @@ from pathlib import Path
 KITS = Path(__file__).parent / "kits"
 
 SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices")
+LAYERS = ("active", "tap", "poly", "contact", "nwell", "nplus", "pplus", "poly_contact_implant")
 KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models")
 DEVICE_FIELDS = {
     "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
@@ -75,9 +76,10 @@ class Kit:
         if len(self.cuts) != len(self.conductors) - 1:
             raise KitError(f"kit {name}: [stack] needs one cut between each pair of conductors")
         for layer in self.conductors:
-            if layer in self.layers and (self.layers[layer].pin is None or self.layers[layer].lef is None):
+            entry = self.layers.get(layer)
+            if entry is not None and (entry.pin is None or entry.label is None or entry.lef is None):
                 raise KitError(f"kit {name}: conductor '{layer}' needs pin, label and lef entries")
-        for layer in self.conductors + self.cuts + ["active", "tap", "poly", "contact", "nwell", "nplus", "pplus"]:
+        for layer in self.conductors + self.cuts + list(LAYERS):
             if layer not in self.layers:
                 raise KitError(f"kit {name}: layer '{layer}' is missing from [layers]")
 
@@ -105,6 +107,8 @@ class Kit:
 
         self.arrays = {}
         for cut, entry in table["arrays"].items():
+            if "threshold" not in entry or "space_um" not in entry:
+                raise KitError(f"kit {name}: [arrays] entry '{cut}' needs 'threshold' and 'space_um'")
             self.arrays[cut] = (int(entry["threshold"]), self._nm(entry["space_um"], f"arrays.{cut}"))
 
         self.devices = table["devices"]

@@ -107,6 +107,7 @@ class Cell:
     def port(self, name, layer, rect, draw=True):
         if self.kit.layer(layer).pin is None:
             raise LayoutError(f"{self.name}: port {name} on {layer}, which has no pin datatype")
+        self.check(rect.x0, rect.y0, rect.x1, rect.y1)
         if draw:
             self.add_rect(layer, rect)
         self.ports.append(Port(name, layer, rect))
@@ -187,7 +188,8 @@ def write_gds(cell, path):
         rect = port.rect
         top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
                                 layer=layer.pin[0], datatype=layer.pin[1]))
-        top.add(gdstk.Label(port.name, (rect.cx / 1000, rect.cy / 1000), layer=layer.label[0],
+        x, y = rect.cx // kit.grid * kit.grid, rect.cy // kit.grid * kit.grid
+        top.add(gdstk.Label(port.name, (x / 1000, y / 1000), layer=layer.label[0],
                             texttype=layer.label[1]))
     for gds_cell in made.values():
         library.add(gds_cell)

@@ -14,9 +14,8 @@ from .lef import write_lef
 WRITERS = (("gds", write_gds), ("spice", write_spice), ("lef", write_lef))
 
 
-def write_views(kit, name, primitive, params, out):
+def write_views(cell, subckt, out):
     """all three views or none: each is written beside its place and moved in at the end"""
-    cell, subckt = library.build(kit, name, primitive, params)
     staged = []
     try:
         for view, writer in WRITERS:
@@ -24,7 +23,7 @@ def write_views(kit, name, primitive, params, out):
             folder.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=folder, suffix=".part")
             os.close(handle)
-            staged.append((Path(temporary), folder / f"{name}.{view}"))
+            staged.append((Path(temporary), folder / f"{cell.name}.{view}"))
             writer(subckt if view == "spice" else cell, Path(temporary))
     except BaseException:
         for temporary, _ in staged:
@@ -32,7 +31,6 @@ def write_views(kit, name, primitive, params, out):
         raise
     for temporary, final in staged:
         os.replace(temporary, final)
-    return cell
 
 
 def main(argv=None):
@@ -50,21 +48,28 @@ def main(argv=None):
         return 2
     names = args.cell or list(points)
     out = Path(args.out) / args.kit
-    total = 0.0
+    unknown = [name for name in names if name not in points]
+    if unknown:
+        print(f"error: {', '.join(unknown)} not in the {args.kit} sweep", file=sys.stderr)
+        return 2
+
+    # every cell is drawn before any file is written, so a bad one leaves nothing behind
+    built, times = [], {}
     for name in names:
-        if name not in points:
-            print(f"error: {name} is not a cell of the {args.kit} sweep", file=sys.stderr)
-            return 2
         start = time.perf_counter()
         try:
-            write_views(kit, name, *points[name], out)
+            built.append(library.build(kit, name, *points[name]))
         except ValueError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
-        spent = time.perf_counter() - start
-        total += spent
+        times[name] = time.perf_counter() - start
+    for cell, subckt in built:
+        start = time.perf_counter()
+        write_views(cell, subckt, out)
+        times[cell.name] += time.perf_counter() - start
         if args.time:
-            print(f"{name:45s} {spent * 1000:8.1f} ms")
+            print(f"{cell.name:45s} {times[cell.name] * 1000:8.1f} ms")
+    total = sum(times.values())
     if args.time:
         print(f"{'total':45s} {total * 1000:8.1f} ms for {len(names)} cells, "
               f"{total * 1000 / len(names):.1f} ms a cell, on {os.cpu_count()} cores")

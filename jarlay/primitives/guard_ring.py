@@ -6,9 +6,19 @@ KINDS = ("substrate", "nwell")
 
 
 def min_ring_width(kit):
-    contact = kit.rule("contact.size") + 2 * kit.rule("contact.active_enclosure")
-    cut0 = kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure")
-    return max(contact, cut0, kit.rule(f"{kit.conductors[0]}.width"))
+    """the narrowest tap that carries its cuts, and the rule that sets it"""
+    needs = [(kit.rule("contact.size") + 2 * kit.rule("contact.active_enclosure"), "contact.active_enclosure"),
+             (kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure"), "cut0.above_enclosure"),
+             (kit.rule(f"{kit.conductors[0]}.width"), f"{kit.conductors[0]}.width")]
+    return max(needs)
+
+
+def min_hole(kit):
+    """the smallest inside: tap sides apart by the diffusion space, and room for one cut of each run on a side"""
+    needs = [(kit.rule("active.space"), "active.space"),
+             (2 * kit.rule("contact.space") + kit.rule("contact.size"), "contact.space"),
+             (2 * kit.rule("cut0.space") + kit.rule("cut0.size"), "cut0.space")]
+    return max(needs)
 
 
 def ring_sides(inner, width):
@@ -26,10 +36,14 @@ def draw_ring(cell, kit, kind, inner, width):
     """tap ring around the hole inner; returns the metal1 rectangles of its four sides"""
     if kind not in KINDS:
         raise ValueError(f"{cell.name}: guard ring kind '{kind}' is not one of {', '.join(KINDS)}")
-    smallest = min_ring_width(kit)
+    smallest, role = min_ring_width(kit)
     if width < smallest:
-        raise ValueError(f"{cell.name}: ring width {width} nm is below {smallest} nm, the tap that one contact needs "
-                         f"(rule {kit.cite('contact.active_enclosure')})")
+        raise ValueError(f"{cell.name}: ring width {width} nm is below {smallest} nm, the tap that its cuts need "
+                         f"(rule {kit.cite(role)})")
+    hole, role = min_hole(kit)
+    if min(inner.width, inner.height) < hole:
+        raise ValueError(f"{cell.name}: ring inside {inner.width} x {inner.height} nm is below {hole} nm "
+                         f"on a side (rule {kit.cite(role)})")
     cell.check(width)
     device = kit.device("nmos" if kind == "substrate" else "pmos")
     first = kit.conductors[0]
@@ -65,8 +79,6 @@ def guard_ring(kit, kind, inner_width, inner_height, ring_width):
     name = f"guard_ring_{kind}_w{inner_width}_h{inner_height}_r{ring_width}"
     cell = Cell(name, kit)
     cell.check(inner_width, inner_height)
-    if min(inner_width, inner_height) <= 0:
-        raise ValueError(f"{name}: the inside must be larger than zero")
     metals = draw_ring(cell, kit, kind, Rect(0, 0, inner_width, inner_height), ring_width)
     cell.port("b", "metal1", metals[0], draw=False)
     return cell, Subckt(name, ("b",))

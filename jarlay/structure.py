@@ -1,0 +1,360 @@
+import argparse
+import sys
+from pathlib import Path
+from typing import NamedTuple
+
+import gdstk
+
+from . import kit as kits
+from . import library
+
+SIDES = ("bottom", "top", "left", "right")
+
+
+class Finding(Exception):
+    """a cell that cannot be judged any further"""
+
+
+class Box(NamedTuple):
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def along(self, axis):
+        return (self.x0, self.x1) if axis == "x" else (self.y0, self.y1)
+
+    def across(self, axis):
+        return (self.y0, self.y1) if axis == "x" else (self.x0, self.x1)
+
+    def polygon(self):
+        return gdstk.rectangle((self.x0, self.y0), (self.x1, self.y1))
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+
+def box(polygons):
+    if isinstance(polygons, gdstk.Polygon):
+        polygons = [polygons]
+    corners = [polygon.bounding_box() for polygon in polygons]
+    return Box(round(min(low[0] for low, _ in corners)), round(min(low[1] for low, _ in corners)),
+               round(max(high[0] for _, high in corners)), round(max(high[1] for _, high in corners)))
+
+
+def um(nm):
+    return f"{nm / 1000:.3f}"
+
+
+def where(rect):
+    return f"({um(rect.x0)}, {um(rect.y0)}) um"
+
+
+class Layout:
+    """the top cell of one GDS, flattened, in integer nanometres"""
+
+    def __init__(self, path, name, kit):
+        self.kit = kit
+        try:
+            gds = gdstk.read_gds(str(path))
+        except (OSError, RuntimeError, ValueError) as error:
+            raise Finding(f"{path} cannot be read as GDS ({error})") from None
+        tops = {cell.name: cell for cell in gds.top_level() if isinstance(cell, gdstk.Cell)}
+        if name not in tops:
+            found = ", ".join(sorted(tops)) or "none"
+            raise Finding(f"{path} has no top cell {name} (top cells: {found})")
+        self.top = tops[name]
+        self.scale = gds.unit / 1e-9
+        self.cache = {}
+
+    def shapes(self, layer):
+        if layer not in self.cache:
+            try:
+                number, datatype = self.kit.layer(layer).gds
+            except kits.KitError as error:
+                raise Finding(str(error)) from None
+            found = self.top.get_polygons(layer=number, datatype=datatype)
+            if not found:
+                raise Finding(f"no {layer} shapes on GDS layer {number}/{datatype}")
+            self.cache[layer] = [gdstk.Polygon(polygon.points * self.scale) for polygon in found]
+        return self.cache[layer]
+
+
+# guard ring
+
+def ring_chain(kit):
+    """cut and conductor layers from the tap up to metal1, in order"""
+    chain = [("contact", "cut")]
+    for index, conductor in enumerate(kit.conductors):
+        chain.append((conductor, "conductor"))
+        if conductor == "metal1":
+            return chain
+        chain.append((kit.cuts[index], "cut"))
+    raise Finding(f"kit {kit.name}: metal1 is not in the conductor stack")
+
+
+def cut_rules(kit, cut):
+    if cut == "contact":
+        return kit.rule("contact.size"), kit.rule("contact.space"), kit.rule("contact.tap_enclosure_end")
+    end = max(kit.rule(f"{cut}.below_enclosure_end"), kit.rule(f"{cut}.above_enclosure_end"))
+    return kit.rule(f"{cut}.size"), kit.rule(f"{cut}.space"), end
+
+
+def side_band(outer, hole, side):
+    """the ring's band along one side, corners included; and the axis it runs along"""
+    if side == "bottom":
+        return Box(outer.x0, outer.y0, outer.x1, hole.y0), "x"
+    if side == "top":
+        return Box(outer.x0, hole.y1, outer.x1, outer.y1), "x"
+    if side == "left":
+        return Box(outer.x0, outer.y0, hole.x0, outer.y1), "y"
+    return Box(hole.x1, outer.y0, outer.x1, outer.y1), "y"
+
+
+def merge(intervals, gap):
+    """intervals joined where they lie less than gap apart"""
+    runs = []
+    for low, high in sorted(intervals):
+        if runs and low - runs[-1][1] < gap:
+            runs[-1][1] = max(runs[-1][1], high)
+        else:
+            runs.append([low, high])
+    return runs
+
+
+def end_names(axis):
+    return ("left", "right") if axis == "x" else ("bottom", "top")
+
+
+def check_cut_run(layout, kit, layer, side, band, axis):
+    """the cuts along one side: no gap that would hold another cut, and reaching both corners"""
+    size, space, enclosure = cut_rules(kit, layer)
+    cuts = [box(polygon) for polygon in layout.shapes(layer)]
+    along = [cut.along(axis) for cut in cuts if cut.overlaps(band)]
+    if not along:
+        return [f"guard ring {side} side has no {layer}"], None
+    runs = merge(along, size + 2 * space)
+    findings = [f"guard ring {side} side: {layer} run is broken from {axis} = {um(before[1])} to {um(after[0])} um"
+                for before, after in zip(runs, runs[1:])]
+    low, high = band.along(axis)
+    reach = enclosure + size + space
+    start, stop = runs[0][0] - low, high - runs[-1][1]
+    for distance, end in zip((start, stop), end_names(axis)):
+        if distance >= reach:
+            findings.append(f"guard ring {side} side: {layer} run stops {distance} nm from the {end} end "
+                            f"(room for another {layer})")
+    return findings, (runs[0][0], runs[-1][1])
+
+
+def check_conductor(layout, layer, side, band, axis, need):
+    """one piece of the conductor over the whole run of the cuts beside it"""
+    pieces = gdstk.boolean(layout.shapes(layer), band.polygon(), "and")
+    if not pieces:
+        return [f"guard ring {side} side has no {layer}"]
+    if need is None:
+        return []
+    spans = [box(piece).along(axis) for piece in pieces]
+    if any(low <= need[0] and need[1] <= high for low, high in spans):
+        return []
+    runs = merge(spans, 1)
+    gaps = [(before[1], after[0]) for before, after in zip(runs, runs[1:])
+            if before[1] < need[1] and after[0] > need[0]]
+    if gaps:
+        return [f"guard ring {side} side: {layer} is broken from {axis} = {um(low)} to {um(high)} um"
+                for low, high in gaps]
+    return [f"guard ring {side} side: {layer} does not cover the cuts from {axis} = {um(need[0])} to "
+            f"{um(need[1])} um in one piece"]
+
+
+def check_ring(layout, kit, primitive, params):
+    tap = layout.shapes("tap")
+    outer = box(tap)
+    inside = gdstk.boolean(outer.polygon(), tap, "not")
+    if not inside:
+        return ["guard ring: the tap has no opening"]
+
+    # the largest space left in the tap's bounding box is the inside of the ring
+    hole = box(max(inside, key=lambda polygon: polygon.area()))
+    reached = {"bottom": hole.y0 <= outer.y0, "top": hole.y1 >= outer.y1,
+               "left": hole.x0 <= outer.x0, "right": hole.x1 >= outer.x1}
+    open_sides = [side for side in SIDES if reached[side]]
+    if open_sides:
+        sides = " and ".join(open_sides) + (" sides" if len(open_sides) > 1 else " side")
+        return [f"guard ring is open on the {sides} (no tap across it)"]
+
+    findings = []
+    chain = ring_chain(kit)
+    for side in SIDES:
+        band, axis = side_band(outer, hole, side)
+        extents = {}
+        for layer, role in chain:
+            if role == "cut":
+                found, extents[layer] = check_cut_run(layout, kit, layer, side, band, axis)
+                findings += found
+        for index, (layer, role) in enumerate(chain):
+            if role != "conductor":
+                continue
+            beside = [extents[chain[other][0]] for other in (index - 1, index + 1)
+                      if 0 <= other < len(chain) and extents.get(chain[other][0])]
+            need = (min(low for low, _ in beside), max(high for _, high in beside)) if beside else None
+            findings += check_conductor(layout, layer, side, band, axis, need)
+    return findings
+
+
+# mos rows
+
+def gate_count(primitive, params):
+    """active gates and dummies at each end"""
+    if primitive == "mos":
+        return params["fingers"], params["dummies"]
+    return params["fingers"] * 2 * (params["ratio"] + 1), params["dummies"]
+
+
+def row_axis(strip, gates):
+    """x when every gate crosses the strip from bottom to top, y when from left to right"""
+    for axis in ("x", "y"):
+        if all(gate.across(axis) == strip.across(axis) for gate in gates):
+            return axis
+    return None
+
+
+def check_strip(strip, poly, primitive, params):
+    active, dummies = gate_count(primitive, params)
+    expected = active + 2 * dummies
+    name = f"diffusion strip at {where(strip)}"
+    gates = [box(piece) for piece in gdstk.boolean(poly, strip.polygon(), "and")]
+    if not gates:
+        return [f"{name} is crossed by no gate, expected {expected}"]
+    axis = row_axis(strip, gates)
+    if axis is None:
+        return [f"{name}: a gate ends inside the diffusion instead of crossing it"]
+
+    findings = []
+    gates.sort(key=lambda gate: gate.along(axis))
+    if len(gates) != expected:
+        findings.append(f"{name} is crossed by {len(gates)} gates, expected {expected} "
+                        f"({active} active, {dummies} {'dummy' if dummies == 1 else 'dummies'} at each end)")
+    low, high = strip.across(axis)
+    if high - low != params["width"]:
+        findings.append(f"{name} is {high - low} nm wide, expected {params['width']} nm")
+    lengths = [gate.along(axis)[1] - gate.along(axis)[0] for gate in gates]
+    wrong = [gate for gate, length in zip(gates, lengths) if length != params["length"]]
+    if wrong:
+        findings.append(f"{name}: {len(wrong)} gates are not {params['length']} nm long "
+                        f"(the first at {where(wrong[0])})")
+    starts = [gate.along(axis)[0] for gate in gates]
+    pitches = [after - before for before, after in zip(starts, starts[1:])]
+    if len(set(pitches)) > 1:
+        findings.append(f"{name}: gates are not on one pitch (from {min(pitches)} to {max(pitches)} nm)")
+
+    # a missing end gate shows as extra diffusion at that end
+    low, high = strip.along(axis)
+    first, last = gates[0].along(axis)[0] - low, high - gates[-1].along(axis)[1]
+    if first != last:
+        ends = end_names(axis)
+        end = ends[0] if first > last else ends[1]
+        findings.append(f"{name}: gap at the {end} end (first gate {first} nm in from the {ends[0]} end, "
+                        f"last gate {last} nm in from the {ends[1]} end)")
+    return findings
+
+
+def check_rows(layout, kit, primitive, params):
+    poly = layout.shapes("poly")
+    findings = []
+    strips = sorted(gdstk.boolean(layout.shapes("active"), [], "or"), key=lambda polygon: box(polygon))
+    for polygon in strips:
+        strip = box(polygon)
+        if abs(polygon.area() - strip.area) > 1:
+            findings.append(f"diffusion strip at {where(strip)} is not a rectangle")
+            continue
+        findings += check_strip(strip, poly, primitive, params)
+    return findings
+
+
+CHECKS = {"mos": (check_ring, check_rows), "current_mirror": (check_ring, check_rows)}
+
+
+def check_cell(path, name, kit, primitive, params):
+    """the findings of one built cell"""
+    if primitive not in CHECKS:
+        return [f"primitive '{primitive}' has no structure check"]
+    try:
+        layout = Layout(path, name, kit)
+    except Finding as error:
+        return [str(error)]
+    findings = []
+    for check in CHECKS[primitive]:
+        try:
+            findings += check(layout, kit, primitive, params)
+        except Finding as error:
+            findings.append(str(error))
+        except KeyError as error:
+            findings.append(f"the sweep gives no parameter {error} for a {primitive}")
+    return findings
+
+
+def gather(paths, points):
+    """GDS files to check, and a finding for every path or sweep cell that is missing"""
+    files, findings = [], []
+    for path in map(Path, paths):
+        if path.is_dir():
+            found = sorted(path.glob("*.gds"))
+            stems = {file.stem for file in found}
+            findings += [f"{name}: no GDS in {path}" for name in points if name not in stems]
+            files += found
+        elif path.is_file():
+            files.append(path)
+        else:
+            findings.append(f"{path}: no such file or folder")
+    return files, findings
+
+
+def run(kit_name, paths, out=None):
+    """print every finding; the number of findings and of cells checked"""
+    out = out or sys.stdout
+    kit = kits.load(kit_name)
+    points = library.sweep(kit_name)
+    files, findings = gather(paths, points)
+    for finding in findings:
+        print(finding, file=out)
+    checked = 0
+    for path in files:
+        name = path.stem
+        if name not in points:
+            found = [f"{name}: {path} is not a cell of the {kit_name} sweep"]
+        else:
+            checked += 1
+            found = [f"{name}: {text}" for text in check_cell(path, name, kit, *points[name])]
+        for finding in found:
+            print(finding, file=out)
+        findings += found
+    return len(findings), checked
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jarlay.structure",
+                                     description="check guard rings and MOS rows of built GDS cells")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("paths", nargs="+", metavar="PATH", help="GDS files, or folders holding them")
+    args = parser.parse_args(argv)
+    try:
+        count, checked = run(args.kit, args.paths)
+    except kits.KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except KeyError as error:
+        print(f"error: {error.args[0]}", file=sys.stderr)
+        return 2
+    if count:
+        print(f"structure: {count} findings in {checked} cells of kit {args.kit}", file=sys.stderr)
+        return 1
+    print(f"structure: {checked} cells of kit {args.kit} checked, no finding")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

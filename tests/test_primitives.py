@@ -1,0 +1,329 @@
+import re
+from collections import defaultdict
+from dataclasses import dataclass
+
+import gdstk
+import numpy as np
+import pytest
+from scipy.sparse import coo_matrix
+from scipy.sparse.csgraph import connected_components
+
+from jarlay import library, views
+from jarlay.primitives.guard_ring import guard_ring
+
+SWEEP = library.sweep("sky130")
+MIRRORS = [name for name, (primitive, _) in SWEEP.items() if primitive == "current_mirror"]
+NMOS_MIN_WIDTH = ('model = "sky130_fd_pr__nfet_01v8"\nparams = { width = "W", length = "L", fingers = "nf" }\n'
+                  'unit = ""\nw_min_um = 0.42')
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("views")
+    assert views.main(["--kit", "sky130", "--out", str(out)]) == 0
+    return out / "sky130"
+
+
+def files(folder):
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+# bad parameters
+
+def mos_params(**changes):
+    return dict(dict(type="n", width=420, length=150, fingers=2, dummies=1, top="metal2"), **changes)
+
+
+def mirror_params(**changes):
+    return dict(dict(type="n", width=1000, length=1000, fingers=2, ratio=2, dummies=1, top="metal2"), **changes)
+
+
+@pytest.mark.parametrize("primitive, params, message", [
+    ("mos", mos_params(length=100), r"length 100 nm is below .* \(rule poly\.1a\)"),
+    ("mos", mos_params(length=152), r"length 152 nm is off the 5 nm manufacturing grid"),
+    ("mos", mos_params(fingers=0), r"fingers must be a whole number of at least 1, not 0"),
+    ("mos", mos_params(width=423), r"finger width 423 nm is off the 5 nm manufacturing grid"),
+    ("mos", mos_params(width=400), r"finger width 400 nm is below .* \(rule difftap\.2\)"),
+    ("mos", mos_params(ring_width=245), r"ring width 245 nm is below 250 nm.*\(rule licon\.5a\)"),
+    ("current_mirror", mirror_params(ratio=0), r"ratio 0 is not a whole number .* from 1 to 8"),
+    ("current_mirror", mirror_params(ratio=9), r"ratio 9 is not a whole number .* from 1 to 8"),
+    ("current_mirror", mirror_params(ratio=2.5), r"ratio 2.5 is not a whole number .* from 1 to 8"),
+    ("current_mirror", mirror_params(fingers=3), r"fingers per unit 3 must be even"),
+    ("current_mirror", mirror_params(fingers=0), r"fingers per unit 0 must be even"),
+    ("current_mirror", mirror_params(length=100), r"length 100 nm is below .* \(rule poly\.1a\)"),
+    ("current_mirror", mirror_params(ring_width=200), r"ring width 200 nm is below 250 nm"),
+], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",
+        "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring"])
+def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, primitive, params, message):
+    monkeypatch.setattr(library, "sweep", lambda kit: {"bad": (primitive, params)})
+    assert views.main(["--kit", "sky130", "--out", str(tmp_path)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert files(tmp_path) == []
+
+
+@pytest.mark.parametrize("edit", [
+    (NMOS_MIN_WIDTH, NMOS_MIN_WIDTH.replace("0.42", "0.5")),
+    ('"difftap.2" = { um = 0.42,', '"difftap.2" = { um = 0.5,'),
+], ids=["device minimum", "rule minimum"])
+def test_greater_width_minimum_holds(edited_kit, tmp_path, edit):
+    kit = edited_kit(edit)
+    with pytest.raises(ValueError, match="finger width 450 nm is below"):
+        views.write_views(*library.build(kit, "narrow", "mos", mos_params(width=450)), tmp_path / "narrow")
+    assert files(tmp_path / "narrow") == []
+    views.write_views(*library.build(kit, "wide", "mos", mos_params(width=500)), tmp_path / "wide")
+    assert len(files(tmp_path / "wide")) == 3
+
+
+@pytest.mark.parametrize("edit, smallest, rule", [
+    ((), 250, "licon.5a"),
+    ((('"m1.4" = { um = 0.03,', '"m1.4" = { um = 0.07,'),), 310, "m1.4"),
+], ids=["contact sets it", "metal1 sets it"])
+def test_greater_ring_minimum_holds(edited_kit, edit, smallest, rule):
+    # contact in tap: 170 + 2 * 40 (licon.5a); mcon in metal1: 170 + 2 * 30 (m1.4), or 2 * 70 once m1.4 is raised
+    kit = edited_kit(*edit)
+    with pytest.raises(ValueError, match=rf"ring width {smallest - 5} nm is below {smallest} nm.*\(rule {rule}\)"):
+        guard_ring(kit, "substrate", 2000, 2000, smallest - 5)
+    guard_ring(kit, "substrate", 2000, 2000, smallest)
+
+
+@pytest.mark.parametrize("kind", ["substrate", "nwell"])
+@pytest.mark.parametrize("width, height", [(545, 2000), (2000, 545)])
+def test_ring_hole_too_small(sky130, kind, width, height):
+    # one mcon on a side run needs 190 + 170 + 190 nm (ct.2), more than the tap space (difftap.3)
+    with pytest.raises(ValueError, match=r"below 550 nm on a side \(rule ct\.2\)"):
+        guard_ring(sky130, kind, width, height, 290)
+    guard_ring(sky130, kind, 550, 550, 290)
+
+
+def test_ring_hole_tap_space_sets_it(edited_kit):
+    kit = edited_kit(('"difftap.3" = { um = 0.27,', '"difftap.3" = { um = 0.6,'))
+    with pytest.raises(ValueError, match=r"below 600 nm on a side \(rule difftap\.3\)"):
+        guard_ring(kit, "substrate", 595, 2000, 290)
+    guard_ring(kit, "substrate", 600, 600, 290)
+
+
+# reading the drawing
+
+def nm(value):
+    return round(value * 1000)
+
+
+def overlapping(a, b, closed):
+    a, b = np.asarray(a).reshape(-1, 4)[:, None, :], np.asarray(b).reshape(-1, 4)[None, :, :]
+    if closed:
+        return ((a[..., 0] <= b[..., 2]) & (b[..., 0] <= a[..., 2]) & (a[..., 1] <= b[..., 3])
+                & (b[..., 1] <= a[..., 3]))
+    return (a[..., 0] < b[..., 2]) & (b[..., 0] < a[..., 2]) & (a[..., 1] < b[..., 3]) & (b[..., 1] < a[..., 3])
+
+
+@dataclass
+class Gate:
+    rect: tuple
+    net: str
+    sides: frozenset
+
+
+class Drawing:
+    """the top cell of one GDS by kit layer in nm, joined into nets through its cuts and named by its labels"""
+
+    def __init__(self, kit, path):
+        (self.top,) = gdstk.read_gds(str(path)).top_level()
+        drawing = {layer.gds: name for name, layer in kit.layers.items()}
+        pins = {layer.pin: name for name, layer in kit.layers.items() if layer.pin}
+        self.rects, self.pins = defaultdict(list), defaultdict(list)
+        for polygon in self.top.get_polygons():
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            rect = (nm(x0), nm(y0), nm(x1), nm(y1))
+            assert round(polygon.area() * 1e6) == (rect[2] - rect[0]) * (rect[3] - rect[1]), "not a rectangle"
+            pair = (polygon.layer, polygon.datatype)
+            if pair in drawing:
+                self.rects[drawing[pair]].append(rect)
+            elif pair in pins:
+                self.pins[pins[pair]].append(rect)
+        self.connect(kit)
+        self.label(kit)
+
+    def connect(self, kit):
+        conductors = ["poly"] + kit.conductors
+        joins = [("contact", "poly", kit.conductors[0])]
+        joins += [(cut, kit.conductors[index], kit.conductors[index + 1]) for index, cut in enumerate(kit.cuts)]
+        self.nodes, first = [], {}
+        for layer in conductors + [cut for cut, _, _ in joins]:
+            first[layer] = len(self.nodes)
+            self.nodes += [(layer, rect) for rect in self.rects.get(layer, [])]
+        rows, columns = [], []
+
+        def join(a_layer, b_layer, closed):
+            a, b = self.rects.get(a_layer, []), self.rects.get(b_layer, [])
+            if a and b:
+                i, j = np.nonzero(overlapping(a, b, closed))
+                rows.extend(i + first[a_layer])
+                columns.extend(j + first[b_layer])
+
+        for layer in conductors:
+            join(layer, layer, True)
+        for cut, below, above in joins:
+            join(cut, below, False)
+            join(cut, above, False)
+        count = len(self.nodes)
+        graph = coo_matrix((np.ones(len(rows)), (rows, columns)), shape=(count, count))
+        _, self.component = connected_components(graph, directed=False)
+        self.first = first
+
+    def net_of(self, layer, rect):
+        rects = self.rects[layer]
+        hits = np.nonzero(overlapping(rect, rects, False)[0])[0]
+        assert len(hits), f"nothing on {layer} under {rect}"
+        return self.component[self.first[layer] + hits[0]]
+
+    def label(self, kit):
+        self.names, self.labels = defaultdict(set), []
+        by_pair = {layer.label: name for name, layer in kit.layers.items() if layer.label}
+        for label in self.top.labels:
+            layer = by_pair[(label.layer, label.texttype)]
+            x, y = nm(label.origin[0]), nm(label.origin[1])
+            hits = np.nonzero(overlapping((x, y, x, y), self.rects[layer], True)[0])[0]
+            self.labels.append((label.text, layer, (x, y), len(hits) > 0))
+            for hit in hits:
+                self.names[self.component[self.first[layer] + hit]].add(label.text)
+
+    def name(self, component):
+        names = self.names.get(component, set())
+        assert len(names) == 1, f"net with labels {sorted(names)}"
+        return next(iter(names))
+
+    def gates(self):
+        """every poly gate crossing active, with its gate net and the nets of its two diffusion columns"""
+        (active,) = self.rects["active"]
+        crossings = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in self.rects["poly"]],
+                                  [gdstk.rectangle(active[:2], active[2:])], "and")
+        contacts = [c for c in self.rects["contact"] if overlapping(c, active, False)[0, 0]]
+        found = []
+        for polygon in crossings:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            rect = tuple(int(v) for v in (x0, y0, x1, y1))
+            assert (rect[1], rect[3]) == (active[1], active[3]), f"gate {rect} stops inside the diffusion"
+            left = max(c[2] for c in contacts if c[2] <= rect[0])
+            right = min(c[0] for c in contacts if c[0] >= rect[2])
+            sides = {self.name(self.net_of("contact", c)) for c in contacts if c[2] == left or c[0] == right}
+            found.append(Gate(rect, self.name(self.net_of("poly", rect)), frozenset(sides)))
+        return sorted(found, key=lambda gate: gate.rect)
+
+
+@pytest.fixture(scope="module")
+def drawings(built, sky130):
+    cache = {}
+
+    def read(name):
+        if name not in cache:
+            cache[name] = Drawing(sky130, built / "gds" / f"{name}.gds")
+        return cache[name]
+
+    return read
+
+
+def subckt(path):
+    ports, devices = None, []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            ports = words[2:]
+        elif words and words[0].startswith("X"):
+            devices.append((words[1:5], words[5], dict(word.split("=") for word in words[6:])))
+    return ports, devices
+
+
+def lef_pins(text):
+    width, height = re.search(r"^  SIZE ([\d.]+) BY ([\d.]+) ;$", text, re.M).groups()
+    pins = {}
+    for name, body in re.findall(r"^  PIN (\S+)$(.*?)^  END \1$", text, re.M | re.S):
+        pins[name] = [(layer, tuple(nm(float(v)) for v in rect))
+                      for layer, *rect in re.findall(r"LAYER (\S+) ;\s+RECT (\S+) (\S+) (\S+) (\S+) ;", body)]
+    return (nm(float(width)), nm(float(height))), pins
+
+
+# views against the drawing
+
+@pytest.mark.parametrize("name", SWEEP)
+def test_lef_size_and_pins_match_gds(built, drawings, sky130, name):
+    drawing = drawings(name)
+    (x0, y0), (x1, y1) = drawing.top.bounding_box()
+    assert (nm(x0), nm(y0)) == (0, 0)
+    size, pins = lef_pins((built / "lef" / f"{name}.lef").read_text())
+    assert size == (nm(x1), nm(y1))
+
+    ports, _ = subckt(built / "spice" / f"{name}.spice")
+    assert sorted(pins) == sorted(ports)
+    by_lef = {layer.lef: layer.name for layer in sky130.layers.values() if layer.lef}
+    for port in ports:
+        assert pins[port], f"{port} has no PIN rectangle"
+        for lef_layer, rect in pins[port]:
+            layer = by_lef[lef_layer]
+            uncovered = gdstk.boolean(gdstk.rectangle(rect[:2], rect[2:]),
+                                      [gdstk.rectangle(r[:2], r[2:]) for r in drawing.rects[layer]], "not")
+            assert sum(p.area() for p in uncovered) < 1e-9, f"PIN {port} on {lef_layer} is not all drawn metal"
+            assert rect in drawing.pins[layer], f"PIN {port} has no pin shape on {layer}"
+        labels = [(layer, found) for text, layer, _, found in drawing.labels if text == port]
+        assert labels and all(found for _, found in labels), f"{port} is not labelled over its metal"
+        assert {layer for layer, _ in labels} <= {by_lef[lef_layer] for lef_layer, _ in pins[port]}
+
+
+@pytest.mark.parametrize("name", SWEEP)
+def test_labels_sit_on_the_grid(drawings, sky130, name):
+    grid = sky130.grid
+    off = [(text, point) for text, _, point, _ in drawings(name).labels if point[0] % grid or point[1] % grid]
+    assert off == []
+
+
+def drawn_devices(drawing):
+    devices = defaultdict(lambda: [0, 0, set()])
+    for gate in drawing.gates():
+        entry = devices[(gate.net, gate.sides)]
+        entry[0] += 1
+        entry[1] += gate.rect[3] - gate.rect[1]
+        entry[2].add(gate.rect[2] - gate.rect[0])
+    return {key: (count, width, sorted(lengths)) for key, (count, width, lengths) in devices.items()}
+
+
+def written_devices(path, kit, kind):
+    devices = defaultdict(lambda: [0, 0, set()])
+    _, lines = subckt(path)
+    for (drain, gate, source, body), model, params in lines:
+        assert model == kit.device(kind)["model"] and body == "b"
+        entry = devices[(gate, frozenset((drain, source)))]
+        entry[0] += int(params["nf"])
+        entry[1] += nm(float(params["W"]))
+        entry[2].add(nm(float(params["L"])))
+    return {key: (count, width, sorted(lengths)) for key, (count, width, lengths) in devices.items()}
+
+
+@pytest.mark.parametrize("name", SWEEP)
+def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name):
+    # gates are grouped by gate net and the nets of their two columns, so dummies stay apart from the device
+    _, params = SWEEP[name]
+    kind = {"n": "nmos", "p": "pmos"}[params["type"]]
+    drawn = drawn_devices(drawings(name))
+    assert drawn == written_devices(built / "spice" / f"{name}.spice", sky130, kind)
+    dummies = sum(count for (gate, _), (count, _, _) in drawn.items() if gate == "b")
+    assert dummies == 2 * params["dummies"]
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_mirror_ratio_from_drain_columns(drawings, name):
+    # an active gate belongs to the output when one of its columns reaches the out label, to the reference
+    # when one reaches the ref label
+    _, params = SWEEP[name]
+    gates = [gate for gate in drawings(name).gates() if gate.net == "ref"]
+    out = sum("out" in gate.sides for gate in gates)
+    ref = sum("ref" in gate.sides for gate in gates)
+    assert out + ref == len(gates)
+    assert (out, ref) == (params["ratio"] * 2 * params["fingers"], 2 * params["fingers"])
+    assert out / ref == params["ratio"]
+
+
+def test_mos_reads_its_own_fingers(drawings):
+    # the reader itself: one finger between one dummy at each end
+    gates = drawings("mos_n_w0p42_l0p15_f1_d1_m2").gates()
+    assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["s"]), ("g", ["d", "s"]), ("b", ["d"])]
+    assert {gate.rect[3] - gate.rect[1] for gate in gates} == {420}
+    assert {gate.rect[2] - gate.rect[0] for gate in gates} == {150}
