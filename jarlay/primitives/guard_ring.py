@@ -59,10 +59,10 @@ def draw_ring(cell, kit, kind, inner, width):
             cut_array(cell, kit, "cut0", band, kit.rule("cut0.above_enclosure_end"), 0)
             metal = band.grow(0, cover)
         else:
-            # the side bands reach into the corner bands; their cuts keep clear of the corner cuts
+            # the side bands reach into the corner bands; their cuts start one space past the corner cuts
             band = Rect(side.x0 + inset, side.y0 - width + inset, side.x0 + inset + contact, side.y1 + width - inset)
-            cut_array(cell, kit, "contact", side_run(band, width - inset + kit.rule("contact.space")), 0, 0)
-            cut_array(cell, kit, "cut0", side_run(band, width - inset + kit.rule("cut0.space")), 0, 0)
+            cut_array(cell, kit, "contact", side_run(band, contact + kit.rule("contact.space")), 0, 0)
+            cut_array(cell, kit, "cut0", side_run(band, contact + kit.rule("cut0.space")), 0, 0)
             metal = band.grow(cover, 0)
         cell.add_rect(first, band)
         cell.add_rect("metal1", metal)
