@@ -1,0 +1,154 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jarlay.library import sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/devices_sky130.toml"
+DECK = ROOT / "benches" / "mirror.sp"
+CELL = "current_mirror_n_w1_l1_f2_r2_d2_m3"
+FIGURE = "error_n2"
+DENSITY = 10e-6
+STEP = 0.3
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
+
+
+def read_figures(text):
+    """every 'name = number' line as {name: [values]}; any other value after 'name =' is an error"""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        if not match:
+            continue
+        value = match[2].strip()
+        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
+            raise ValueError(f"figure {match[1]} has no number: {line!r}")
+        figures.setdefault(match[1].lower(), []).append(float(value))
+    return figures
+
+
+def one_figure(figures, name):
+    values = figures.get(name)
+    if not values:
+        raise KeyError(f"no line '{name} = number' (only {', '.join(figures) or 'none'})")
+    if len(values) != 1:
+        raise ValueError(f"{name} printed {len(values)} times")
+    return values[0]
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not on PATH"
+    return path
+
+
+def mirror_sizes(cell):
+    primitive, params = sweep("sky130")[cell]
+    assert primitive == "current_mirror"
+    reference_um = params["width"] * params["fingers"] * 2 / 1000
+    return reference_um, params["length"] / 1000, params["fingers"] * 2, params["ratio"]
+
+
+def bare_pair_error(tmp_path):
+    """two bare kit nfets at the cell's sizes and bias, run by ngspice alone"""
+    reference_um, length_um, fingers, ratio = mirror_sizes(CELL)
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert library.is_file(), f"no kit models at {library}"
+    model = "msky130_fd_pr__nfet_01v8"
+    deck = f"""bare nfet pair at the mirror's bias
+.lib {library} tt
+.temp 27
+Iref 0 ref {reference_um * DENSITY:.6e}
+Xreference ref ref 0 0 sky130_fd_pr__nfet_01v8 W={reference_um:g} L={length_um:g} nf={fingers}
+Xoutput out ref 0 0 sky130_fd_pr__nfet_01v8 W={reference_um * ratio:g} L={length_um:g} nf={fingers * ratio}
+Bout out 0 V=v(ref)+{STEP}
+.control
+op
+let pair_error = 100 * (@m.xoutput.{model}[id] / ({ratio} * @m.xreference.{model}[id]) - 1)
+let reference_current = @m.xreference.{model}[id]
+print pair_error reference_current
+.endc
+.end
+"""
+    (tmp_path / "pair.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    done = subprocess.run([tool("ngspice"), "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*(error|fatal)\b", log), log[-2000:]
+    figures = read_figures(done.stdout)
+    assert one_figure(figures, "reference_current") == pytest.approx(reference_um * DENSITY, rel=1e-4)
+    return one_figure(figures, "pair_error")
+
+
+def bench_figures(step):
+    """the bench's figures on the schematic netlists at tt, with every output held step above its reference"""
+    done = subprocess.run([tool("signoff"), "sim", CONFIG, "mirror", "--corner", "tt", "--schematic", "--samples", "0",
+                           "--at", f"step={step}"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    # at a large step the ratio row is missed, so exit 1 is expected
+    assert done.returncode in (0, 1), output
+    assert "runs failed" not in output and "not measured" not in output, output
+    folder = re.search(r"runs in (\S+)", output)
+    assert folder, output
+    logs = sorted((ROOT / folder[1] / "mirror").glob("tt*step*/run.log"))
+    assert len(logs) == 1, f"expected one run log for the step, found {logs}"
+    return read_figures(logs[0].read_text(errors="replace"))
+
+
+def test_reader_takes_numbers():
+    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nerror_n2 = 2.0743e+00\nvref_n2 = .88\nerror_n2 = -1e-3\n"
+    assert read_figures(text) == {"error_n2": [2.0743, -0.001], "vref_n2": [0.88]}
+
+
+@pytest.mark.parametrize("line", ["error_n2 = ", "error_n2 = 2.07x", "error_n2 = nan", "error_n2 = 1.0, 2.0",
+                                  "error_n2 = failed", "error_n2 = 1.2.3", "error_n2 = inf"])
+def test_reader_rejects_garbled(line):
+    with pytest.raises(ValueError):
+        read_figures(f"No. of Data Rows : 1\n{line}\n")
+
+
+def test_reader_wants_one_value():
+    with pytest.raises(KeyError):
+        one_figure(read_figures("vref_n2 = 0.88\n"), "error_n2")
+    with pytest.raises(ValueError):
+        one_figure(read_figures("error_n2 = 1\nerror_n2 = 2\n"), "error_n2")
+
+
+def test_deck_holds_every_mirror():
+    deck = DECK.read_text()
+    density = re.search(r"(?m)^\.param density=(\S+)", deck)
+    assert density and density[1] == "10u"
+    for cell in (name for name in sweep("sky130") if name.startswith("current_mirror_")):
+        instance = re.search(rf"(?m)^X(\w+) (\S+) (\S+) (\S+) (\S+) {cell}$", deck)
+        assert instance, f"{cell} is not in {DECK.name}"
+        suffix, reference_node = instance[1], instance[2]
+        reference_um, _, _, ratio = mirror_sizes(cell)
+        source = re.search(rf"(?m)^Iref_{suffix} .*\{{(\S+)\*density\}}$", deck)
+        assert source and float(source[1]) == pytest.approx(reference_um), f"{cell}: reference current"
+        assert reference_node in source[0].split()[1:3]
+        error = re.search(rf"(?m)^let error_{suffix} = .*/ \((\d+) \* i\(vsense_{suffix}\)\)", deck)
+        assert error and int(error[1]) == ratio, f"{cell}: ratio in error_{suffix}"
+
+
+def test_bench_matches_bare_pair(tmp_path):
+    expected = bare_pair_error(tmp_path)
+    # the step must make the error large, so that a doubled or flipped figure shows
+    assert expected > 1.0, f"bare pair error {expected:.4g} % is too small to compare"
+
+    figures = bench_figures(STEP)
+    measured = one_figure(figures, FIGURE)
+    assert measured == pytest.approx(expected, rel=0.1), f"bench {measured:.5g} %, bare pair {expected:.5g} %"
+    judged = figures.get("ratio_error_pct", [])
+    assert len(judged) == 6, f"ratio_error_pct printed {len(judged)} times, not once per mirror"
+    assert measured in judged
