@@ -31,8 +31,9 @@ signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: venv
+	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
 	$(PY) -m pytest -q
-	@for kit in $(KITS); do $(MAKE) --no-print-directory views structure KIT=$$kit || exit 1; done
+	@for kit in $(KITS); do $(MAKE) --no-print-directory structure KIT=$$kit || exit 1; done
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; grep -v '^#' signoff/pending | grep -v '^$$'; exit $$status
 

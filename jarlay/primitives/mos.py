@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 from ..circuit import Subckt
 from ..layout import Cell, Rect
 from .guard_ring import draw_ring
-from .via_stack import cut_array, draw_stack, enclosures
+from .via_stack import cut_array, cut_count, draw_stack
 
 TYPES = {"n": "nmos", "p": "pmos"}
 RING = {"nmos": "substrate", "pmos": "nwell"}
@@ -156,8 +156,17 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
                       kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure"))
     below = kit.rule("contact.active_enclosure")
     cover = kit.rule("cut1.above_enclosure")
-    for centre, net in zip(centres, nets):
+    # an end column serves one active finger where an inner one serves two, so it gets half the contacts
+    # to keep the source drop of the end fingers equal to the others'
+    full, _, space = cut_count(kit, "contact", width, below)
+    half_count = (full + 1) // 2
+    half_height = half_count * contact + (half_count - 1) * space + 2 * below
+    ends = (dummies, dummies + fingers) if fingers > 1 else ()
+    for index, (centre, net) in enumerate(zip(centres, nets)):
         column = Rect(centre - contact // 2, 0, centre + contact // 2, width)
+        if index in ends:
+            y0 = (width - half_height) // 2 // kit.grid * kit.grid
+            column = Rect(column.x0, y0, column.x1, y0 + half_height)
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
         strip(cell, kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end))

@@ -46,7 +46,7 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 0.185 0.185 0.355 6.530 ;
       RECT 0.860 1.725 1.030 2.735 ;
       RECT 2.140 1.725 2.310 2.735 ;
-      RECT 3.420 1.725 3.590 2.735 ;
+      RECT 3.420 1.895 3.590 2.565 ;
       RECT 4.620 1.325 17.750 1.495 ;
       RECT 4.700 1.725 4.870 2.735 ;
       RECT 5.980 1.725 6.150 2.735 ;
@@ -59,7 +59,7 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 14.940 1.725 15.110 2.735 ;
       RECT 16.220 1.725 16.390 2.735 ;
       RECT 17.500 1.725 17.670 2.735 ;
-      RECT 18.780 1.725 18.950 2.735 ;
+      RECT 18.780 1.895 18.950 2.565 ;
       RECT 19.340 0.785 22.675 0.955 ;
       RECT 20.060 1.725 20.230 2.735 ;
       RECT 21.340 1.725 21.510 2.735 ;
@@ -69,7 +69,7 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 0.155 0.185 0.385 6.530 ;
       RECT 0.815 1.905 1.075 6.030 ;
       RECT 2.095 1.905 2.355 6.030 ;
-      RECT 3.375 1.905 3.635 6.030 ;
+      RECT 3.375 2.085 3.635 6.030 ;
       RECT 4.620 1.280 22.115 1.540 ;
       RECT 4.655 1.905 4.915 4.930 ;
       RECT 5.935 1.905 6.195 6.030 ;
@@ -82,7 +82,7 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 14.895 1.905 15.155 4.930 ;
       RECT 16.175 1.905 16.435 6.030 ;
       RECT 17.455 1.905 17.715 4.930 ;
-      RECT 18.735 1.905 18.995 6.030 ;
+      RECT 18.735 2.085 18.995 6.030 ;
       RECT 20.015 1.905 20.275 6.030 ;
       RECT 21.295 1.905 21.555 6.030 ;
       RECT 22.415 0.185 22.645 6.530 ;

@@ -46,7 +46,7 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 0.185 0.185 0.355 8.730 ;
       RECT 0.860 1.715 1.030 3.745 ;
       RECT 1.640 1.715 1.810 3.745 ;
-      RECT 2.420 1.715 2.590 3.745 ;
+      RECT 2.420 2.225 2.590 3.235 ;
       RECT 3.120 1.325 17.490 1.495 ;
       RECT 3.200 1.715 3.370 3.745 ;
       RECT 3.980 1.715 4.150 3.745 ;
@@ -67,7 +67,7 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 15.680 1.715 15.850 3.745 ;
       RECT 16.460 1.715 16.630 3.745 ;
       RECT 17.240 1.715 17.410 3.745 ;
-      RECT 18.020 1.715 18.190 3.745 ;
+      RECT 18.020 2.225 18.190 3.235 ;
       RECT 18.330 0.785 20.915 0.955 ;
       RECT 18.800 1.715 18.970 3.745 ;
       RECT 19.580 1.715 19.750 3.745 ;
@@ -77,7 +77,7 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 0.155 0.185 0.385 8.730 ;
       RECT 0.815 1.865 1.075 8.230 ;
       RECT 1.595 1.865 1.855 8.230 ;
-      RECT 2.375 1.865 2.635 8.230 ;
+      RECT 2.375 2.405 2.635 8.230 ;
       RECT 3.120 1.280 20.355 1.540 ;
       RECT 3.155 1.865 3.415 6.730 ;
       RECT 3.935 1.865 4.195 8.230 ;
@@ -98,7 +98,7 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 15.635 1.865 15.895 6.730 ;
       RECT 16.415 1.865 16.675 8.230 ;
       RECT 17.195 1.865 17.455 6.730 ;
-      RECT 17.975 1.865 18.235 8.230 ;
+      RECT 17.975 2.405 18.235 8.230 ;
       RECT 18.755 1.865 19.015 8.230 ;
       RECT 19.535 1.865 19.795 8.230 ;
       RECT 20.655 0.185 20.885 8.730 ;

@@ -45,7 +45,7 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 0.180 5.195 15.050 5.365 ;
       RECT 0.240 0.240 0.410 5.365 ;
       RECT 0.915 1.780 1.085 2.790 ;
-      RECT 2.195 1.780 2.365 2.790 ;
+      RECT 2.195 1.950 2.365 2.620 ;
       RECT 3.395 1.380 11.405 1.550 ;
       RECT 3.475 1.780 3.645 2.790 ;
       RECT 4.755 1.780 4.925 2.790 ;
@@ -54,7 +54,7 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 8.595 1.780 8.765 2.790 ;
       RECT 9.875 1.780 10.045 2.790 ;
       RECT 11.155 1.780 11.325 2.790 ;
-      RECT 12.435 1.780 12.605 2.790 ;
+      RECT 12.435 1.950 12.605 2.620 ;
       RECT 12.995 0.840 15.050 1.010 ;
       RECT 13.715 1.780 13.885 2.790 ;
       RECT 14.820 0.240 14.990 5.365 ;
@@ -62,7 +62,7 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 0.180 5.165 15.050 5.395 ;
       RECT 0.210 0.240 0.440 5.365 ;
       RECT 0.870 1.960 1.130 4.865 ;
-      RECT 2.150 1.960 2.410 4.865 ;
+      RECT 2.150 2.140 2.410 4.865 ;
       RECT 3.395 1.335 14.490 1.595 ;
       RECT 3.430 1.960 3.690 4.225 ;
       RECT 4.710 1.960 4.970 4.865 ;
@@ -71,7 +71,7 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 8.550 1.960 8.810 3.585 ;
       RECT 9.830 1.960 10.090 4.865 ;
       RECT 11.110 1.960 11.370 4.225 ;
-      RECT 12.390 1.960 12.650 4.865 ;
+      RECT 12.390 2.140 12.650 4.865 ;
       RECT 13.670 1.960 13.930 4.865 ;
       RECT 14.790 0.240 15.020 5.365 ;
     LAYER met2 ;

@@ -46,7 +46,7 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 0.240 0.240 0.410 6.585 ;
       RECT 0.915 1.780 1.085 2.790 ;
       RECT 2.195 1.780 2.365 2.790 ;
-      RECT 3.475 1.780 3.645 2.790 ;
+      RECT 3.475 1.950 3.645 2.620 ;
       RECT 4.675 1.380 17.805 1.550 ;
       RECT 4.755 1.780 4.925 2.790 ;
       RECT 6.035 1.780 6.205 2.790 ;
@@ -59,7 +59,7 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 14.995 1.780 15.165 2.790 ;
       RECT 16.275 1.780 16.445 2.790 ;
       RECT 17.555 1.780 17.725 2.790 ;
-      RECT 18.835 1.780 19.005 2.790 ;
+      RECT 18.835 1.950 19.005 2.620 ;
       RECT 19.395 0.840 22.730 1.010 ;
       RECT 20.115 1.780 20.285 2.790 ;
       RECT 21.395 1.780 21.565 2.790 ;
@@ -69,7 +69,7 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 0.210 0.240 0.440 6.585 ;
       RECT 0.870 1.960 1.130 6.085 ;
       RECT 2.150 1.960 2.410 6.085 ;
-      RECT 3.430 1.960 3.690 6.085 ;
+      RECT 3.430 2.140 3.690 6.085 ;
       RECT 4.675 1.335 22.170 1.595 ;
       RECT 4.710 1.960 4.970 4.985 ;
       RECT 5.990 1.960 6.250 6.085 ;
@@ -82,7 +82,7 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 14.950 1.960 15.210 4.985 ;
       RECT 16.230 1.960 16.490 6.085 ;
       RECT 17.510 1.960 17.770 4.985 ;
-      RECT 18.790 1.960 19.050 6.085 ;
+      RECT 18.790 2.140 19.050 6.085 ;
       RECT 20.070 1.960 20.330 6.085 ;
       RECT 21.350 1.960 21.610 6.085 ;
       RECT 22.470 0.240 22.700 6.585 ;

@@ -46,7 +46,7 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 0.240 0.240 0.410 8.785 ;
       RECT 0.915 1.770 1.085 3.800 ;
       RECT 1.695 1.770 1.865 3.800 ;
-      RECT 2.475 1.770 2.645 3.800 ;
+      RECT 2.475 2.280 2.645 3.290 ;
       RECT 3.175 1.380 17.545 1.550 ;
       RECT 3.255 1.770 3.425 3.800 ;
       RECT 4.035 1.770 4.205 3.800 ;
@@ -67,7 +67,7 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 15.735 1.770 15.905 3.800 ;
       RECT 16.515 1.770 16.685 3.800 ;
       RECT 17.295 1.770 17.465 3.800 ;
-      RECT 18.075 1.770 18.245 3.800 ;
+      RECT 18.075 2.280 18.245 3.290 ;
       RECT 18.385 0.840 20.970 1.010 ;
       RECT 18.855 1.770 19.025 3.800 ;
       RECT 19.635 1.770 19.805 3.800 ;
@@ -77,7 +77,7 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 0.210 0.240 0.440 8.785 ;
       RECT 0.870 1.920 1.130 8.285 ;
       RECT 1.650 1.920 1.910 8.285 ;
-      RECT 2.430 1.920 2.690 8.285 ;
+      RECT 2.430 2.460 2.690 8.285 ;
       RECT 3.175 1.335 20.410 1.595 ;
       RECT 3.210 1.920 3.470 6.785 ;
       RECT 3.990 1.920 4.250 8.285 ;
@@ -98,7 +98,7 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 15.690 1.920 15.950 6.785 ;
       RECT 16.470 1.920 16.730 8.285 ;
       RECT 17.250 1.920 17.510 6.785 ;
-      RECT 18.030 1.920 18.290 8.285 ;
+      RECT 18.030 2.460 18.290 8.285 ;
       RECT 18.810 1.920 19.070 8.285 ;
       RECT 19.590 1.920 19.850 8.285 ;
       RECT 20.710 0.240 20.940 8.785 ;

@@ -46,7 +46,7 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 0.185 0.185 0.355 10.575 ;
       RECT 2.085 2.200 2.255 6.950 ;
       RECT 3.365 2.200 3.535 6.950 ;
-      RECT 4.645 2.200 4.815 6.950 ;
+      RECT 4.645 3.390 4.815 5.760 ;
       RECT 5.845 1.670 22.815 1.840 ;
       RECT 5.925 2.200 6.095 6.950 ;
       RECT 7.205 2.200 7.375 6.950 ;
@@ -62,7 +62,7 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 20.005 2.200 20.175 6.950 ;
       RECT 21.285 2.200 21.455 6.950 ;
       RECT 22.565 2.200 22.735 6.950 ;
-      RECT 23.845 2.200 24.015 6.950 ;
+      RECT 23.845 3.390 24.015 5.760 ;
       RECT 24.405 1.130 27.310 1.300 ;
       RECT 25.125 2.200 25.295 6.950 ;
       RECT 26.405 2.200 26.575 6.950 ;
@@ -74,7 +74,7 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 0.685 1.625 22.815 1.885 ;
       RECT 2.040 2.270 2.300 10.075 ;
       RECT 3.320 2.270 3.580 10.075 ;
-      RECT 4.600 2.270 4.860 10.075 ;
+      RECT 4.600 3.530 4.860 10.075 ;
       RECT 5.880 2.270 6.140 8.575 ;
       RECT 7.160 2.270 7.420 10.075 ;
       RECT 8.440 2.270 8.700 8.575 ;
@@ -89,7 +89,7 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 19.960 2.270 20.220 10.075 ;
       RECT 21.240 2.270 21.500 8.575 ;
       RECT 22.520 2.270 22.780 10.075 ;
-      RECT 23.800 2.270 24.060 8.575 ;
+      RECT 23.800 3.530 24.060 8.575 ;
       RECT 25.080 2.270 25.340 8.575 ;
       RECT 26.360 2.270 26.620 8.575 ;
       RECT 27.050 0.185 27.280 10.575 ;

@@ -46,7 +46,7 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 0.240 0.240 0.410 10.630 ;
       RECT 2.140 2.255 2.310 7.005 ;
       RECT 3.420 2.255 3.590 7.005 ;
-      RECT 4.700 2.255 4.870 7.005 ;
+      RECT 4.700 3.445 4.870 5.815 ;
       RECT 5.900 1.725 24.150 1.895 ;
       RECT 5.980 2.255 6.150 7.005 ;
       RECT 7.260 2.255 7.430 7.005 ;
@@ -63,7 +63,7 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 21.340 2.255 21.510 7.005 ;
       RECT 22.620 2.255 22.790 7.005 ;
       RECT 23.900 2.255 24.070 7.005 ;
-      RECT 25.180 2.255 25.350 7.005 ;
+      RECT 25.180 3.445 25.350 5.815 ;
       RECT 25.740 1.185 28.645 1.355 ;
       RECT 26.460 2.255 26.630 7.005 ;
       RECT 27.740 2.255 27.910 7.005 ;
@@ -75,7 +75,7 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 0.740 1.680 24.150 1.940 ;
       RECT 2.095 2.325 2.355 10.130 ;
       RECT 3.375 2.325 3.635 10.130 ;
-      RECT 4.655 2.325 4.915 10.130 ;
+      RECT 4.655 3.585 4.915 10.130 ;
       RECT 5.935 2.325 6.195 8.630 ;
       RECT 7.215 2.325 7.475 10.130 ;
       RECT 8.495 2.325 8.755 8.630 ;
@@ -91,7 +91,7 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 21.295 2.325 21.555 8.630 ;
       RECT 22.575 2.325 22.835 10.130 ;
       RECT 23.855 2.325 24.115 8.630 ;
-      RECT 25.135 2.325 25.395 10.130 ;
+      RECT 25.135 3.585 25.395 10.130 ;
       RECT 26.415 2.325 26.675 10.130 ;
       RECT 27.695 2.325 27.955 10.130 ;
       RECT 28.385 0.240 28.615 10.630 ;
