@@ -327,3 +327,26 @@ def test_mos_reads_its_own_fingers(drawings):
     assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["s"]), ("g", ["d", "s"]), ("b", ["d"])]
     assert {gate.rect[3] - gate.rect[1] for gate in gates} == {420}
     assert {gate.rect[2] - gate.rect[0] for gate in gates} == {150}
+
+
+def contacts_per_column(cell):
+    """contacts over the diffusion, grouped by column centre"""
+    diffusion = cell.flat()["active"][0]
+    columns = defaultdict(int)
+    for cut in cell.flat()["contact"]:
+        if diffusion.contains(cut):
+            columns[cut.cx] += 1
+    return [columns[x] for x in sorted(columns)]
+
+
+@pytest.mark.parametrize("width, full, half", [(1000, 3, 2), (2000, 6, 3), (420, 1, 1)])
+def test_end_columns_get_half_the_contacts(sky130, width, full, half):
+    # one dummy at each end: columns are dummy, end, inner ..., end, dummy
+    cell, _ = library.build(sky130, "row", "mos", mos_params(width=width, fingers=4, dummies=1))
+    counts = contacts_per_column(cell)
+    assert counts == [full, half, full, full, full, half, full]
+
+
+def test_single_finger_keeps_every_contact(sky130):
+    cell, _ = library.build(sky130, "row", "mos", mos_params(width=2000, fingers=1, dummies=1))
+    assert contacts_per_column(cell) == [6, 6, 6, 6]
