@@ -1,0 +1,22 @@
+# devices_sky130 datasheet
+
+The current mirrors of the SKY130 sweep, measured by the `mirror` bench on the netlists that the sign-off extracts with parasitic resistance and capacitance (`parasitics = "rc"`). Each reference is fed 10 µA per µm of its total width and the output is held at the reference's drain voltage. The figure is the output current over the ratio times the reference current, minus one.
+
+The table was made by `signoff sim signoff/devices_sky130.toml mirror --corner tt,ss,ff --samples 0` and the sigma column by `signoff sim signoff/devices_sky130.toml mirror --corner tt` (40 mismatch samples, the sign-off's seeds), both on the layout of the commit that added this file.
+
+| Cell | Reference W / L (µm) | V(ref) at tt (V) | Error tt (%) | Error ss (%) | Error ff (%) | Sigma tt (%) |
+|---|---|---|---|---|---|---|
+| current_mirror_n_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.887 | +0.251 | +0.199 | +0.309 | 2.45 |
+| current_mirror_n_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.887 | +0.176 | +0.139 | +0.217 | 2.30 |
+| current_mirror_n_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.828 | +0.071 | +0.059 | +0.085 | 2.08 |
+| current_mirror_p_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.306 | +0.396 | +0.327 | +0.467 | 1.57 |
+| current_mirror_p_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.306 | +0.298 | +0.246 | +0.352 | 1.40 |
+| current_mirror_p_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.466 | +0.172 | +0.150 | +0.197 | 1.97 |
+
+The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being +0.467 % (pmos, ratio 1, at ff). The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. Reaching 0.5 % needs about 24 times that gate area, which is a sizing matter for the blocks.
+
+The systematic error is positive in every cell. The output units sit at both ends of the row, and a row's end source column serves one active finger where an inner column serves two. The end columns carry half the contacts of an inner column, which took the worst case from +0.634 % to +0.467 %; the remainder comes from the diffusion beside the end fingers, which is shared with the dummies. The error falls roughly as one over the ratio, because only the two end fingers gain.
+
+The extracted netlist holds each finger as its own device, so the kit's width-dependent mismatch scaling sees the finger width rather than the total, and the extracted sigma is about 1.2 times the schematic's (2.06 % for the smallest nmos mirror).
+
+A MOS row on its own carries no row of the specification: its drain current after extraction is set by the diffusion contact resistance, which no layout removes. It is judged inside the mirror, where that resistance is common to both sides.
