@@ -13,9 +13,9 @@ The table was made by `signoff sim signoff/devices_sky130.toml mirror --corner t
 | current_mirror_p_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.306 | +0.298 | +0.246 | +0.352 | 1.40 |
 | current_mirror_p_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.466 | +0.172 | +0.150 | +0.197 | 1.97 |
 
-The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being +0.467 % (pmos, ratio 1, at ff). The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. Reaching 0.5 % needs about 24 times that gate area, which is a sizing matter for the blocks.
+The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being +0.467 % (pmos, ratio 1, at ff). The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. By the usual scaling of mismatch with the square root of gate area, 0.5 % needs about 24 times that area, which is a sizing matter for the blocks.
 
-The systematic error is positive in every cell. The output units sit at both ends of the row, and a row's end source column serves one active finger where an inner column serves two. The end columns carry half the contacts of an inner column, which took the worst case from +0.634 % to +0.467 %; the remainder comes from the diffusion beside the end fingers, which is shared with the dummies. The error falls roughly as one over the ratio, because only the two end fingers gain.
+The systematic error is positive in every cell. The output units sit at both ends of the row, and a row's end source column serves one active finger where an inner column serves two. The end columns carry half the contacts of an inner column, which took the worst case from +0.634 % to +0.467 %. The rest of the error was not traced further. The error falls roughly as one over the ratio, because only the two end fingers gain.
 
 The extracted netlist holds each finger as its own device, so the kit's width-dependent mismatch scaling sees the finger width rather than the total, and the extracted sigma is about 1.2 times the schematic's (2.06 % for the smallest nmos mirror).
 
