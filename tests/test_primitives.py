@@ -49,7 +49,7 @@ def mirror_params(**changes):
     ("current_mirror", mirror_params(ratio=9), r"ratio 9 is not a whole number .* from 1 to 8"),
     ("current_mirror", mirror_params(ratio=2.5), r"ratio 2.5 is not a whole number .* from 1 to 8"),
     ("current_mirror", mirror_params(fingers=3), r"fingers per unit 3 must be even"),
-    ("current_mirror", mirror_params(fingers=0), r"fingers per unit 0 must be even"),
+    ("current_mirror", mirror_params(fingers=0), r"fingers per unit 0 must be even and at least 2"),
     ("current_mirror", mirror_params(length=100), r"length 100 nm is below .* \(rule poly\.1a\)"),
     ("current_mirror", mirror_params(ring_width=200), r"ring width 200 nm is below 250 nm"),
 ], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",

@@ -19,8 +19,8 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
         raise ValueError(f"{name}: ratio {ratio} is not a whole number of output units per reference unit "
                          f"from 1 to {MAX_RATIO}")
     if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise ValueError(f"{name}: fingers per unit {fingers} must be even, so that every unit starts and ends "
-                         f"on a shared source")
+        raise ValueError(f"{name}: fingers per unit {fingers} must be even and at least 2, so that every unit "
+                         f"starts and ends on a shared source")
     check_device(kit, name, kind, width, length, fingers, dummies)
     if top not in PAD_NM:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
