@@ -350,3 +350,15 @@ def test_end_columns_get_half_the_contacts(sky130, width, full, half):
 def test_single_finger_keeps_every_contact(sky130):
     cell, _ = library.build(sky130, "row", "mos", mos_params(width=2000, fingers=1, dummies=1))
     assert contacts_per_column(cell) == [6, 6, 6, 6]
+
+
+@pytest.mark.parametrize("primitive, params", [
+    ("mos", mos_params(width=425, length=155, fingers=1)),
+    ("mos", mos_params(width=425, length=155, fingers=3, dummies=2)),
+    ("current_mirror", mirror_params(length=155, ratio=3)),
+], ids=["one finger", "three fingers", "mirror"])
+def test_gate_length_of_an_odd_grid_count_draws(sky130, primitive, params):
+    # a 155 nm gate has its centre between grid points; every contact on it must still land on the grid
+    cell, _ = library.build(sky130, "odd", primitive, params)
+    for rects in cell.flat().values():
+        assert all(value % 5 == 0 for rect in rects for value in (rect.x0, rect.y0, rect.x1, rect.y1))

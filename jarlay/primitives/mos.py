@@ -109,7 +109,7 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
 
     # active gate bar and contacts
     if fingers == 1:
-        middle = row.gates[dummies].cx
+        middle = row.gates[dummies].cx // kit.grid * kit.grid
         places = [middle]
         spread = contact // 2 + kit.rule("contact.poly_enclosure")
         cell.add("poly", middle - spread, bar.y0, middle + spread, bar.y1)
@@ -134,7 +134,7 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
     spread = contact // 2 + kit.rule("contact.poly_enclosure")
     contacts = []
     for side, indices in (("left", range(dummies)), ("right", range(gates - dummies, gates))):
-        xs = [row.gates[index].cx for index in indices]
+        xs = [row.gates[index].cx // kit.grid * kit.grid for index in indices]
         cell.add("poly", xs[0] - spread, dummy_bar.y0, xs[-1] + spread, dummy_bar.y1)
         for x in xs:
             contacts.append(cell.add("contact", x - contact // 2, dummy_contact.y0, x + contact // 2, dummy_contact.y1))
