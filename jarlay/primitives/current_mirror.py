@@ -29,7 +29,7 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
     for unit in unit_pattern(ratio):
         columns += [unit, "s"] * (fingers // 2)
     pad = PAD_NM[top]
-    row = draw_row(cell, kit, kind, width, length, "ref", columns, dummies, ["ref", "out", "s"], (top, pad))
+    row = draw_row(cell, kit, kind, width, length, columns, dummies, ["ref", "out", "s"], (top, pad))
 
     middle = (row.diffusion.x0 + row.diffusion.x1) // 2 // kit.grid * kit.grid
     for net in ("ref", "out", "s"):

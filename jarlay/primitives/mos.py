@@ -62,17 +62,19 @@ def gate_left(kit, length, index):
     return end + index * pitch
 
 
-def strip(cell, kit, layer, rect):
-    """a first-conductor strip stretched along y until it meets its minimum area"""
+def stretched(kit, layer, rect, along_x=False):
+    """rect grown along one axis until it meets the layer's minimum area"""
     area = kit.rule(f"{layer}.area")
-    if rect.width * rect.height < area:
-        need = kit.snap_up(-(-area // rect.width) + kit.grid)
-        extra = kit.snap_up((need - rect.height + 1) // 2)
-        rect = rect.grow(0, extra)
-    return cell.add_rect(layer, rect)
+    if rect.width * rect.height >= area:
+        return rect
+    if along_x:
+        need = -(-area // rect.height) + kit.grid
+        return rect.grow(kit.snap_up((need - rect.width + 1) // 2), 0)
+    need = kit.snap_up(-(-area // rect.width) + kit.grid)
+    return rect.grow(0, kit.snap_up((need - rect.height + 1) // 2))
 
 
-def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, pad):
+def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
     """one diffusion strip, active fingers between dummies; columns holds the net of every active
     source/drain column, buses the metal2 bus order above the row (nearest first)"""
     fingers = len(columns) - 1
@@ -120,14 +122,13 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
         row.gate_contacts.append(cell.add("contact", x - contact // 2, contact_bottom, x + contact // 2, contact_top))
     li_end = kit.rule(f"{first}.contact_enclosure_end")
     strap = Rect(places[0] - contact // 2 - li_end, contact_bottom, places[-1] + contact // 2 + li_end, contact_top)
-    strap = strip_along_x(kit, first, strap)
+    strap = stretched(kit, first, strap, along_x=True)
     cell.add_rect(first, strap)
     cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
     bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
                      kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
-    middle_y = (strap.y0 + strap.y1) // 2 // kit.grid * kit.grid
-    row.gate_bus = Rect(strap.x0, middle_y - bus_height // 2 // kit.grid * kit.grid, strap.x1, 0)
-    row.gate_bus = Rect(row.gate_bus.x0, row.gate_bus.y0, row.gate_bus.x1, row.gate_bus.y0 + bus_height)
+    bus_bottom = strap.cy // kit.grid * kit.grid - bus_height // 2 // kit.grid * kit.grid
+    row.gate_bus = Rect(strap.x0, bus_bottom, strap.x1, bus_bottom + bus_height)
 
     # dummy bars, contacts and straps to the ring
     dummy_contact = Rect(0, dummy_bar.y0 + poly_end, 0, dummy_bar.y1 - poly_end)
@@ -169,7 +170,7 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
             column = Rect(column.x0, y0, column.x1, y0 + half_height)
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
-        strip(cell, kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end))
+        cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
         mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
         bus = row.buses[net]
         half = strip_width // 2 // kit.grid * kit.grid
@@ -180,15 +181,6 @@ def draw_row(cell, kit, kind, width, length, gate_net, columns, dummies, buses, 
     for net, bus in row.buses.items():
         row.buses[net] = Rect(centres[0] - strip_width, bus.y0, centres[-1] + strip_width, bus.y1)
     return row
-
-
-def strip_along_x(kit, layer, rect):
-    area = kit.rule(f"{layer}.area")
-    if rect.width * rect.height >= area:
-        return rect
-    need = -(-area // rect.height) + kit.grid
-    extra = kit.snap_up((need - rect.width + 1) // 2)
-    return rect.grow(extra, 0)
 
 
 def finish(cell, kit, kind, row, ring_width, ring_size=None):
@@ -244,7 +236,7 @@ def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_wid
     cell = Cell(name, kit)
     columns = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
     pad = PAD_NM[top]
-    row = draw_row(cell, kit, kind, width, length, "g", columns, dummies, ["d", "s"], (top, pad))
+    row = draw_row(cell, kit, kind, width, length, columns, dummies, ["d", "s"], (top, pad))
 
     # ports: source and drain pads in the middle of their buses, gate pad left of the row
     middle = (row.diffusion.x0 + row.diffusion.x1) // 2 // kit.grid * kit.grid
