@@ -152,6 +152,9 @@ class Kit:
     def snap_up(self, nm):
         return int(math.ceil(nm / self.grid) * self.grid)
 
+    def snap_down(self, nm):
+        return int(nm) // self.grid * self.grid
+
 
 def _pair(value):
     return tuple(value) if value is not None else None

@@ -188,7 +188,7 @@ def write_gds(cell, path):
         rect = port.rect
         top.add(gdstk.rectangle((rect.x0 / 1000, rect.y0 / 1000), (rect.x1 / 1000, rect.y1 / 1000),
                                 layer=layer.pin[0], datatype=layer.pin[1]))
-        x, y = rect.cx // kit.grid * kit.grid, rect.cy // kit.grid * kit.grid
+        x, y = kit.snap_down(rect.cx), kit.snap_down(rect.cy)
         top.add(gdstk.Label(port.name, (x / 1000, y / 1000), layer=layer.label[0],
                             texttype=layer.label[1]))
     for gds_cell in made.values():

@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .mos import PAD_NM, check_device, draw_row, finish, parse_type, port_stack
+from .mos import PAD_NM, bus_ports, check_device, draw_row, finish, parse_type
 from .via_stack import cut_array
 
 MAX_RATIO = 8
@@ -31,10 +31,7 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
     pad = PAD_NM[top]
     row = draw_row(cell, kit, kind, width, length, columns, dummies, ["ref", "out", "s"], (top, pad))
 
-    middle = (row.diffusion.x0 + row.diffusion.x1) // 2 // kit.grid * kit.grid
-    for net in ("ref", "out", "s"):
-        bus = row.buses[net]
-        port_stack(cell, kit, net, "metal2", top, Rect(middle - pad // 2, bus.y0, middle - pad // 2 + pad, bus.y1))
+    bus_ports(cell, kit, row, top, pad)
 
     # diode: a metal2 strap right of the row from the gate bus up to the reference bus
     strap_width = kit.rule("cut1.size") + 2 * kit.rule("cut1.above_enclosure")

@@ -48,7 +48,7 @@ def draw_ring(cell, kit, kind, inner, width):
     device = kit.device("nmos" if kind == "substrate" else "pmos")
     first = kit.conductors[0]
     contact = kit.rule("contact.size")
-    inset = (width - contact) // 2 // kit.grid * kit.grid
+    inset = kit.snap_down((width - contact) // 2)
     cover = kit.rule("cut0.above_enclosure")
     metals = []
     for index, side in enumerate(ring_sides(inner, width)):

@@ -111,7 +111,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
 
     # active gate bar and contacts
     if fingers == 1:
-        middle = row.gates[dummies].cx // kit.grid * kit.grid
+        middle = kit.snap_down(row.gates[dummies].cx)
         places = [middle]
         spread = contact // 2 + kit.rule("contact.poly_enclosure")
         cell.add("poly", middle - spread, bar.y0, middle + spread, bar.y1)
@@ -127,7 +127,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
     cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
     bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
                      kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
-    bus_bottom = strap.cy // kit.grid * kit.grid - bus_height // 2 // kit.grid * kit.grid
+    bus_bottom = kit.snap_down(strap.cy) - kit.snap_down(bus_height // 2)
     row.gate_bus = Rect(strap.x0, bus_bottom, strap.x1, bus_bottom + bus_height)
 
     # dummy bars, contacts and straps to the ring
@@ -135,7 +135,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
     spread = contact // 2 + kit.rule("contact.poly_enclosure")
     contacts = []
     for side, indices in (("left", range(dummies)), ("right", range(gates - dummies, gates))):
-        xs = [row.gates[index].cx // kit.grid * kit.grid for index in indices]
+        xs = [kit.snap_down(row.gates[index].cx) for index in indices]
         cell.add("poly", xs[0] - spread, dummy_bar.y0, xs[-1] + spread, dummy_bar.y1)
         for x in xs:
             contacts.append(cell.add("contact", x - contact // 2, dummy_contact.y0, x + contact // 2, dummy_contact.y1))
@@ -166,14 +166,14 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
     for index, (centre, net) in enumerate(zip(centres, nets)):
         column = Rect(centre - contact // 2, 0, centre + contact // 2, width)
         if index in ends:
-            y0 = (width - half_height) // 2 // kit.grid * kit.grid
+            y0 = kit.snap_down((width - half_height) // 2)
             column = Rect(column.x0, y0, column.x1, y0 + half_height)
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
         cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
         mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
         bus = row.buses[net]
-        half = strip_width // 2 // kit.grid * kit.grid
+        half = kit.snap_down(strip_width // 2)
         metal = Rect(centre - half, mcons[0].y0 - kit.rule("cut0.above_enclosure_end"), centre - half + strip_width,
                      bus.y1 - cover + kit.rule("cut1.below_enclosure_end"))
         cell.add_rect("metal1", metal)
@@ -200,8 +200,8 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
             worst = max(roles, key=kit.rule)
             raise ValueError(f"{cell.name}: ring inside {width} x {height} nm is smaller than the content and its "
                              f"clearance, {inner.width} x {inner.height} nm (rule {kit.cite(worst)})")
-        dx = (width - inner.width) // 2 // kit.grid * kit.grid
-        dy = (height - inner.height) // 2 // kit.grid * kit.grid
+        dx = kit.snap_down((width - inner.width) // 2)
+        dy = kit.snap_down((height - inner.height) // 2)
         inner = Rect(inner.x0 - dx, inner.y0 - dy, inner.x0 - dx + width, inner.y0 - dy + height)
     metals = draw_ring(cell, kit, RING[kind], inner, ring_width)
     for side, strap in row.dummy_straps:
@@ -219,6 +219,13 @@ def port_stack(cell, kit, net, bottom, top, rect):
     else:
         draw_stack(cell, kit, bottom, top, rect)
         cell.port(net, top, rect, draw=False)
+
+
+def bus_ports(cell, kit, row, top, pad):
+    """a port pad on every bus, in the middle of the row, brought up to top"""
+    middle = kit.snap_down((row.diffusion.x0 + row.diffusion.x1) // 2)
+    for net, bus in row.buses.items():
+        port_stack(cell, kit, net, "metal2", top, Rect(middle - pad // 2, bus.y0, middle - pad // 2 + pad, bus.y1))
 
 
 def parse_type(name, value):
@@ -239,10 +246,7 @@ def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_wid
     row = draw_row(cell, kit, kind, width, length, columns, dummies, ["d", "s"], (top, pad))
 
     # ports: source and drain pads in the middle of their buses, gate pad left of the row
-    middle = (row.diffusion.x0 + row.diffusion.x1) // 2 // kit.grid * kit.grid
-    for net in ("d", "s"):
-        bus = row.buses[net]
-        port_stack(cell, kit, net, "metal2", top, Rect(middle - pad // 2, bus.y0, middle - pad // 2 + pad, bus.y1))
+    bus_ports(cell, kit, row, top, pad)
     gate_pad = Rect(row.diffusion.x0 - kit.rule("metal1.space") - pad, row.gate_bus.y1 - pad,
                     row.diffusion.x0 - kit.rule("metal1.space"), row.gate_bus.y1)
     row.gate_bus = Rect(gate_pad.x0, row.gate_bus.y0, row.gate_bus.x1, row.gate_bus.y1)

@@ -23,11 +23,10 @@ def cut_array(cell, kit, cut, rect, enclosure_x, enclosure_y, name=None):
         rule = kit.cite(f"{cut}.size" if cut != "contact" else "contact.size")
         raise ValueError(f"{name or cell.name}: no {cut} fits in {rect.width} x {rect.height} nm with enclosures "
                          f"{enclosure_x} and {enclosure_y} nm (rule {rule})")
-    grid = kit.grid
     span_x = nx * size + (nx - 1) * space
     span_y = ny * size + (ny - 1) * space
-    x0 = rect.x0 + (rect.width - span_x) // 2 // grid * grid
-    y0 = rect.y0 + (rect.height - span_y) // 2 // grid * grid
+    x0 = rect.x0 + kit.snap_down((rect.width - span_x) // 2)
+    y0 = rect.y0 + kit.snap_down((rect.height - span_y) // 2)
     cuts = []
     for i in range(nx):
         for j in range(ny):
