@@ -28,8 +28,17 @@ def ring_sides(inner, width):
             Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
-def side_run(band, trim):
-    return Rect(band.x0, band.y0 + trim, band.x1, band.y1 - trim)
+def ring_bands(inner, width, inset, contact):
+    """the contact band of each side; the left and right bands run between the drawn top and bottom
+    bands, so an inset snapped down on an odd grid count shifts both ends alike"""
+    sides = ring_sides(inner, width)
+    bottom, top = (Rect(side.x0, side.y0 + inset, side.x1, side.y0 + inset + contact) for side in sides[:2])
+    return [bottom, top] + [Rect(side.x0 + inset, bottom.y0, side.x0 + inset + contact, top.y1) for side in sides[2:]]
+
+
+def side_run(band, bottom, top, space):
+    """the part of a left or right band that holds its own cuts, one space clear of the corner bands"""
+    return Rect(band.x0, bottom.y1 + space, band.x1, top.y0 - space)
 
 
 def draw_ring(cell, kit, kind, inner, width):
@@ -50,19 +59,17 @@ def draw_ring(cell, kit, kind, inner, width):
     contact = kit.rule("contact.size")
     inset = kit.snap_down((width - contact) // 2)
     cover = kit.rule("cut0.above_enclosure")
+    bands = ring_bands(inner, width, inset, contact)
     metals = []
-    for index, side in enumerate(ring_sides(inner, width)):
+    for index, (side, band) in enumerate(zip(ring_sides(inner, width), bands)):
         cell.add_rect("tap", side)
         if index < 2:
-            band = Rect(side.x0, side.y0 + inset, side.x1, side.y0 + inset + contact)
             cut_array(cell, kit, "contact", band, kit.rule("contact.tap_enclosure_end"), 0)
             cut_array(cell, kit, "cut0", band, kit.rule("cut0.above_enclosure_end"), 0)
             metal = band.grow(0, cover)
         else:
-            # the side bands reach into the corner bands; their cuts start one space past the corner cuts
-            band = Rect(side.x0 + inset, side.y0 - width + inset, side.x0 + inset + contact, side.y1 + width - inset)
-            cut_array(cell, kit, "contact", side_run(band, contact + kit.rule("contact.space")), 0, 0)
-            cut_array(cell, kit, "cut0", side_run(band, contact + kit.rule("cut0.space")), 0, 0)
+            cut_array(cell, kit, "contact", side_run(band, *bands[:2], kit.rule("contact.space")), 0, 0)
+            cut_array(cell, kit, "cut0", side_run(band, *bands[:2], kit.rule("cut0.space")), 0, 0)
             metal = band.grow(cover, 0)
         cell.add_rect(first, band)
         cell.add_rect("metal1", metal)
