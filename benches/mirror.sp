@@ -8,7 +8,7 @@ mirror ratio at matched drain voltage and 10 uA per um of reference width
 
 Vdd vdd 0 {vdd}
 
-* nmos, reference widths 4, 4 and 8 um
+* nmos, reference widths 4, 4, 8, 16 and 16.86 um
 Vsense_n1 vdd feed_n1 0
 Iref_n1 feed_n1 ref_n1 {4*density}
 Xn1 ref_n1 out_n1 0 0 current_mirror_n_w1_l1_f2_r1_d1_m2
@@ -27,7 +27,19 @@ Xn4 ref_n4 out_n4 0 0 current_mirror_n_w2_l0p5_f2_r4_d2_m4
 Ehold_n4 hold_n4 0 ref_n4 0 1
 Vout_n4 out_n4 hold_n4 {step}
 
-* pmos, reference widths 4, 4 and 8 um
+Vsense_n1b vdd feed_n1b 0
+Iref_n1b feed_n1b ref_n1b {16*density}
+Xn1b ref_n1b out_n1b 0 0 current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
+Ehold_n1b hold_n1b 0 ref_n1b 0 1
+Vout_n1b out_n1b hold_n1b {step}
+
+Vsense_n3 vdd feed_n3 0
+Iref_n3 feed_n3 ref_n3 {16.86*density}
+Xn3 ref_n3 out_n3 0 0 current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395
+Ehold_n3 hold_n3 0 ref_n3 0 1
+Vout_n3 out_n3 hold_n3 {step}
+
+* pmos, reference widths 4, 4, 8, 16 and 4 um
 Iref_p1 ref_p1 sink_p1 {4*density}
 Vsense_p1 sink_p1 0 0
 Xp1 ref_p1 out_p1 vdd vdd current_mirror_p_w1_l1_f2_r1_d1_m2
@@ -46,6 +58,18 @@ Xp4 ref_p4 out_p4 vdd vdd current_mirror_p_w2_l0p5_f2_r4_d2_m4
 Ehold_p4 hold_p4 0 ref_p4 0 1
 Vout_p4 hold_p4 out_p4 {step}
 
+Iref_p1b ref_p1b sink_p1b {16*density}
+Vsense_p1b sink_p1b 0 0
+Xp1b ref_p1b out_p1b vdd vdd current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335
+Ehold_p1b hold_p1b 0 ref_p1b 0 1
+Vout_p1b hold_p1b out_p1b {step}
+
+Iref_p2b ref_p2b sink_p2b {4*density}
+Vsense_p2b sink_p2b 0 0
+Xp2b ref_p2b out_p2b vdd vdd current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25
+Ehold_p2b hold_p2b 0 ref_p2b 0 1
+Vout_p2b hold_p2b out_p2b {step}
+
 .control
 op
 
@@ -56,7 +80,11 @@ let error_n4 = 100 * (-i(vout_n4) / (4 * i(vsense_n4)) - 1)
 let error_p1 = 100 * (-i(vout_p1) / (1 * i(vsense_p1)) - 1)
 let error_p2 = 100 * (-i(vout_p2) / (2 * i(vsense_p2)) - 1)
 let error_p4 = 100 * (-i(vout_p4) / (4 * i(vsense_p4)) - 1)
-print error_n1 error_n2 error_n4 error_p1 error_p2 error_p4
+let error_n1b = 100 * (-i(vout_n1b) / (1 * i(vsense_n1b)) - 1)
+let error_n3 = 100 * (-i(vout_n3) / (3 * i(vsense_n3)) - 1)
+let error_p1b = 100 * (-i(vout_p1b) / (1 * i(vsense_p1b)) - 1)
+let error_p2b = 100 * (-i(vout_p2b) / (2 * i(vsense_p2b)) - 1)
+print error_n1 error_n2 error_n4 error_p1 error_p2 error_p4 error_n1b error_n3 error_p1b error_p2b
 
 let vref_n1 = v(ref_n1)
 let vref_n2 = v(ref_n2)
@@ -64,7 +92,11 @@ let vref_n4 = v(ref_n4)
 let vref_p1 = v(ref_p1)
 let vref_p2 = v(ref_p2)
 let vref_p4 = v(ref_p4)
-print vref_n1 vref_n2 vref_n4 vref_p1 vref_p2 vref_p4
+let vref_n1b = v(ref_n1b)
+let vref_n3 = v(ref_n3)
+let vref_p1b = v(ref_p1b)
+let vref_p2b = v(ref_p2b)
+print vref_n1 vref_n2 vref_n4 vref_p1 vref_p2 vref_p4 vref_n1b vref_n3 vref_p1b vref_p2b
 
 * a mismatch sample prints the judged figure once, for the mirror that spreads most, because a
 * sigma row takes one value a sample. the other mirrors' spread is in error_n2 to error_p4.
@@ -72,7 +104,7 @@ if mismatch > 0.5
   let ratio_error_pct = error_n1
   print ratio_error_pct
 else
-  foreach cell n1 n2 n4 p1 p2 p4
+  foreach cell n1 n2 n4 p1 p2 p4 n1b n3 p1b p2b
     let ratio_error_pct = error_{$cell}
     print ratio_error_pct
   end

@@ -1,5 +1,5 @@
 from .primitives.current_mirror import current_mirror
-from .primitives.mos import mos
+from .primitives.mos import RING_WIDTH_NM, mos
 
 PRIMITIVES = {"mos": mos, "current_mirror": current_mirror}
 
@@ -16,16 +16,19 @@ def cell_name(primitive, params):
     if "ratio" in params:
         words.append(f"r{params['ratio']}")
     words += [f"d{params['dummies']}", f"m{params['top'][-1]}"]
+    if params.get("ring_width", RING_WIDTH_NM) != RING_WIDTH_NM:
+        words.append(f"rw{number(params['ring_width'])}")
     return "_".join(words)
 
 
-def _mos(type, width, length, fingers, dummies, top):
-    return "mos", dict(type=type, width=width, length=length, fingers=fingers, dummies=dummies, top=top)
+def _mos(type, width, length, fingers, dummies, top, ring_width=RING_WIDTH_NM):
+    return "mos", dict(type=type, width=width, length=length, fingers=fingers, dummies=dummies, top=top,
+                       ring_width=ring_width)
 
 
-def _mirror(type, width, length, fingers, ratio, dummies, top):
+def _mirror(type, width, length, fingers, ratio, dummies, top, ring_width=RING_WIDTH_NM):
     return "current_mirror", dict(type=type, width=width, length=length, fingers=fingers, ratio=ratio,
-                                  dummies=dummies, top=top)
+                                  dummies=dummies, top=top, ring_width=ring_width)
 
 
 # smallest legal finger, a middle size, a large row with many fingers; ports on metal2, 3 and 4
@@ -43,6 +46,17 @@ _POINTS = {
         _mirror("p", 1000, 1000, 2, 1, 1, "metal2"),
         _mirror("p", 1000, 1000, 2, 2, 2, "metal3"),
         _mirror("p", 2000, 500, 2, 4, 2, "metal4"),
+        # ring widths: the smallest legal, odd grid counts, 600 nm
+        _mos("n", 1000, 150, 2, 1, "metal2", ring_width=250),
+        _mirror("p", 1000, 500, 2, 2, 1, "metal3", ring_width=250),
+        _mos("n", 3000, 500, 5, 1, "metal3", ring_width=345),
+        _mirror("p", 2000, 1000, 4, 1, 2, "metal2", ring_width=335),
+        _mos("p", 1500, 300, 6, 3, "metal2", ring_width=600),
+        _mirror("n", 2000, 1000, 4, 1, 2, "metal4", ring_width=600),
+        # points of a random draw whose top corner cuts broke licon.2 and mcon.2 before the ring was mended
+        _mirror("n", 4215, 3305, 2, 3, 1, "metal2", ring_width=395),
+        _mos("p", 10925, 6020, 16, 1, "metal3", ring_width=405),
+        _mos("p", 6225, 1920, 12, 1, "metal2", ring_width=265),
     ],
 }
 

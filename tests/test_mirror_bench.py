@@ -150,5 +150,6 @@ def test_bench_matches_bare_pair(tmp_path):
     measured = one_figure(figures, FIGURE)
     assert measured == pytest.approx(expected, rel=0.1), f"bench {measured:.5g} %, bare pair {expected:.5g} %"
     judged = figures.get("ratio_error_pct", [])
-    assert len(judged) == 6, f"ratio_error_pct printed {len(judged)} times, not once per mirror"
+    mirrors = [name for name in sweep("sky130") if name.startswith("current_mirror_")]
+    assert len(judged) == len(mirrors), f"ratio_error_pct printed {len(judged)} times, not once per mirror"
     assert measured in judged

@@ -87,19 +87,76 @@ def test_greater_ring_minimum_holds(edited_kit, edit, smallest, rule):
 
 
 @pytest.mark.parametrize("kind", ["substrate", "nwell"])
-@pytest.mark.parametrize("width, height", [(545, 2000), (2000, 545)])
+@pytest.mark.parametrize("width, height", [(625, 2000), (2000, 625)])
 def test_ring_hole_too_small(sky130, kind, width, height):
-    # one mcon on a side run needs 190 + 170 + 190 nm (ct.2), more than the tap space (difftap.3)
-    with pytest.raises(ValueError, match=r"below 550 nm on a side \(rule ct\.2\)"):
+    # the tap implant reaches 125 nm into the hole (nsd.5a) and needs 380 nm across it (nsdm.1): 630 nm,
+    # more than one mcon on a side run (190 + 170 + 190 nm, ct.2) and the tap space (difftap.3)
+    with pytest.raises(ValueError, match=r"below 630 nm on a side \(rule nsdm\.1\)"):
         guard_ring(sky130, kind, width, height, 290)
-    guard_ring(sky130, kind, 550, 550, 290)
+    guard_ring(sky130, kind, 630, 630, 290)
+
+
+def test_ring_hole_cut_run_sets_it(edited_kit):
+    kit = edited_kit(('"nsdm.1" = { um = 0.38,', '"nsdm.1" = { um = 0.2,'))
+    with pytest.raises(ValueError, match=r"below 550 nm on a side \(rule ct\.2\)"):
+        guard_ring(kit, "substrate", 545, 2000, 290)
+    guard_ring(kit, "substrate", 550, 550, 290)
 
 
 def test_ring_hole_tap_space_sets_it(edited_kit):
-    kit = edited_kit(('"difftap.3" = { um = 0.27,', '"difftap.3" = { um = 0.6,'))
-    with pytest.raises(ValueError, match=r"below 600 nm on a side \(rule difftap\.3\)"):
-        guard_ring(kit, "substrate", 595, 2000, 290)
-    guard_ring(kit, "substrate", 600, 600, 290)
+    kit = edited_kit(('"difftap.3" = { um = 0.27,', '"difftap.3" = { um = 0.7,'))
+    with pytest.raises(ValueError, match=r"below 700 nm on a side \(rule difftap\.3\)"):
+        guard_ring(kit, "substrate", 695, 2000, 290)
+    guard_ring(kit, "substrate", 700, 700, 290)
+
+
+# ring runs of the three points that broke licon.2 and mcon.2, worked by hand from the kit's rules:
+# licon 170 on a 340 pitch, mcon 170 on a 360 pitch, corner cuts 120 inside the outer edge (licon.7),
+# inset (ring width - 170) / 2 snapped down to 5, every run centred with its slack snapped down to 5.
+# mirror, ring 395 around 66020 x 7880: outer 66810 x 8670, inset 110, top band from 8385
+#   licon along: 460 to 66350, 194 cuts span 65790, first 460 + 50; side: 450 to 8215, 23 span 7650, 450 + 55
+#   mcon along: 480 to 66330, 183 span 65690, 480 + 80; side: 470 to 8195, 21 span 7370, 470 + 175
+# mos, ring 405 around 115285 x 14710: outer 116095 x 15520, inset 115, top band from 15230
+#   licon along: 460 to 115635, 339 span 115090, 460 + 40; side: 455 to 15060, 43 span 14450, 455 + 75
+#   mcon along: 480 to 115615, 320 span 115010, 480 + 60; side: 475 to 15040, 40 span 14210, 475 + 175
+# mos, ring 265 around 32385 x 9250: outer 32915 x 9780, inset 45, top band from 9560
+#   licon along: 460 to 32455, 94 span 31790, 460 + 100; side: 385 to 9390, 26 span 8670, 385 + 165
+#   mcon along: 480 to 32435, 89 span 31850, 480 + 50; side: 405 to 9370, 25 span 8810, 405 + 75
+HAND_RINGS = {
+    "current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395":
+        dict(ring=395, outer=(66810, 8670), inset=110, contact=(510, 194, 505, 23), cut0=(560, 183, 645, 21)),
+    "mos_p_w10p925_l6p02_f16_d1_m3_rw0p405":
+        dict(ring=405, outer=(116095, 15520), inset=115, contact=(500, 339, 530, 43), cut0=(540, 320, 650, 40)),
+    "mos_p_w6p225_l1p92_f12_d1_m2_rw0p265":
+        dict(ring=265, outer=(32915, 9780), inset=45, contact=(560, 94, 550, 26), cut0=(530, 89, 480, 25)),
+}
+
+
+@pytest.mark.parametrize("name", sorted(HAND_RINGS))
+def test_ring_runs_equal_the_hand_calculation(sky130, name):
+    hand = HAND_RINGS[name]
+    cell, _ = library.build(sky130, name, *SWEEP[name])
+    tap = cell.bbox(["tap"])
+    width, height = hand["outer"]
+    ring, inset = hand["ring"], hand["inset"]
+    assert (tap.width, tap.height) == (width, height)
+    for cut, pitch in (("contact", 340), ("cut0", 360)):
+        along_first, along_count, side_first, side_count = hand[cut]
+        along = [along_first + index * pitch for index in range(along_count)]
+        side = [side_first + index * pitch for index in range(side_count)]
+        cuts = [(rect.x0 - tap.x0, rect.y0 - tap.y0) for rect in cell.flat()[cut]]
+        for rect in cell.flat()[cut]:
+            assert (rect.width, rect.height) == (170, 170)
+        bottom = sorted(x for x, y in cuts if y + 170 <= ring)
+        top = sorted(x for x, y in cuts if y >= height - ring)
+        left = sorted(y for x, y in cuts if x + 170 <= ring and ring < y + 170 and y < height - ring)
+        right = sorted(y for x, y in cuts if x >= width - ring and ring < y + 170 and y < height - ring)
+        assert bottom == top == [120] + along + [width - 290], cut
+        assert {y for x, y in cuts if y + 170 <= ring} == {inset}
+        assert {y for x, y in cuts if y >= height - ring} == {height - ring + inset}
+        assert left == right == side, cut
+        assert {x for x, y in cuts if x + 170 <= ring and ring < y + 170 and y < height - ring} == {inset}
+        assert {x for x, y in cuts if x >= width - ring and ring < y + 170 and y < height - ring} == {width - ring + inset}
 
 
 # reading the drawing

@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .mos import PAD_NM, bus_ports, check_device, draw_row, finish, parse_type
+from .mos import PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, finish, parse_type
 from .via_stack import cut_array
 
 MAX_RATIO = 8
@@ -11,8 +11,8 @@ def unit_pattern(ratio):
     return ["out"] * ratio + ["ref", "ref"] + ["out"] * ratio
 
 
-def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2", ring_width=290,
-                   ring_size=None):
+def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2",
+                   ring_width=RING_WIDTH_NM, ring_size=None):
     """reference and output units in one row, the reference diode-connected; ports ref out s b"""
     kind = parse_type(name, type)
     if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:

@@ -14,8 +14,10 @@ def min_ring_width(kit):
 
 
 def min_hole(kit):
-    """the smallest inside: tap sides apart by the diffusion space, and room for one cut of each run on a side"""
+    """the smallest inside: tap sides apart by the diffusion space, their implant apart by its own space, and
+    room for one cut of each run on a side"""
     needs = [(kit.rule("active.space"), "active.space"),
+             (kit.rule("implant.space") + 2 * kit.rule("implant.active_enclosure"), "implant.space"),
              (2 * kit.rule("contact.space") + kit.rule("contact.size"), "contact.space"),
              (2 * kit.rule("cut0.space") + kit.rule("cut0.size"), "cut0.space")]
     return max(needs)
@@ -36,9 +38,24 @@ def ring_bands(inner, width, inset, contact):
     return [bottom, top] + [Rect(side.x0 + inset, bottom.y0, side.x0 + inset + contact, top.y1) for side in sides[2:]]
 
 
-def side_run(band, bottom, top, space):
-    """the part of a left or right band that holds its own cuts, one space clear of the corner bands"""
-    return Rect(band.x0, bottom.y1 + space, band.x1, top.y0 - space)
+def corner_end(kit):
+    """how far a corner cut sits from the ring's outer edge: the largest end enclosure of its tap,
+    conductor and metal1, since the band's edge gives it none in the other direction"""
+    roles = ("contact.tap_enclosure_end", f"{kit.conductors[0]}.contact_enclosure_end",
+             "cut0.below_enclosure_end", "cut0.above_enclosure_end")
+    return max(kit.rule(role) for role in roles)
+
+
+def ring_runs(bands, contact, space, end):
+    """a cut at each end of the bottom and top bands, end inside the outer edge and so in the corner;
+    between them a run along every side that keeps one space from the corner cuts and bands"""
+    bottom, top, left, right = bands
+    corners = [Rect(x, band.y0, x + contact, band.y1) for band in (bottom, top)
+               for x in (band.x0 + end, band.x1 - end - contact)]
+    runs = [Rect(band.x0 + end + contact + space, band.y0, band.x1 - end - contact - space, band.y1)
+            for band in (bottom, top)]
+    runs += [Rect(band.x0, bottom.y1 + space, band.x1, top.y0 - space) for band in (left, right)]
+    return corners, runs
 
 
 def draw_ring(cell, kit, kind, inner, width):
@@ -60,17 +77,20 @@ def draw_ring(cell, kit, kind, inner, width):
     inset = kit.snap_down((width - contact) // 2)
     cover = kit.rule("cut0.above_enclosure")
     bands = ring_bands(inner, width, inset, contact)
+    end = corner_end(kit)
+    for cut in ("contact", "cut0"):
+        size, space = kit.rule(f"{cut}.size"), kit.rule(f"{cut}.space")
+        corners, runs = ring_runs(bands, contact, space, end)
+        if corners[1].x0 - corners[0].x1 < space:
+            raise ValueError(f"{cell.name}: the corner {cut}s of a ring {inner.width} nm inside and {width} nm wide "
+                             f"lie closer than {space} nm (rule {kit.cite(f'{cut}.space')})")
+        # a top or bottom run too short for a cut is left empty; its corner cuts are then less than a cut apart
+        for rect in corners + [run for run in runs[:2] if run.width >= size] + runs[2:]:
+            cut_array(cell, kit, cut, rect, 0, 0)
     metals = []
     for index, (side, band) in enumerate(zip(ring_sides(inner, width), bands)):
         cell.add_rect("tap", side)
-        if index < 2:
-            cut_array(cell, kit, "contact", band, kit.rule("contact.tap_enclosure_end"), 0)
-            cut_array(cell, kit, "cut0", band, kit.rule("cut0.above_enclosure_end"), 0)
-            metal = band.grow(0, cover)
-        else:
-            cut_array(cell, kit, "contact", side_run(band, *bands[:2], kit.rule("contact.space")), 0, 0)
-            cut_array(cell, kit, "cut0", side_run(band, *bands[:2], kit.rule("cut0.space")), 0, 0)
-            metal = band.grow(cover, 0)
+        metal = band.grow(0, cover) if index < 2 else band.grow(cover, 0)
         cell.add_rect(first, band)
         cell.add_rect("metal1", metal)
         metals.append(metal)

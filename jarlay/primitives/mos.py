@@ -8,6 +8,7 @@ from .via_stack import cut_array, cut_count, draw_stack
 TYPES = {"n": "nmos", "p": "pmos"}
 RING = {"nmos": "substrate", "pmos": "nwell"}
 PAD_NM = {"metal2": 500, "metal3": 800, "metal4": 1200}
+RING_WIDTH_NM = 290
 
 
 @dataclass
@@ -234,7 +235,7 @@ def parse_type(name, value):
     return TYPES[value]
 
 
-def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=290, ring_size=None):
+def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=RING_WIDTH_NM, ring_size=None):
     """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
     kind = parse_type(name, type)
     check_device(kit, name, kind, width, length, fingers, dummies)
