@@ -84,7 +84,7 @@ def draw_ring(cell, kit, kind, inner, width):
         if corners[1].x0 - corners[0].x1 < space:
             raise ValueError(f"{cell.name}: the corner {cut}s of a ring {inner.width} nm inside and {width} nm wide "
                              f"lie closer than {space} nm (rule {kit.cite(f'{cut}.space')})")
-        # a top or bottom run too short for a cut is left empty; its corner cuts are then less than a cut apart
+        # a top or bottom run too short for a cut stays empty: its corner cuts leave no room for one between them
         for rect in corners + [run for run in runs[:2] if run.width >= size] + runs[2:]:
             cut_array(cell, kit, cut, rect, 0, 0)
     metals = []

@@ -43,7 +43,14 @@ Two reference units sit in the middle of the row with `ratio` output units on ea
 
 ## Guard ring
 
-A closed ring of tap with one run of contacts, local interconnect, contacts to metal1 and metal1 on each side. The horizontal sides own the corners, and the side runs of cuts keep one cut space clear of the corner runs. The ring width is at least one contact and its enclosure on both sides (0.25 µm on SKY130); the cells use 0.29 µm. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings.
+A closed ring of tap with one band of contacts, local interconnect, contacts to metal1 and metal1 on each side. The cuts of each band lie in its middle, placed from the band's lower or left edge and snapped down to the grid, so for a ring width of an odd grid count they sit half a grid step below or left of the middle. The left and right runs are measured from the drawn bottom and top bands, which keeps them a full cut space from both ends in that case too. The bottom and top bands span the corners. Each of them has a cut at both ends, 0.12 µm inside the outer edge on SKY130 (the largest end enclosure of tap, local interconnect and metal1, licon.7), so every corner carries a contact and an mcon. The rest of each side is one centred run that keeps a cut space from the corner cuts, or from the bottom and top bands on the left and right sides. A bottom or top run too short for one cut stays empty, because its two corner cuts then leave no room for a cut between them.
+
+| Limit | SKY130 | Set by |
+|---|---|---|
+| ring width | at least 0.25 µm (the cells use 0.29 µm by default) | one contact and its tap enclosure on both sides (licon.5a) |
+| inside of the ring | at least 0.63 µm on a side | the tap implant, 0.125 µm into the hole on each side (nsd.5a), keeps its own spacing of 0.38 µm across it (nsdm.1) |
+
+A smaller width or inside is refused with the rule's name. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings. A cell whose ring width differs from 0.29 µm carries it at the end of its name (`rw0p395` for 0.395 µm).
 
 | Port | Net |
 |---|---|
