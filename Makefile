@@ -4,7 +4,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml)
 
-.PHONY: all venv views structure lefs signoff test benchmark clean
+.PHONY: all venv views structure lefs signoff test benchmark clean draw
 
 all: venv
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -42,3 +42,11 @@ benchmark: venv
 
 clean:
 	rm -rf build
+
+SEED ?= 23
+COUNT ?= 80
+
+# a random draw of mos and mirror points, outside CI
+draw: venv
+	$(PY) -m jarlay.draw --kit $(KIT) --seed $(SEED) --count $(COUNT) --out build/draw/s$(SEED)
+	signoff run build/draw/s$(SEED)/draw.toml --only drc,lvs,lef

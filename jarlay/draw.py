@@ -1,0 +1,120 @@
+import argparse
+import json
+import random
+import sys
+from pathlib import Path
+
+from . import kit as kits
+from .library import PRIMITIVES
+from .views import write_views
+
+TYPES = ("n", "p")
+TOPS = ("metal2", "metal3", "metal4")
+
+# ranges in nm
+WIDTH = (420, 20000)
+LENGTH = (150, 8000)
+RING_WIDTH = (250, 600)
+RING_EXTRA = (0, 3000)
+
+MOS_FINGERS = 24
+MIRROR_FINGERS = 24
+MIRROR_ROW_FINGERS = 96
+RATIOS = 8
+DUMMIES = 3
+
+CONFIG = """include = "signoff/devices_{kit}.limits.toml"
+name = "draw_s{seed}"
+[library]
+cells = [{cells}]
+layout = "{out}/{kit}/gds/{{cell}}.gds"
+schematic = "{out}/{kit}/spice/{{cell}}.spice"
+lef = ["{out}/{kit}/lef/{{cell}}.lef"]
+"""
+
+
+def on_grid(rng, grid, low, high):
+    """a whole number of grid steps, so odd and even counts both occur"""
+    return grid * rng.randint(-(-low // grid), high // grid)
+
+
+def draw_point(rng, grid):
+    """primitive, parameters and the ring's growth over its default inside (None for the default)"""
+    primitive = rng.choice(sorted(PRIMITIVES))
+    params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *WIDTH), length=on_grid(rng, grid, *LENGTH))
+    if primitive == "mos":
+        params["fingers"] = rng.randint(1, MOS_FINGERS)
+    else:
+        # a mirror row holds 2 * ratio + 2 units
+        ratio = rng.randint(1, RATIOS)
+        most = min(MIRROR_FINGERS, MIRROR_ROW_FINGERS // (2 * ratio + 2))
+        params["fingers"] = 2 * rng.randint(1, most // 2)
+        params["ratio"] = ratio
+    params["dummies"] = rng.randint(1, DUMMIES)
+    params["top"] = rng.choice(TOPS)
+    params["ring_width"] = on_grid(rng, grid, *RING_WIDTH)
+    params["ring_size"] = None
+    extra = [on_grid(rng, grid, *RING_EXTRA) for _ in range(2)] if rng.random() < 1 / 3 else None
+    return primitive, params, extra
+
+
+def default_inside(kit, name, primitive, params):
+    cell, _ = PRIMITIVES[primitive](kit, name, **dict(params, ring_size=None))
+    ring = cell.bbox(["tap"])
+    return [ring.width - 2 * params["ring_width"], ring.height - 2 * params["ring_width"]]
+
+
+def build(kit, name, primitive, params, extra):
+    """the cell and its subcircuit, with params['ring_size'] filled in when the ring is grown"""
+    if extra is not None:
+        inside = default_inside(kit, name, primitive, params)
+        params["ring_size"] = [size + more for size, more in zip(inside, extra)]
+    return PRIMITIVES[primitive](kit, name, **params)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jarlay.draw",
+                                     description="draw random mos and mirror points for DRC, LVS and the LEF check")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--seed", type=int, required=True)
+    parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    if args.seed < 0 or args.count < 1:
+        print(f"error: the seed must be at least 0 and the count at least 1, not seed {args.seed} and "
+              f"count {args.count}", file=sys.stderr)
+        return 2
+    try:
+        kit = kits.load(args.kit)
+    except kits.KitError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    # draw every point before writing anything
+    rng = random.Random(args.seed)
+    points, built = [], []
+    for index in range(args.count):
+        name = f"d{args.seed}_{index:03d}"
+        primitive, params, extra = draw_point(rng, kit.grid)
+        point = dict(name=name, primitive=primitive, params=params, ring_extra=extra, refused=None)
+        try:
+            built.append(build(kit, name, primitive, params, extra))
+        except ValueError as error:
+            point["refused"] = str(error)
+            print(f"refused {name}: {error}")
+        points.append(point)
+
+    # views, points and the sign-off configuration
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell, subckt in built:
+        write_views(cell, subckt, out / args.kit)
+    (out / "points.json").write_text(json.dumps(points, indent=1) + "\n")
+    cells = ", ".join(f'"{cell.name}"' for cell, _ in built)
+    (out / "draw.toml").write_text(CONFIG.format(kit=args.kit, seed=args.seed, cells=cells, out=out.as_posix()))
+    print(f"{out}: {len(built)} drawn, {len(points) - len(built)} refused")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,65 @@
+import json
+import random
+
+import pytest
+
+from jarlay import draw
+
+
+def run(out, kit="sky130", seed=3, count=24):
+    return draw.main(["--kit", kit, "--seed", str(seed), "--count", str(count), "--out", str(out)])
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("draw")
+    assert run(out) == 0
+    return out
+
+
+def test_same_seed_same_points(drawn, tmp_path):
+    assert run(tmp_path) == 0
+    for name in ("points.json", "draw.toml"):
+        first = (drawn / name).read_text().replace(str(drawn), "OUT")
+        again = (tmp_path / name).read_text().replace(str(tmp_path), "OUT")
+        assert first == again
+
+
+def test_parameters_in_range_and_on_grid(sky130):
+    rng = random.Random(11)
+    counts = set()
+    for _ in range(2000):
+        primitive, params, extra = draw.draw_point(rng, sky130.grid)
+        sizes = [params["width"], params["length"], params["ring_width"]] + (extra or [])
+        assert all(size % sky130.grid == 0 for size in sizes)
+        counts.update(size // sky130.grid % 2 for size in sizes)
+        assert params["type"] in ("n", "p") and params["top"] in ("metal2", "metal3", "metal4")
+        assert 420 <= params["width"] <= 20000 and 150 <= params["length"] <= 8000
+        assert 250 <= params["ring_width"] <= 600 and 1 <= params["dummies"] <= 3
+        assert extra is None or all(0 <= more <= 3000 for more in extra)
+        if primitive == "mos":
+            assert 1 <= params["fingers"] <= 24 and "ratio" not in params
+        else:
+            assert 1 <= params["ratio"] <= 8 and params["fingers"] % 2 == 0
+            assert 2 <= params["fingers"] <= 24 and params["fingers"] * (2 * params["ratio"] + 2) <= 96
+    assert counts == {0, 1}
+
+
+def test_grown_ring_is_default_plus_extra(drawn, sky130):
+    points = json.loads((drawn / "points.json").read_text())
+    grown = [point for point in points if point["ring_extra"] and not point["refused"]]
+    assert grown
+    for point in grown:
+        inside = draw.default_inside(sky130, point["name"], point["primitive"], point["params"])
+        assert point["params"]["ring_size"] == [size + more for size, more in zip(inside, point["ring_extra"])]
+        assert (drawn / "sky130" / "gds" / f"{point['name']}.gds").exists()
+
+
+@pytest.mark.parametrize("kit, count, message", [
+    ("sky130", 0, "count at least 1"),
+    ("nokit", 4, "unknown kit 'nokit'"),
+])
+def test_bad_arguments_write_nothing(tmp_path, capsys, kit, count, message):
+    assert run(tmp_path / "out", kit=kit, count=count) != 0
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()

@@ -14,6 +14,7 @@ The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a ca
 | `make structure KIT=sky130` | the structure check (rings and dummies) on the built GDS of one kit |
 | `make lefs KIT=sky130` | copies the built LEFs to `views/KIT/`, where they are committed |
 | `make benchmark` | times drawing and writing the three views of every sweep cell |
+| `make draw SEED=23 COUNT=80` | draws random mos and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
 
 `.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
 
