@@ -1,5 +1,7 @@
 KITS ?= sky130
 KIT ?= sky130
+SEED ?= 23
+COUNT ?= 80
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml)
@@ -42,9 +44,6 @@ benchmark: venv
 
 clean:
 	rm -rf build
-
-SEED ?= 23
-COUNT ?= 80
 
 # a random draw of mos and mirror points, outside CI
 draw: venv

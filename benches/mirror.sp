@@ -99,7 +99,7 @@ let vref_p2b = v(ref_p2b)
 print vref_n1 vref_n2 vref_n4 vref_p1 vref_p2 vref_p4 vref_n1b vref_n3 vref_p1b vref_p2b
 
 * a mismatch sample prints the judged figure once, for the mirror that spreads most, because a
-* sigma row takes one value a sample. the other mirrors' spread is in error_n2 to error_p4.
+* sigma row takes one value a sample. the other mirrors' spread is in their own error_ figures.
 if mismatch > 0.5
   let ratio_error_pct = error_n1
   print ratio_error_pct

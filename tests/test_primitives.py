@@ -110,6 +110,17 @@ def test_ring_hole_tap_space_sets_it(edited_kit):
     guard_ring(kit, "substrate", 700, 700, 290)
 
 
+def test_corner_cuts_too_close_are_refused(edited_kit):
+    # corner cuts 500 nm inside the outer edge once licon.7 is raised: they lie inside + 2 * 290 - 2 * 500
+    # - 2 * 170 apart, so the contacts need 930 nm inside (licon.2, 170) and the mcons 950 nm (ct.2, 190)
+    kit = edited_kit(('"licon.7" = { um = 0.12,', '"licon.7" = { um = 0.5,'))
+    with pytest.raises(ValueError, match=r"corner contacts .* closer than 170 nm \(rule licon\.2\)"):
+        guard_ring(kit, "substrate", 925, 2000, 290)
+    with pytest.raises(ValueError, match=r"corner cut0s .* closer than 190 nm \(rule ct\.2\)"):
+        guard_ring(kit, "substrate", 945, 2000, 290)
+    guard_ring(kit, "substrate", 950, 2000, 290)
+
+
 # ring runs of the three points that broke licon.2 and mcon.2, worked by hand from the kit's rules:
 # licon 170 on a 340 pitch, mcon 170 on a 360 pitch, corner cuts 120 inside the outer edge (licon.7),
 # inset (ring width - 170) / 2 snapped down to 5, every run centred with its slack snapped down to 5.
@@ -142,21 +153,26 @@ def test_ring_runs_equal_the_hand_calculation(sky130, name):
     assert (tap.width, tap.height) == (width, height)
     for cut, pitch in (("contact", 340), ("cut0", 360)):
         along_first, along_count, side_first, side_count = hand[cut]
-        along = [along_first + index * pitch for index in range(along_count)]
-        side = [side_first + index * pitch for index in range(side_count)]
-        cuts = [(rect.x0 - tap.x0, rect.y0 - tap.y0) for rect in cell.flat()[cut]]
+        horizontal = [along_first + index * pitch for index in range(along_count)]
+        vertical = [side_first + index * pitch for index in range(side_count)]
+        rows = {"bottom": [], "top": [], "left": [], "right": []}
         for rect in cell.flat()[cut]:
             assert (rect.width, rect.height) == (170, 170)
-        bottom = sorted(x for x, y in cuts if y + 170 <= ring)
-        top = sorted(x for x, y in cuts if y >= height - ring)
-        left = sorted(y for x, y in cuts if x + 170 <= ring and ring < y + 170 and y < height - ring)
-        right = sorted(y for x, y in cuts if x >= width - ring and ring < y + 170 and y < height - ring)
-        assert bottom == top == [120] + along + [width - 290], cut
-        assert {y for x, y in cuts if y + 170 <= ring} == {inset}
-        assert {y for x, y in cuts if y >= height - ring} == {height - ring + inset}
-        assert left == right == side, cut
-        assert {x for x, y in cuts if x + 170 <= ring and ring < y + 170 and y < height - ring} == {inset}
-        assert {x for x, y in cuts if x >= width - ring and ring < y + 170 and y < height - ring} == {width - ring + inset}
+            x, y = rect.x0 - tap.x0, rect.y0 - tap.y0
+            if y + 170 <= ring:
+                rows["bottom"].append((x, y))
+            elif y >= height - ring:
+                rows["top"].append((x, y))
+            elif x + 170 <= ring:
+                rows["left"].append((y, x))
+            elif x >= width - ring:
+                rows["right"].append((y, x))
+        across = {"bottom": inset, "top": height - ring + inset, "left": inset, "right": width - ring + inset}
+        for side, place in across.items():
+            assert {other for _, other in rows[side]} == {place}, (cut, side)
+        runs = {name: sorted(position for position, _ in row) for name, row in rows.items()}
+        assert runs["bottom"] == runs["top"] == [120] + horizontal + [width - 290], cut
+        assert runs["left"] == runs["right"] == vertical, cut
 
 
 # reading the drawing

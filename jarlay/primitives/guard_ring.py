@@ -30,10 +30,9 @@ def ring_sides(inner, width):
             Rect(outer.x0, inner.y0, inner.x0, inner.y1), Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
-def ring_bands(inner, width, inset, contact):
+def ring_bands(sides, inset, contact):
     """the contact band of each side; the left and right bands run between the drawn top and bottom
     bands, so an inset snapped down on an odd grid count shifts both ends alike"""
-    sides = ring_sides(inner, width)
     bottom, top = (Rect(side.x0, side.y0 + inset, side.x1, side.y0 + inset + contact) for side in sides[:2])
     return [bottom, top] + [Rect(side.x0 + inset, bottom.y0, side.x0 + inset + contact, top.y1) for side in sides[2:]]
 
@@ -76,7 +75,8 @@ def draw_ring(cell, kit, kind, inner, width):
     contact = kit.rule("contact.size")
     inset = kit.snap_down((width - contact) // 2)
     cover = kit.rule("cut0.above_enclosure")
-    bands = ring_bands(inner, width, inset, contact)
+    sides = ring_sides(inner, width)
+    bands = ring_bands(sides, inset, contact)
     end = corner_end(kit)
     for cut in ("contact", "cut0"):
         size, space = kit.rule(f"{cut}.size"), kit.rule(f"{cut}.space")
@@ -88,7 +88,7 @@ def draw_ring(cell, kit, kind, inner, width):
         for rect in corners + [run for run in runs[:2] if run.width >= size] + runs[2:]:
             cut_array(cell, kit, cut, rect, 0, 0)
     metals = []
-    for index, (side, band) in enumerate(zip(ring_sides(inner, width), bands)):
+    for index, (side, band) in enumerate(zip(sides, bands)):
         cell.add_rect("tap", side)
         metal = band.grow(0, cover) if index < 2 else band.grow(cover, 0)
         cell.add_rect(first, band)
