@@ -45,7 +45,7 @@ benchmark: venv
 clean:
 	rm -rf build
 
-# a random draw of mos and mirror points, outside CI
+# a random draw of mos, pair and mirror points, outside CI
 draw: venv
 	$(PY) -m jarlay.draw --kit $(KIT) --seed $(SEED) --count $(COUNT) --out build/draw/s$(SEED)
 	signoff run build/draw/s$(SEED)/draw.toml --only drc,lvs,lef

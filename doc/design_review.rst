@@ -102,11 +102,11 @@ not written yet is marked with the part it comes with.
        and not the layout. The MOS row is judged inside the mirror and the
        pair, where the contact resistance cancels, and is characterised in
        the datasheet. (The plan, section Sign-off.)
-     - In this part the MOS row is signed off inside the mirror by the
-       ``mirror`` bench (``mirror_ratio_error``), and ``mos_current_error`` is
-       not in the specification. The ``pair`` bench comes with the
-       differential pair, and the datasheet's MOS table comes with the
-       datasheets.
+     - The MOS row is signed off inside the mirror by the ``mirror`` bench
+       (``mirror_ratio_error``) and inside the differential pair by the
+       ``pair`` bench (``pair_offset``), both on the extracted netlists at
+       tt, ss and ff. ``mos_current_error`` is not in the specification. The
+       datasheet's MOS table comes with the datasheets.
    * - R7
      - SG13G2 via and contact arrays break the large-array spacing rules
      - A 2 × 2 µm Metal1 to Metal2 overlap gets 5 × 5 vias at 0.22 µm
@@ -135,9 +135,13 @@ not written yet is marked with the part it comes with.
        sections Geometry and Sizing.)
      - The cap is in this part as ``finger_max_um`` per device in the SKY130
        kit table, and ``test_review.py`` draws a row at the cap and fails
-       one 5 nm past it. The gm/ID sweep and a test that re-simulates each device of
-       a sizing record against the tables' prediction come with the
-       amplifier's sizing (release 2).
+       one 5 nm past it. The pair takes one finger width for both sides, and
+       ``test_review.py`` draws a pair at the cap, checks that both sides'
+       devices have the same width and finger count, and fails one 5 nm past
+       it. The mirror likewise takes one finger width for all its units. The
+       gm/ID sweep and a test that re-simulates each device of a sizing
+       record against the tables' prediction come with the amplifier's
+       sizing (release 2).
    * - R9
      - SG13G2 gain budget has no margin
      - The nmos gm/gds is 15 to 20 at L of 0.5 to 1 µm and 125 °C. Lengths

@@ -21,6 +21,7 @@ MOS_FINGERS = 24
 MIRROR_FINGERS = 24
 MIRROR_ROW_FINGERS = 96
 RATIOS = 8
+PAIR_UNIT = 6
 DUMMIES = 3
 
 CONFIG = """include = "signoff/devices_{kit}.limits.toml"
@@ -44,6 +45,11 @@ def draw_point(rng, grid):
     params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *WIDTH), length=on_grid(rng, grid, *LENGTH))
     if primitive == "mos":
         params["fingers"] = rng.randint(1, MOS_FINGERS)
+    elif primitive == "diff_pair":
+        # one row takes even units only
+        params["rows"] = rng.randint(1, 2)
+        unit = 2 * rng.randint(1, PAIR_UNIT // 2) if params["rows"] == 1 else rng.randint(1, PAIR_UNIT)
+        params["fingers"] = 2 * params["rows"] * unit
     else:
         # a mirror row holds 2 * ratio + 2 units
         ratio = rng.randint(1, RATIOS)
@@ -74,7 +80,7 @@ def build(kit, name, primitive, params, extra):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jarlay.draw",
-                                     description="draw random mos and mirror points for DRC, LVS and the LEF check")
+                                     description="draw random mos, pair and mirror points for DRC, LVS and the LEF check")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, required=True)

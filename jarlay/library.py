@@ -1,7 +1,8 @@
 from .primitives.current_mirror import current_mirror
+from .primitives.diff_pair import diff_pair
 from .primitives.mos import RING_WIDTH_NM, mos
 
-PRIMITIVES = {"mos": mos, "current_mirror": current_mirror}
+PRIMITIVES = {"mos": mos, "current_mirror": current_mirror, "diff_pair": diff_pair}
 
 
 def number(nm):
@@ -15,6 +16,8 @@ def cell_name(primitive, params):
              f"f{params['fingers']}"]
     if "ratio" in params:
         words.append(f"r{params['ratio']}")
+    if "rows" in params:
+        words.append(f"rows{params['rows']}")
     words += [f"d{params['dummies']}", f"m{params['top'][-1]}"]
     if params.get("ring_width", RING_WIDTH_NM) != RING_WIDTH_NM:
         words.append(f"rw{number(params['ring_width'])}")
@@ -29,6 +32,11 @@ def _mos(type, width, length, fingers, dummies, top, ring_width=RING_WIDTH_NM):
 def _mirror(type, width, length, fingers, ratio, dummies, top, ring_width=RING_WIDTH_NM):
     return "current_mirror", dict(type=type, width=width, length=length, fingers=fingers, ratio=ratio,
                                   dummies=dummies, top=top, ring_width=ring_width)
+
+
+def _pair(type, width, length, fingers, rows, dummies, top, ring_width=RING_WIDTH_NM):
+    return "diff_pair", dict(type=type, width=width, length=length, fingers=fingers, rows=rows, dummies=dummies,
+                             top=top, ring_width=ring_width)
 
 
 # smallest legal finger, a middle size, a large row with many fingers; ports on metal2, 3 and 4
@@ -57,6 +65,16 @@ _POINTS = {
         _mirror("n", 4215, 3305, 2, 3, 1, "metal2", ring_width=395),
         _mos("p", 10925, 6020, 16, 1, "metal3", ring_width=405),
         _mos("p", 6225, 1920, 12, 1, "metal2", ring_width=265),
+        # pairs: one and two rows, odd and even units, the smallest finger and 64 um a side; odd units only on two rows
+        _pair("n", 420, 150, 4, 1, 1, "metal2"),
+        _pair("n", 1000, 500, 12, 2, 2, "metal3"),
+        _pair("n", 2000, 500, 4, 2, 1, "metal2"),
+        _pair("n", 4000, 1000, 16, 2, 2, "metal4"),
+        _pair("p", 420, 150, 8, 2, 1, "metal2"),
+        _pair("p", 1000, 300, 4, 2, 1, "metal3"),
+        _pair("p", 2000, 500, 8, 1, 2, "metal2"),
+        _pair("p", 2000, 1000, 12, 2, 2, "metal3"),
+        _pair("p", 4000, 1000, 16, 2, 2, "metal4"),
     ],
 }
 

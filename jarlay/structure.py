@@ -208,10 +208,16 @@ def check_ring(layout, kit, primitive, params):
 # mos rows
 
 def gate_count(primitive, params):
-    """active gates and dummies at each end"""
+    """active gates of one row and dummies at each of its ends"""
     if primitive == "mos":
         return params["fingers"], params["dummies"]
+    if primitive == "diff_pair":
+        return 2 * params["fingers"] // params["rows"], params["dummies"]
     return params["fingers"] * 2 * (params["ratio"] + 1), params["dummies"]
+
+
+def row_count(primitive, params):
+    return params["rows"] if primitive == "diff_pair" else 1
 
 
 def row_axis(strip, gates):
@@ -266,6 +272,9 @@ def check_rows(layout, kit, primitive, params):
     poly = layout.shapes("poly")
     findings = []
     strips = sorted(gdstk.boolean(layout.shapes("active"), [], "or"), key=lambda polygon: box(polygon))
+    rows = row_count(primitive, params)
+    if len(strips) != rows:
+        findings.append(f"{len(strips)} diffusion {'strip' if len(strips) == 1 else 'strips'}, expected {rows}")
     for polygon in strips:
         strip = box(polygon)
         if abs(polygon.area() - strip.area) > 1:
@@ -275,7 +284,8 @@ def check_rows(layout, kit, primitive, params):
     return findings
 
 
-CHECKS = {"mos": (check_ring, check_rows), "current_mirror": (check_ring, check_rows)}
+CHECKS = {"mos": (check_ring, check_rows), "current_mirror": (check_ring, check_rows),
+          "diff_pair": (check_ring, check_rows)}
 
 
 def check_cell(path, name, kit, primitive, params):

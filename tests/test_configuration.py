@@ -26,7 +26,7 @@ def test_devices_configuration_includes_its_locked_limits():
 
 def test_every_fault_patch_exists_and_says_it_is_deliberate():
     faults = configuration("devices_sky130")["fault"]
-    assert {fault["name"] for fault in faults} == {"ring_side", "mirror_dummy"}
+    assert {fault["name"] for fault in faults} == {"ring_side", "mirror_dummy", "pair_dummy"}
     for fault in faults:
         head = (ROOT / fault["patch"]).read_text().splitlines()[:5]
         assert any("deliberate test bug" in line.lower() for line in head)

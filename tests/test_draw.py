@@ -27,7 +27,7 @@ def test_same_seed_same_points(drawn, tmp_path):
 
 def test_parameters_in_range_and_on_grid(sky130):
     rng = random.Random(11)
-    counts = set()
+    counts, kinds = set(), set()
     for _ in range(2000):
         primitive, params, extra = draw.draw_point(rng, sky130.grid)
         sizes = [params["width"], params["length"], params["ring_width"]] + (extra or [])
@@ -39,10 +39,16 @@ def test_parameters_in_range_and_on_grid(sky130):
         assert extra is None or all(0 <= more <= 3000 for more in extra)
         if primitive == "mos":
             assert 1 <= params["fingers"] <= 24 and "ratio" not in params
+        elif primitive == "diff_pair":
+            unit, rows = divmod(params["fingers"], 2 * params["rows"])
+            assert rows == 0 and 1 <= unit <= 6 and params["rows"] in (1, 2) and "ratio" not in params
+            assert params["rows"] == 2 or unit % 2 == 0
+            kinds.add((params["rows"], unit % 2))
         else:
             assert 1 <= params["ratio"] <= 8 and params["fingers"] % 2 == 0
             assert 2 <= params["fingers"] <= 24 and params["fingers"] * (2 * params["ratio"] + 2) <= 96
     assert counts == {0, 1}
+    assert kinds == {(1, 0), (2, 0), (2, 1)}
 
 
 def test_grown_ring_is_default_plus_extra(drawn, sky130):

@@ -9,10 +9,13 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 
 from jarlay import library, views
+from jarlay.primitives import diff_pair as diff_pair_module
 from jarlay.primitives.guard_ring import guard_ring
 
 SWEEP = library.sweep("sky130")
 MIRRORS = [name for name, (primitive, _) in SWEEP.items() if primitive == "current_mirror"]
+PAIRS = [name for name, (primitive, _) in SWEEP.items() if primitive == "diff_pair"]
+SWAP = {"da": "db", "db": "da", "ga": "gb", "gb": "ga", "s": "s", "b": "b"}
 NMOS_MIN_WIDTH = ('model = "sky130_fd_pr__nfet_01v8"\nparams = { width = "W", length = "L", fingers = "nf" }\n'
                   'unit = ""\nw_min_um = 0.42')
 
@@ -34,6 +37,10 @@ def mos_params(**changes):
     return dict(dict(type="n", width=420, length=150, fingers=2, dummies=1, top="metal2"), **changes)
 
 
+def pair_params(**changes):
+    return dict(dict(type="n", width=420, length=150, fingers=4, rows=1, dummies=1, top="metal2"), **changes)
+
+
 def mirror_params(**changes):
     return dict(dict(type="n", width=1000, length=1000, fingers=2, ratio=2, dummies=1, top="metal2"), **changes)
 
@@ -52,12 +59,26 @@ def mirror_params(**changes):
     ("current_mirror", mirror_params(fingers=0), r"fingers per unit 0 must be even and at least 2"),
     ("current_mirror", mirror_params(length=100), r"length 100 nm is below .* \(rule poly\.1a\)"),
     ("current_mirror", mirror_params(ring_width=200), r"ring width 200 nm is below 250 nm"),
+    ("diff_pair", pair_params(fingers=5), r"5 fingers per side can't be split into the 2 equal units of ABBA;"),
+    ("diff_pair", pair_params(fingers=6, rows=2), r"6 fingers per side can't be split into the 4 equal units of "
+                                                  r"ABBA over BAAB; .* multiple of 4"),
+    ("diff_pair", pair_params(fingers=2), r"units of 1 on one row, .* multiple of 4"),
+    ("diff_pair", pair_params(fingers=6), r"units of 3 on one row"),
+    ("diff_pair", pair_params(fingers=0), r"0 fingers per side can't be split"),
+    ("diff_pair", pair_params(rows=3), r"rows 3 must be 1 \(ABBA\) or 2 \(ABBA over BAAB\)"),
+    ("diff_pair", pair_params(fingers=4, rows=2, length=215),
+     r"gate straps of ga and gb lie 165 nm apart at length 215 nm \(rule li\.3\)"),
+    ("diff_pair", pair_params(fingers=4, rows=2, length=150), r"lie 160 nm apart at length 150 nm \(rule poly\.2\)"),
+    ("diff_pair", pair_params(width=400), r"finger width 400 nm is below .* \(rule difftap\.2\)"),
 ], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",
-        "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring"])
+        "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring", "pair fingers 5", "pair rows 2 fingers 6",
+        "pair odd unit", "pair unit 3", "pair no fingers", "pair rows 3", "pair unit 1 li", "pair unit 1 poly",
+        "narrow pair"])
 def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, primitive, params, message):
     monkeypatch.setattr(library, "sweep", lambda kit: {"bad": (primitive, params)})
     assert views.main(["--kit", "sky130", "--out", str(tmp_path)]) == 1
     assert re.search(message, capsys.readouterr().err)
+    assert files(tmp_path) == []
     assert files(tmp_path) == []
 
 
@@ -267,20 +288,47 @@ class Drawing:
 
     def gates(self):
         """every poly gate crossing active, with its gate net and the nets of its two diffusion columns"""
-        (active,) = self.rects["active"]
-        crossings = gdstk.boolean([gdstk.rectangle(r[:2], r[2:]) for r in self.rects["poly"]],
-                                  [gdstk.rectangle(active[:2], active[2:])], "and")
-        contacts = [c for c in self.rects["contact"] if overlapping(c, active, False)[0, 0]]
+        poly = [gdstk.rectangle(r[:2], r[2:]) for r in self.rects["poly"]]
         found = []
-        for polygon in crossings:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            rect = tuple(int(v) for v in (x0, y0, x1, y1))
-            assert (rect[1], rect[3]) == (active[1], active[3]), f"gate {rect} stops inside the diffusion"
-            left = max(c[2] for c in contacts if c[2] <= rect[0])
-            right = min(c[0] for c in contacts if c[0] >= rect[2])
-            sides = {self.name(self.net_of("contact", c)) for c in contacts if c[2] == left or c[0] == right}
-            found.append(Gate(rect, self.name(self.net_of("poly", rect)), frozenset(sides)))
+        for active in self.rects["active"]:
+            crossings = gdstk.boolean(poly, [gdstk.rectangle(active[:2], active[2:])], "and")
+            contacts = [c for c in self.rects["contact"] if overlapping(c, active, False)[0, 0]]
+            for polygon in crossings:
+                (x0, y0), (x1, y1) = polygon.bounding_box()
+                rect = tuple(int(v) for v in (x0, y0, x1, y1))
+                assert (rect[1], rect[3]) == (active[1], active[3]), f"gate {rect} stops inside the diffusion"
+                left = max(c[2] for c in contacts if c[2] <= rect[0])
+                right = min(c[0] for c in contacts if c[0] >= rect[2])
+                sides = {self.name(self.net_of("contact", c)) for c in contacts if c[2] == left or c[0] == right}
+                found.append(Gate(rect, self.name(self.net_of("poly", rect)), frozenset(sides)))
         return sorted(found, key=lambda gate: gate.rect)
+
+    def wiring(self, kit):
+        """per named net: drawn area of each conductor layer, number of each cut, and the area it crosses
+        of every other named net on another conductor layer"""
+        conductors = {"poly", *kit.conductors}
+        shapes = defaultdict(lambda: defaultdict(list))
+        for (layer, rect), component in zip(self.nodes, self.component):
+            names = self.names.get(component)
+            if names and len(names) == 1:
+                shapes[next(iter(names))][layer].append(gdstk.rectangle(rect[:2], rect[2:]))
+        merged = {net: {layer: gdstk.boolean(found, [], "or") for layer, found in layers.items() if layer in conductors}
+                  for net, layers in shapes.items()}
+        area = {net: {layer: round(sum(p.area() for p in found)) for layer, found in layers.items()}
+                for net, layers in merged.items()}
+        cuts = {net: {layer: len(found) for layer, found in layers.items() if layer not in conductors}
+                for net, layers in shapes.items()}
+        crossed = defaultdict(int)
+        for net, layers in merged.items():
+            for other, other_layers in merged.items():
+                if other == net:
+                    continue
+                for layer, found in layers.items():
+                    for other_layer, other_found in other_layers.items():
+                        if other_layer != layer:
+                            overlap = gdstk.boolean(found, other_found, "and")
+                            crossed[(net, other)] += round(sum(p.area() for p in overlap))
+        return area, cuts, crossed
 
 
 @pytest.fixture(scope="module")
@@ -378,7 +426,7 @@ def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name
     drawn = drawn_devices(drawings(name))
     assert drawn == written_devices(built / "spice" / f"{name}.spice", sky130, kind)
     dummies = sum(count for (gate, _), (count, _, _) in drawn.items() if gate == "b")
-    assert dummies == 2 * params["dummies"]
+    assert dummies == 2 * params["dummies"] * params.get("rows", 1)
 
 
 @pytest.mark.parametrize("name", MIRRORS)
@@ -392,6 +440,48 @@ def test_mirror_ratio_from_drain_columns(drawings, name):
     assert out + ref == len(gates)
     assert (out, ref) == (params["ratio"] * 2 * params["fingers"], 2 * params["fingers"])
     assert out / ref == params["ratio"]
+
+
+def centroid_gap(drawing):
+    """largest distance along x or y between the mean gate centres of the two sides"""
+    gates = drawing.gates()
+    means = {}
+    for net in ("ga", "gb"):
+        centres = [((g.rect[0] + g.rect[2]) / 2, (g.rect[1] + g.rect[3]) / 2) for g in gates if g.net == net]
+        means[net] = np.mean(centres, axis=0)
+    return max(abs(means["ga"] - means["gb"])), gates
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_sides_share_one_centroid(drawings, sky130, name):
+    gap, gates = centroid_gap(drawings(name))
+    fingers = SWEEP[name][1]["fingers"]
+    assert sum(g.net == "ga" for g in gates) == sum(g.net == "gb" for g in gates) == fingers
+    assert gap <= sky130.grid
+
+
+def test_centroid_reader_sees_a_split_pattern(sky130, tmp_path, monkeypatch):
+    # the same row drawn AABB must show the two sides' centroids a unit apart
+    def split(unit):
+        sides = ["a"] * 2 * unit + ["b"] * 2 * unit
+        columns = ["s" if index % 2 == 0 else "d" + sides[min(index, 4 * unit - 1)] for index in range(4 * unit + 1)]
+        return columns, [("ga", unit), ("ga", unit), ("gb", unit), ("gb", unit)]
+
+    monkeypatch.setattr(diff_pair_module, "row_nets", split)
+    params = dict(type="n", width=420, length=150, fingers=4, rows=1, dummies=1, top="metal2")
+    views.write_views(*library.build(sky130, "split", "diff_pair", params), tmp_path)
+    gap, _ = centroid_gap(Drawing(sky130, tmp_path / "gds" / "split.gds"))
+    assert gap == 4 * (150 + 280)
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_sides_see_equal_wiring(drawings, sky130, name):
+    area, cuts, crossed = drawings(name).wiring(sky130)
+    for a, b in (("da", "db"), ("ga", "gb")):
+        assert area[a] == area[b], f"{a} {area[a]}, {b} {area[b]}"
+        assert cuts[a] == cuts[b]
+        for other in area:
+            assert crossed[(a, other)] == crossed[(b, SWAP[other])], f"{a} and {b} over {other}"
 
 
 def test_mos_reads_its_own_fingers(drawings):

@@ -4,6 +4,7 @@ import pytest
 
 from jarlay import kit as kits
 from jarlay.layout import Cell, Rect
+from jarlay.primitives.diff_pair import diff_pair
 from jarlay.primitives.mos import mos
 from jarlay.primitives.via_stack import cut_array
 
@@ -42,3 +43,14 @@ def test_finger_width_cap():
     mos(kit, "cap", "n", cap, 150, 1, 1)
     with pytest.raises(ValueError, match="finger cap"):
         mos(kit, "over", "n", cap + kit.grid, 150, 1, 1)
+
+
+# R8: the two sides of a pair share one finger width, capped like every row
+def test_pair_shares_one_finger_width_under_the_cap():
+    kit = kits.load("sky130")
+    cap = round(kit.device("nmos")["finger_max_um"] * 1000)
+    cell, subckt = diff_pair(kit, "cap", "n", cap, 150, 4, 1, 1)
+    sides = [device for device in subckt.devices if device.nodes[1] in ("ga", "gb")]
+    assert [device.params for device in sides] == [{"W": f"{4 * cap / 1000:g}", "L": "0.15", "nf": "4"}] * 2
+    with pytest.raises(ValueError, match="finger cap"):
+        diff_pair(kit, "over", "n", cap + kit.grid, 150, 4, 1, 1)

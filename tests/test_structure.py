@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SWEEP = library.sweep(KIT)
 MOS = "mos_n_w2_l0p5_f4_d2_m3"
 MIRROR = "current_mirror_n_w1_l1_f2_r2_d2_m3"
+PAIR = "diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2"
 LAYERS = {name: layer.gds for name, layer in kits.load(KIT).layers.items()}
 TAP, ACTIVE, POLY, CONTACT, METAL1 = (LAYERS[name] for name in ("tap", "active", "poly", "contact", "metal1"))
 RING_LAYERS = {LAYERS[name] for name in ("tap", "contact", "li", "cut0", "metal1")}
@@ -53,8 +54,9 @@ def edited(built, tmp_path, name, change):
     return path
 
 
-def gates(top):
-    strip = nm(next(polygon for polygon in top.polygons if on(polygon, ACTIVE)))
+def gates(top, row=0):
+    """gates crossing one diffusion strip, counted from the bottom, left to right"""
+    strip = sorted(nm(polygon) for polygon in top.polygons if on(polygon, ACTIVE))[row]
     crossing = [polygon for polygon in top.polygons if on(polygon, POLY)
                 and nm(polygon)[1] <= strip[1] and nm(polygon)[3] >= strip[3]]
     return sorted(crossing, key=lambda polygon: nm(polygon)[0])
@@ -146,6 +148,25 @@ def test_dummy_gate_removed(built, tmp_path, end):
     assert len(lines) == 2
 
 
+@pytest.mark.parametrize("row, end", [(0, "left"), (1, "right")])
+def test_pair_dummy_removed(built, tmp_path, row, end):
+    params = SWEEP[PAIR][1]
+    expected = 2 * params["fingers"] // params["rows"] + 2 * params["dummies"]
+    path = edited(built, tmp_path, PAIR, lambda top: top.remove(gates(top, row)[0 if end == "left" else -1]))
+    lines = findings(path)
+    assert len(lines) == 2
+    assert f"crossed by {expected - 1} gates, expected {expected}" in lines[0]
+    assert f"gap at the {end} end" in lines[1]
+    assert lines[1].startswith(lines[0].split(" is crossed")[0] + ":")
+
+
+def test_pair_row_missing(built, tmp_path):
+    def change(top):
+        top.remove(max((polygon for polygon in top.polygons if on(polygon, ACTIVE)), key=nm))
+
+    assert findings(edited(built, tmp_path, PAIR, change)) == [f"{PAIR}: 1 diffusion strip, expected 2"]
+
+
 @pytest.mark.parametrize("shift", [10, -10])
 def test_gate_off_pitch(built, tmp_path, shift):
     pitch = []
@@ -202,7 +223,8 @@ def test_unknown_kit(built, capsys):
 # planted patches against the source tree
 
 @pytest.mark.parametrize("fault, says", [("ring_side", "guard ring is open on the right side"),
-                                         ("mirror_dummy", "gap at the left end")])
+                                         ("mirror_dummy", "gap at the left end"),
+                                         ("pair_dummy", "gap at the right end")])
 def test_planted_fault(tmp_path, fault, says):
     shutil.copytree(ROOT / "jarlay", tmp_path / "jarlay", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"

@@ -17,6 +17,7 @@ class Row:
     buses: dict = field(default_factory=dict)  # net: metal2 rect
     gate_bus: Rect = None  # metal1
     gate_contacts: list = field(default_factory=list)
+    gate_pads: list = field(default_factory=list)  # (net, metal1 rect) a gate strap
     dummy_straps: list = field(default_factory=list)  # (side, first-conductor rect) to join to the ring
     diffusion: Rect = None
     gates: list = field(default_factory=list)
@@ -75,9 +76,10 @@ def stretched(kit, layer, rect, along_x=False):
     return rect.grow(0, kit.snap_up((need - rect.height + 1) // 2))
 
 
-def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
+def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units=None, reach=()):
     """one diffusion strip, active fingers between dummies; columns holds the net of every active
-    source/drain column, buses the metal2 bus order above the row (nearest first)"""
+    source/drain column, buses the metal2 bus order above the row (nearest first), units the gate net
+    and finger count of each unit from the left; the columns of a net in reach run up to the farthest bus"""
     fingers = len(columns) - 1
     gates = fingers + 2 * dummies
     device = kit.device(kind)
@@ -110,30 +112,45 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
         bottom = bar.y0 if index in active else dummy_bar.y0
         row.gates.append(cell.add("poly", x0, bottom, x0 + length, endcap))
 
-    # active gate bar and contacts
-    if fingers == 1:
-        middle = kit.snap_down(row.gates[dummies].cx)
-        places = [middle]
-        spread = contact // 2 + kit.rule("contact.poly_enclosure")
-        cell.add("poly", middle - spread, bar.y0, middle + spread, bar.y1)
-    else:
-        places = [centres[dummies + index] for index in range(1, fingers)]
-        cell.add("poly", row.gates[dummies].x0, bar.y0, row.gates[dummies + fingers - 1].x1, bar.y1)
-    for x in places:
-        row.gate_contacts.append(cell.add("contact", x - contact // 2, contact_bottom, x + contact // 2, contact_top))
+    # a gate bar, strap and pad a unit, with a contact at each inner column or on a one-finger unit's gate
+    units = units or [("g", fingers)]
+    if sum(count for _, count in units) != fingers:
+        raise ValueError(f"{cell.name}: units of {[count for _, count in units]} fingers do not make {fingers}")
+    spread = contact // 2 + kit.rule("contact.poly_enclosure")
     li_end = kit.rule(f"{first}.contact_enclosure_end")
-    strap = Rect(places[0] - contact // 2 - li_end, contact_bottom, places[-1] + contact // 2 + li_end, contact_top)
-    strap = stretched(kit, first, strap, along_x=True)
-    cell.add_rect(first, strap)
-    cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
     bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
                      kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
-    bus_bottom = kit.snap_down(strap.cy) - kit.snap_down(bus_height // 2)
-    row.gate_bus = Rect(strap.x0, bus_bottom, strap.x1, bus_bottom + bus_height)
+    drawn, start = [], dummies
+    for net, count in units:
+        if count == 1:
+            places = [kit.snap_down(row.gates[start].cx)]
+            poly = Rect(places[0] - spread, bar.y0, places[0] + spread, bar.y1)
+        else:
+            places = [centres[index] for index in range(start + 1, start + count)]
+            poly = Rect(row.gates[start].x0, bar.y0, row.gates[start + count - 1].x1, bar.y1)
+        strap = Rect(places[0] - contact // 2 - li_end, contact_bottom, places[-1] + contact // 2 + li_end, contact_top)
+        strap = stretched(kit, first, strap, along_x=True)
+        bottom = kit.snap_down(strap.cy) - kit.snap_down(bus_height // 2)
+        drawn.append((net, places, poly, strap, Rect(strap.x0, bottom, strap.x1, bottom + bus_height)))
+        start += count
+    for before, after in zip(drawn, drawn[1:]):
+        for index, role in ((2, "poly.space"), (3, f"{first}.space"), (4, "metal1.space")):
+            if after[index].x0 - before[index].x1 < kit.rule(role):
+                raise ValueError(f"{cell.name}: gate straps of {before[0]} and {after[0]} lie "
+                                 f"{after[index].x0 - before[index].x1} nm apart at length {length} nm "
+                                 f"(rule {kit.cite(role)})")
+    for net, places, poly, strap, landing in drawn:
+        cell.add_rect("poly", poly)
+        for x in places:
+            row.gate_contacts.append(cell.add("contact", x - contact // 2, contact_bottom, x + contact // 2,
+                                              contact_top))
+        cell.add_rect(first, strap)
+        cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
+        row.gate_pads.append((net, landing))
+    row.gate_bus = row.gate_pads[0][1] if len(row.gate_pads) == 1 else None
 
     # dummy bars, contacts and straps to the ring
     dummy_contact = Rect(0, dummy_bar.y0 + poly_end, 0, dummy_bar.y1 - poly_end)
-    spread = contact // 2 + kit.rule("contact.poly_enclosure")
     contacts = []
     for side, indices in (("left", range(dummies)), ("right", range(gates - dummies, gates))):
         xs = [kit.snap_down(row.gates[index].cx) for index in indices]
@@ -174,9 +191,10 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad):
         cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
         mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
         bus = row.buses[net]
+        end = max(row.buses.values(), key=lambda rect: rect.y1) if net in reach else bus
         half = kit.snap_down(strip_width // 2)
         metal = Rect(centre - half, mcons[0].y0 - kit.rule("cut0.above_enclosure_end"), centre - half + strip_width,
-                     bus.y1 - cover + kit.rule("cut1.below_enclosure_end"))
+                     end.y1 - cover + kit.rule("cut1.below_enclosure_end"))
         cell.add_rect("metal1", metal)
         cut_array(cell, kit, "cut1", Rect(metal.x0, bus.y0, metal.x1, bus.y1), kit.rule("cut1.below_enclosure"), cover)
     for net, bus in row.buses.items():
@@ -189,7 +207,8 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
     of the ring in nm, defaults to the content and its clearance"""
     for bus in row.buses.values():
         cell.add_rect("metal2", bus)
-    cell.add_rect("metal1", row.gate_bus)
+    if row.gate_bus is not None:
+        cell.add_rect("metal1", row.gate_bus)
     content = cell.bbox([layer for layer in cell.shapes if layer not in ("nplus", "pplus", "nwell")])
     roles = ("active.space", f"{kit.conductors[0]}.space", "metal1.space")
     clearance = max(kit.rule(role) for role in roles)

@@ -2,7 +2,7 @@
 
 jarlay draws analog layout primitives, and the blocks made of them, for the SKY130 and IHP SG13G2 process kits. Every shape comes from one table of layers and rules per kit (`jarlay/kits/KIT.toml`), so a primitive is written once. Each cell is emitted as GDS, a SPICE subcircuit written from its parameters, and a LEF abstract.
 
-The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1's first part on SKY130: the kit table, the MOS row, guard rings, via stacks and the interdigitated current mirror.
+The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1's first part on SKY130: the kit table, the MOS row, guard rings, via stacks, the common-centroid differential pair and the interdigitated current mirror.
 
 ## Commands
 
@@ -14,7 +14,7 @@ The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a ca
 | `make structure KIT=sky130` | the structure check (rings and dummies) on the built GDS of one kit |
 | `make lefs KIT=sky130` | copies the built LEFs to `views/KIT/`, where they are committed |
 | `make benchmark` | times drawing and writing the three views of every sweep cell |
-| `make draw SEED=23 COUNT=80` | draws random mos and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
+| `make draw SEED=23 COUNT=80` | draws random mos, pair and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
 
 `.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
 

@@ -24,6 +24,29 @@ One diffusion strip carries the active fingers with `dummies` gates at each end,
 
 The subcircuit lists the active device (total width, finger count in `nf`) and one device for the dummies of each end, with its gate on `b` and both diffusions on the neighbouring terminal.
 
+## Differential pair
+
+The two sides A and B share one source. On one row they sit as ABBA, and on two rows as ABBA over BAAB, so both sides have one centroid. Each side has two units a row, and every unit has `fingers / (2 × rows)` fingers. The source columns fall on every A-B boundary, and a drain column always lies between two fingers of one side. Each unit has its own gate bar, contacts and metal1 strap, with a contact at each inner column (or on the gate of a one-finger unit). A metal1 stub runs down from the middle of each unit across two metal2 gate buses below the row, `ga` the nearer, and lands with one via on its own bus. Every stub therefore crosses the other side's bus once. Above the row the buses are `da`, `s` and `db`, nearest first, and every column strap rises across all three. Each side thus sees the same wire lengths, vias and crossings, which a test measures from the GDS.
+
+The upper row of a two-row pair is the lower row turned by 180° with A and B swapped. Its buses face the lower row's buses across a gap. Three metal3 joins tie `da`, `s` and `db` of the two bus sets, with `s` in the middle, and two metal3 straps at the far ends tie the gate buses (`ga` at the left, `gb` at the right). The whole cell is its own image under that turn with the sides swapped, so this holds for the source resistance too. The source port sits on the `s` join halfway between the bus sets, and the drain ports on the joins, one the image of the other.
+
+A unit of odd size ends on drain columns. On one row that would put `da` on both end columns and `db` on none, so one row takes only even units (fingers per side a multiple of 4). Two rows take units of any size, and the lower row's end columns are then `da` and the upper row's `db`.
+
+| Parameter | Meaning |
+|---|---|
+| `type`, `width`, `length`, `dummies`, `top` | as for the MOS row |
+| `fingers` | fingers per side, a multiple of 4 |
+| `rows` | 1 (ABBA) or 2 (ABBA over BAAB) |
+
+| Port | Net |
+|---|---|
+| `da`, `db` | drains of sides A and B |
+| `ga`, `gb` | gates of sides A and B |
+| `s` | common source |
+| `b` | guard ring |
+
+Adjacent units' gate bars, local-interconnect straps and metal1 pads must keep their spacings. With one-finger units this needs a length of at least 0.22 µm on SKY130 (the strap spacing, li.3), and a shorter length is refused with the rule's name. The subcircuit lists one device a side and one device for the dummies of each row end, with its gate on `b` and both diffusions on the neighbouring terminal.
+
 ## Current mirror
 
 Two reference units sit in the middle of the row with `ratio` output units on each side (`out`×r, `ref`, `ref`, `out`×r), so the reference is centred and the pattern is symmetric. Each unit has `fingers` fingers, which must be even so that every unit starts and ends on a shared source column. The reference is diode-connected inside the cell by a metal2 strap right of the row from the gate bus to the reference bus.
@@ -58,7 +81,7 @@ A smaller width or inside is refused with the rule's name. A ring drawn around a
 
 ## Via stack
 
-Metal on every level from `bottom` to `top` over one rectangle, and on every cut level between them the largest centred array of cuts that keeps both metals' enclosures. The larger one-direction enclosure goes on the rectangle's longer side. Every metal must meet its minimum width and area. Where a kit widens the cut space of large arrays, the kit table's `[arrays]` entry gives the threshold and the wider space, and the array code applies it. The MOS row and the mirror use stacks for their ports: 0.5 µm pads for metal2, 0.8 µm (2 × 2 cuts) for metal3 and 1.2 µm (3 × 3 cuts) for metal4.
+Metal on every level from `bottom` to `top` over one rectangle, and on every cut level between them the largest centred array of cuts that keeps both metals' enclosures. The larger one-direction enclosure goes on the rectangle's longer side. Every metal must meet its minimum width and area. Where a kit widens the cut space of large arrays, the kit table's `[arrays]` entry gives the threshold and the wider space, and the array code applies it. The MOS row, the pair and the mirror use stacks for their ports: 0.5 µm pads for metal2, 0.8 µm (2 × 2 cuts) for metal3 and 1.2 µm (3 × 3 cuts) for metal4.
 
 ## Views
 
