@@ -65,11 +65,13 @@ _POINTS = {
         _mirror("n", 4215, 3305, 2, 3, 1, "metal2", ring_width=395),
         _mos("p", 10925, 6020, 16, 1, "metal3", ring_width=405),
         _mos("p", 6225, 1920, 12, 1, "metal2", ring_width=265),
-        # pairs: one and two rows, odd and even units, the smallest finger and 64 um a side; odd units only on two rows
-        _pair("n", 420, 150, 4, 1, 1, "metal2"),
+        # pairs: one and two rows, odd and even units, the smallest finger and 64 um a side; odd units, and widths
+        # of an odd contact count, only on two rows
+        _pair("n", 420, 150, 8, 2, 1, "metal2"),
         _pair("n", 1000, 500, 12, 2, 2, "metal3"),
         _pair("n", 2000, 500, 4, 2, 1, "metal2"),
         _pair("n", 4000, 1000, 16, 2, 2, "metal4"),
+        _pair("n", 1500, 300, 8, 1, 2, "metal3"),
         _pair("p", 420, 150, 8, 2, 1, "metal2"),
         _pair("p", 1000, 300, 4, 2, 1, "metal3"),
         _pair("p", 2000, 500, 8, 1, 2, "metal2"),

@@ -1,12 +1,11 @@
-import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_reading import one_figure, read_figures, tool
 from jarlay.library import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,39 +15,6 @@ CELL = "current_mirror_n_w1_l1_f2_r2_d2_m3"
 FIGURE = "error_n2"
 DENSITY = 10e-6
 STEP = 0.3
-
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
-FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
-
-
-def read_figures(text):
-    """every 'name = number' line as {name: [values]}; any other value after 'name =' is an error"""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.fullmatch(line)
-        if not match:
-            continue
-        value = match[2].strip()
-        if not NUMBER.fullmatch(value) or not math.isfinite(float(value)):
-            raise ValueError(f"figure {match[1]} has no number: {line!r}")
-        figures.setdefault(match[1].lower(), []).append(float(value))
-    return figures
-
-
-def one_figure(figures, name):
-    values = figures.get(name)
-    if not values:
-        raise KeyError(f"no line '{name} = number' (only {', '.join(figures) or 'none'})")
-    if len(values) != 1:
-        raise ValueError(f"{name} printed {len(values)} times")
-    return values[0]
-
-
-def tool(name):
-    path = shutil.which(name)
-    assert path, f"{name} is not on PATH"
-    return path
-
 
 def mirror_sizes(cell):
     primitive, params = sweep("sky130")[cell]
@@ -104,25 +70,6 @@ def bench_figures(step):
     logs = sorted((ROOT / folder[1] / "mirror").glob("tt*step*/run.log"))
     assert len(logs) == 1, f"expected one run log for the step, found {logs}"
     return read_figures(logs[0].read_text(errors="replace"))
-
-
-def test_reader_takes_numbers():
-    text = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nerror_n2 = 2.0743e+00\nvref_n2 = .88\nerror_n2 = -1e-3\n"
-    assert read_figures(text) == {"error_n2": [2.0743, -0.001], "vref_n2": [0.88]}
-
-
-@pytest.mark.parametrize("line", ["error_n2 = ", "error_n2 = 2.07x", "error_n2 = nan", "error_n2 = 1.0, 2.0",
-                                  "error_n2 = failed", "error_n2 = 1.2.3", "error_n2 = inf"])
-def test_reader_rejects_garbled(line):
-    with pytest.raises(ValueError):
-        read_figures(f"No. of Data Rows : 1\n{line}\n")
-
-
-def test_reader_wants_one_value():
-    with pytest.raises(KeyError):
-        one_figure(read_figures("vref_n2 = 0.88\n"), "error_n2")
-    with pytest.raises(ValueError):
-        one_figure(read_figures("error_n2 = 1\nerror_n2 = 2\n"), "error_n2")
 
 
 def test_deck_holds_every_mirror():

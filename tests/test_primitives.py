@@ -38,7 +38,7 @@ def mos_params(**changes):
 
 
 def pair_params(**changes):
-    return dict(dict(type="n", width=420, length=150, fingers=4, rows=1, dummies=1, top="metal2"), **changes)
+    return dict(dict(type="n", width=590, length=150, fingers=4, rows=1, dummies=1, top="metal2"), **changes)
 
 
 def mirror_params(**changes):
@@ -70,10 +70,12 @@ def mirror_params(**changes):
      r"gate straps of ga and gb lie 165 nm apart at length 215 nm \(rule li\.3\)"),
     ("diff_pair", pair_params(fingers=4, rows=2, length=150), r"lie 160 nm apart at length 150 nm \(rule poly\.2\)"),
     ("diff_pair", pair_params(width=400), r"finger width 400 nm is below .* \(rule difftap\.2\)"),
+    ("diff_pair", pair_params(width=585), r"finger width 585 nm holds 1 contacts a column, .* one row needs an even"),
+    ("diff_pair", pair_params(width=930), r"finger width 930 nm holds 3 contacts a column"),
 ], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",
         "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring", "pair fingers 5", "pair rows 2 fingers 6",
         "pair odd unit", "pair unit 3", "pair no fingers", "pair rows 3", "pair unit 1 li", "pair unit 1 poly",
-        "narrow pair"])
+        "narrow pair", "one row, one contact", "one row, three contacts"])
 def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, primitive, params, message):
     monkeypatch.setattr(library, "sweep", lambda kit: {"bad": (primitive, params)})
     assert views.main(["--kit", "sky130", "--out", str(tmp_path)]) == 1
@@ -429,6 +431,14 @@ def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name
     assert dummies == 2 * params["dummies"] * params.get("rows", 1)
 
 
+@pytest.mark.parametrize("name", SWEEP)
+def test_every_dummy_reaches_the_body(drawings, name):
+    # a dummy with both diffusions on a signal net is extracted with its two terminals merged, which hands
+    # the end finger a second source path through the dummy's far column
+    dummies = [gate for gate in drawings(name).gates() if gate.net == "b"]
+    assert dummies and all("b" in gate.sides for gate in dummies)
+
+
 @pytest.mark.parametrize("name", MIRRORS)
 def test_mirror_ratio_from_drain_columns(drawings, name):
     # an active gate belongs to the output when one of its columns reaches the out label, to the reference
@@ -460,6 +470,12 @@ def test_pair_sides_share_one_centroid(drawings, sky130, name):
     assert gap <= sky130.grid
 
 
+@pytest.mark.parametrize("width, rows", [(590, 1), (925, 1), (1270, 1), (420, 2), (930, 2)])
+def test_pair_widths_either_side_of_a_contact_step_draw(sky130, width, rows):
+    # one row takes 590 to 925 nm (two contacts) and 1270 nm (four); two rows take any count
+    library.build(sky130, "edge", "diff_pair", pair_params(width=width, rows=rows, fingers=4, length=500))
+
+
 def test_centroid_reader_sees_a_split_pattern(sky130, tmp_path, monkeypatch):
     # the same row drawn AABB must show the two sides' centroids a unit apart
     def split(unit):
@@ -468,7 +484,7 @@ def test_centroid_reader_sees_a_split_pattern(sky130, tmp_path, monkeypatch):
         return columns, [("ga", unit), ("ga", unit), ("gb", unit), ("gb", unit)]
 
     monkeypatch.setattr(diff_pair_module, "row_nets", split)
-    params = dict(type="n", width=420, length=150, fingers=4, rows=1, dummies=1, top="metal2")
+    params = dict(type="n", width=590, length=150, fingers=4, rows=1, dummies=1, top="metal2")
     views.write_views(*library.build(sky130, "split", "diff_pair", params), tmp_path)
     gap, _ = centroid_gap(Drawing(sky130, tmp_path / "gds" / "split.gds"))
     assert gap == 4 * (150 + 280)
@@ -487,7 +503,7 @@ def test_pair_sides_see_equal_wiring(drawings, sky130, name):
 def test_mos_reads_its_own_fingers(drawings):
     # the reader itself: one finger between one dummy at each end
     gates = drawings("mos_n_w0p42_l0p15_f1_d1_m2").gates()
-    assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["s"]), ("g", ["d", "s"]), ("b", ["d"])]
+    assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["b", "s"]), ("g", ["d", "s"]), ("b", ["b", "d"])]
     assert {gate.rect[3] - gate.rect[1] for gate in gates} == {420}
     assert {gate.rect[2] - gate.rect[0] for gate in gates} == {150}
 

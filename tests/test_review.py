@@ -49,8 +49,8 @@ def test_finger_width_cap():
 def test_pair_shares_one_finger_width_under_the_cap():
     kit = kits.load("sky130")
     cap = round(kit.device("nmos")["finger_max_um"] * 1000)
-    cell, subckt = diff_pair(kit, "cap", "n", cap, 150, 4, 1, 1)
+    cell, subckt = diff_pair(kit, "cap", "n", cap, 150, 8, 2, 1)
     sides = [device for device in subckt.devices if device.nodes[1] in ("ga", "gb")]
-    assert [device.params for device in sides] == [{"W": f"{4 * cap / 1000:g}", "L": "0.15", "nf": "4"}] * 2
+    assert [device.params for device in sides] == [{"W": f"{8 * cap / 1000:g}", "L": "0.15", "nf": "8"}] * 2
     with pytest.raises(ValueError, match="finger cap"):
-        diff_pair(kit, "over", "n", cap + kit.grid, 150, 4, 1, 1)
+        diff_pair(kit, "over", "n", cap + kit.grid, 150, 8, 2, 1)

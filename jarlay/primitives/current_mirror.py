@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .mos import PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, finish, parse_type
+from .mos import PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type
 from .via_stack import cut_array
 
 MAX_RATIO = 8
@@ -52,6 +52,5 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
                fingers * units.count("ref"))
     subckt.mos(kit, kind, "out", "ref", "s", "b", width * fingers * units.count("out"), length,
                fingers * units.count("out"))
-    for _ in range(2):
-        subckt.mos(kit, kind, "s", "b", "s", "b", width * dummies, length, dummies)
+    dummy_devices(subckt, kit, kind, ("s", "s"), width, length, dummies)
     return cell.moved_to_origin(), subckt

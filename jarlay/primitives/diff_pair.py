@@ -1,8 +1,8 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, check_device, column_centres, draw_row, finish, gate_left, parse_type,
-                  port_stack, row_geometry)
-from .via_stack import cut_array, enclosures
+from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, check_device, column_centres, draw_row, dummy_devices,
+                  finish, gate_left, parse_type, port_stack, row_geometry)
+from .via_stack import cut_array, cut_count, enclosures
 
 SAME = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}
 SWAP = {"da": "db", "db": "da", "ga": "gb", "gb": "ga", "s": "s"}
@@ -80,6 +80,12 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
                          f"both end columns and db on none, so the drains would not see equal wiring; "
                          f"fingers per side on one row must be a multiple of 4")
     check_device(kit, name, kind, width, length, fingers, dummies)
+    # the end columns of one row all serve side A, so they must carry exactly half an inner column's contacts
+    contacts, _, _ = cut_count(kit, "contact", width, kit.rule("contact.active_enclosure"))
+    if rows == 1 and contacts % 2:
+        raise ValueError(f"{name}: finger width {width} nm holds {contacts} contacts a column, and the end columns "
+                         f"of one row must carry exactly half of an inner column's, so one row needs an even count; "
+                         f"use two rows or another width")
     if top not in PAD_NM:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
     pad = (top, PAD_NM[top])
@@ -156,7 +162,6 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
     subckt.mos(kit, kind, "da", "ga", "s", "b", width * fingers, length, fingers)
     subckt.mos(kit, kind, "db", "gb", "s", "b", width * fingers, length, fingers)
     # each row's end columns: sources for even units, else da on the lower row and db on the upper
-    for net in ["s"] * rows if unit % 2 == 0 else ["da", "db"]:
-        for _ in range(2):
-            subckt.mos(kit, kind, net, "b", net, "b", width * dummies, length, dummies)
+    ends = ["s", "s"] * rows if unit % 2 == 0 else ["da", "da", "db", "db"]
+    dummy_devices(subckt, kit, kind, ends, width, length, dummies)
     return cell.moved_to_origin(), subckt

@@ -93,7 +93,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     cell.add_rect(device["implant"], row.diffusion.grow(grow))
 
     # nets of every column, dummies joined to their neighbour
-    nets = [columns[0]] * dummies + list(columns) + [columns[-1]] * dummies
+    nets = ["b"] * dummies + list(columns) + ["b"] * dummies
     centres = column_centres(kit, length, gates)
 
     # gate contacts below the row
@@ -188,7 +188,10 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
             column = Rect(column.x0, y0, column.x1, y0 + half_height)
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
-        cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
+        li = cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
+        if net == "b":
+            row.dummy_straps.append(("left" if index < dummies else "right", li))
+            continue
         mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
         bus = row.buses[net]
         end = max(row.buses.values(), key=lambda rect: rect.y1) if net in reach else bus
@@ -248,6 +251,14 @@ def bus_ports(cell, kit, row, top, pad):
         port_stack(cell, kit, net, "metal2", top, Rect(middle - pad // 2, bus.y0, middle - pad // 2 + pad, bus.y1))
 
 
+def dummy_devices(subckt, kit, kind, ends, width, length, dummies):
+    """at each end the dummy beside the row, from its neighbouring terminal to the body, and the others"""
+    for net in ends:
+        subckt.mos(kit, kind, net, "b", "b", "b", width, length, 1)
+        if dummies > 1:
+            subckt.mos(kit, kind, "b", "b", "b", "b", width * (dummies - 1), length, dummies - 1)
+
+
 def parse_type(name, value):
     if value not in TYPES:
         raise ValueError(f"{name}: device type '{value}' is not one of n, p")
@@ -275,6 +286,5 @@ def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_wid
 
     subckt = Subckt(name, ("d", "g", "s", "b"))
     subckt.mos(kit, kind, "d", "g", "s", "b", width * fingers, length, fingers)
-    for net in (columns[0], columns[-1]):
-        subckt.mos(kit, kind, net, "b", net, "b", width * dummies, length, dummies)
+    dummy_devices(subckt, kit, kind, (columns[0], columns[-1]), width, length, dummies)
     return cell.moved_to_origin(), subckt

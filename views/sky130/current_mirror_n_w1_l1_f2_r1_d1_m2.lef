@@ -42,6 +42,7 @@ MACRO current_mirror_n_w1_l1_f2_r1_d1_m2
     LAYER li1 ;
       RECT 0.125 0.185 14.995 0.355 ;
       RECT 0.125 0.785 1.750 0.955 ;
+      RECT 0.125 1.725 1.030 2.735 ;
       RECT 0.125 5.140 14.995 5.310 ;
       RECT 0.185 0.185 0.355 5.310 ;
       RECT 0.860 1.725 1.030 2.735 ;
@@ -57,11 +58,11 @@ MACRO current_mirror_n_w1_l1_f2_r1_d1_m2
       RECT 12.380 1.895 12.550 2.565 ;
       RECT 12.940 0.785 14.995 0.955 ;
       RECT 13.660 1.725 13.830 2.735 ;
+      RECT 13.660 1.725 14.995 2.735 ;
       RECT 14.765 0.185 14.935 5.310 ;
     LAYER met1 ;
       RECT 0.125 5.110 14.995 5.340 ;
       RECT 0.155 0.185 0.385 5.310 ;
-      RECT 0.815 1.905 1.075 4.810 ;
       RECT 2.095 2.085 2.355 4.810 ;
       RECT 3.340 1.280 14.435 1.540 ;
       RECT 3.375 1.905 3.635 4.170 ;
@@ -72,7 +73,6 @@ MACRO current_mirror_n_w1_l1_f2_r1_d1_m2
       RECT 9.775 1.905 10.035 4.810 ;
       RECT 11.055 1.905 11.315 4.170 ;
       RECT 12.335 2.085 12.595 4.810 ;
-      RECT 13.615 1.905 13.875 4.810 ;
       RECT 14.735 0.185 14.965 5.310 ;
     LAYER met2 ;
       RECT 0.685 3.000 14.405 3.500 ;

@@ -42,6 +42,8 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
     LAYER li1 ;
       RECT 0.125 0.185 22.675 0.355 ;
       RECT 0.125 0.785 3.030 0.955 ;
+      RECT 0.125 1.725 1.030 2.735 ;
+      RECT 0.125 1.725 2.310 2.735 ;
       RECT 0.125 6.360 22.675 6.530 ;
       RECT 0.185 0.185 0.355 6.530 ;
       RECT 0.860 1.725 1.030 2.735 ;
@@ -62,13 +64,13 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 18.780 1.895 18.950 2.565 ;
       RECT 19.340 0.785 22.675 0.955 ;
       RECT 20.060 1.725 20.230 2.735 ;
+      RECT 20.060 1.725 22.675 2.735 ;
       RECT 21.340 1.725 21.510 2.735 ;
+      RECT 21.340 1.725 22.675 2.735 ;
       RECT 22.445 0.185 22.615 6.530 ;
     LAYER met1 ;
       RECT 0.125 6.330 22.675 6.560 ;
       RECT 0.155 0.185 0.385 6.530 ;
-      RECT 0.815 1.905 1.075 6.030 ;
-      RECT 2.095 1.905 2.355 6.030 ;
       RECT 3.375 2.085 3.635 6.030 ;
       RECT 4.620 1.280 22.115 1.540 ;
       RECT 4.655 1.905 4.915 4.930 ;
@@ -83,8 +85,6 @@ MACRO current_mirror_n_w1_l1_f2_r2_d2_m3
       RECT 16.175 1.905 16.435 6.030 ;
       RECT 17.455 1.905 17.715 4.930 ;
       RECT 18.735 2.085 18.995 6.030 ;
-      RECT 20.015 1.905 20.275 6.030 ;
-      RECT 21.295 1.905 21.555 6.030 ;
       RECT 22.415 0.185 22.645 6.530 ;
     LAYER met2 ;
       RECT 0.685 3.000 22.085 3.800 ;

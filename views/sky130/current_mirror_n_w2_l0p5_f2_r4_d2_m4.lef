@@ -42,6 +42,8 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
     LAYER li1 ;
       RECT 0.125 0.185 20.915 0.355 ;
       RECT 0.125 0.785 2.280 0.955 ;
+      RECT 0.125 1.715 1.030 3.745 ;
+      RECT 0.125 1.715 1.810 3.745 ;
       RECT 0.125 8.560 20.915 8.730 ;
       RECT 0.185 0.185 0.355 8.730 ;
       RECT 0.860 1.715 1.030 3.745 ;
@@ -70,13 +72,13 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 18.020 2.225 18.190 3.235 ;
       RECT 18.330 0.785 20.915 0.955 ;
       RECT 18.800 1.715 18.970 3.745 ;
+      RECT 18.800 1.715 20.915 3.745 ;
       RECT 19.580 1.715 19.750 3.745 ;
+      RECT 19.580 1.715 20.915 3.745 ;
       RECT 20.685 0.185 20.855 8.730 ;
     LAYER met1 ;
       RECT 0.125 8.530 20.915 8.760 ;
       RECT 0.155 0.185 0.385 8.730 ;
-      RECT 0.815 1.865 1.075 8.230 ;
-      RECT 1.595 1.865 1.855 8.230 ;
       RECT 2.375 2.405 2.635 8.230 ;
       RECT 3.120 1.280 20.355 1.540 ;
       RECT 3.155 1.865 3.415 6.730 ;
@@ -99,8 +101,6 @@ MACRO current_mirror_n_w2_l0p5_f2_r4_d2_m4
       RECT 16.415 1.865 16.675 8.230 ;
       RECT 17.195 1.865 17.455 6.730 ;
       RECT 17.975 2.405 18.235 8.230 ;
-      RECT 18.755 1.865 19.015 8.230 ;
-      RECT 19.535 1.865 19.795 8.230 ;
       RECT 20.655 0.185 20.885 8.730 ;
     LAYER met2 ;
       RECT 0.685 4.000 20.325 5.200 ;

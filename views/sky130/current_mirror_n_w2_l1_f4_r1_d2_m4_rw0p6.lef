@@ -42,6 +42,8 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
     LAYER li1 ;
       RECT 0.125 0.340 28.415 0.510 ;
       RECT 0.125 1.095 3.340 1.265 ;
+      RECT 0.125 2.025 1.340 4.055 ;
+      RECT 0.125 2.025 2.620 4.055 ;
       RECT 0.125 9.025 28.415 9.195 ;
       RECT 0.340 0.340 0.510 9.195 ;
       RECT 1.170 2.025 1.340 4.055 ;
@@ -66,13 +68,13 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
       RECT 24.210 2.535 24.380 3.545 ;
       RECT 24.770 1.095 28.415 1.265 ;
       RECT 25.490 2.025 25.660 4.055 ;
+      RECT 25.490 2.025 28.415 4.055 ;
       RECT 26.770 2.025 26.940 4.055 ;
+      RECT 26.770 2.025 28.415 4.055 ;
       RECT 28.030 0.340 28.200 9.195 ;
     LAYER met1 ;
       RECT 0.125 8.995 28.415 9.225 ;
       RECT 0.310 0.340 0.540 9.195 ;
-      RECT 1.125 2.175 1.385 8.540 ;
-      RECT 2.405 2.175 2.665 8.540 ;
       RECT 3.685 2.715 3.945 8.540 ;
       RECT 4.930 1.590 27.545 1.850 ;
       RECT 4.965 2.175 5.225 7.040 ;
@@ -91,8 +93,6 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
       RECT 21.605 2.175 21.865 8.540 ;
       RECT 22.885 2.175 23.145 7.040 ;
       RECT 24.165 2.715 24.425 8.540 ;
-      RECT 25.445 2.175 25.705 8.540 ;
-      RECT 26.725 2.175 26.985 8.540 ;
       RECT 28.000 0.340 28.230 9.195 ;
     LAYER met2 ;
       RECT 0.995 4.310 27.515 5.510 ;

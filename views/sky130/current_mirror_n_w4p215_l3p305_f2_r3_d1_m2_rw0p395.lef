@@ -42,6 +42,7 @@ MACRO current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395
     LAYER li1 ;
       RECT 0.125 0.235 66.935 0.405 ;
       RECT 0.125 0.890 3.005 1.060 ;
+      RECT 0.125 1.905 1.135 5.975 ;
       RECT 0.125 8.510 66.935 8.680 ;
       RECT 0.235 0.235 0.405 8.680 ;
       RECT 0.965 1.905 1.135 5.975 ;
@@ -65,11 +66,11 @@ MACRO current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395
       RECT 61.910 2.925 62.080 4.955 ;
       RECT 63.620 0.890 66.935 1.060 ;
       RECT 65.495 1.905 65.665 5.975 ;
+      RECT 65.495 1.905 66.935 5.975 ;
       RECT 66.650 0.235 66.820 8.680 ;
     LAYER met1 ;
       RECT 0.125 8.480 66.935 8.710 ;
       RECT 0.205 0.235 0.435 8.680 ;
-      RECT 0.920 1.995 1.180 8.130 ;
       RECT 4.505 3.075 4.765 8.130 ;
       RECT 8.055 1.385 66.270 1.645 ;
       RECT 8.090 1.995 8.350 7.490 ;
@@ -88,7 +89,6 @@ MACRO current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395
       RECT 54.695 1.995 54.955 8.130 ;
       RECT 58.280 1.995 58.540 7.490 ;
       RECT 61.865 3.075 62.125 8.130 ;
-      RECT 65.450 1.995 65.710 8.130 ;
       RECT 66.620 0.235 66.850 8.680 ;
     LAYER met2 ;
       RECT 0.790 6.320 66.240 6.820 ;

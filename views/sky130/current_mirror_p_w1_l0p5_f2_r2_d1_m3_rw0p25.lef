@@ -42,6 +42,7 @@ MACRO current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25
     LAYER li1 ;
       RECT 0.180 0.220 13.090 0.390 ;
       RECT 0.180 0.800 1.515 0.970 ;
+      RECT 0.180 1.740 1.045 2.750 ;
       RECT 0.180 6.355 13.090 6.525 ;
       RECT 0.220 0.220 0.390 6.525 ;
       RECT 0.875 1.740 1.045 2.750 ;
@@ -61,11 +62,11 @@ MACRO current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25
       RECT 11.015 1.910 11.185 2.580 ;
       RECT 11.325 0.800 13.090 0.970 ;
       RECT 11.795 1.740 11.965 2.750 ;
+      RECT 11.795 1.740 13.090 2.750 ;
       RECT 12.880 0.220 13.050 6.525 ;
     LAYER met1 ;
       RECT 0.180 6.325 13.090 6.555 ;
       RECT 0.190 0.220 0.420 6.525 ;
-      RECT 0.830 1.920 1.090 6.045 ;
       RECT 1.610 2.100 1.870 6.045 ;
       RECT 2.355 1.295 12.570 1.555 ;
       RECT 2.390 1.920 2.650 4.945 ;
@@ -80,7 +81,6 @@ MACRO current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25
       RECT 9.410 1.920 9.670 6.045 ;
       RECT 10.190 1.920 10.450 4.945 ;
       RECT 10.970 2.100 11.230 6.045 ;
-      RECT 11.750 1.920 12.010 6.045 ;
       RECT 12.850 0.220 13.080 6.525 ;
     LAYER met2 ;
       RECT 0.700 3.015 12.540 3.815 ;

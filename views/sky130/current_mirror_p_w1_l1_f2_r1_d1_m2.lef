@@ -42,6 +42,7 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
     LAYER li1 ;
       RECT 0.180 0.240 15.050 0.410 ;
       RECT 0.180 0.840 1.805 1.010 ;
+      RECT 0.180 1.780 1.085 2.790 ;
       RECT 0.180 5.195 15.050 5.365 ;
       RECT 0.240 0.240 0.410 5.365 ;
       RECT 0.915 1.780 1.085 2.790 ;
@@ -57,11 +58,11 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 12.435 1.950 12.605 2.620 ;
       RECT 12.995 0.840 15.050 1.010 ;
       RECT 13.715 1.780 13.885 2.790 ;
+      RECT 13.715 1.780 15.050 2.790 ;
       RECT 14.820 0.240 14.990 5.365 ;
     LAYER met1 ;
       RECT 0.180 5.165 15.050 5.395 ;
       RECT 0.210 0.240 0.440 5.365 ;
-      RECT 0.870 1.960 1.130 4.865 ;
       RECT 2.150 2.140 2.410 4.865 ;
       RECT 3.395 1.335 14.490 1.595 ;
       RECT 3.430 1.960 3.690 4.225 ;
@@ -72,7 +73,6 @@ MACRO current_mirror_p_w1_l1_f2_r1_d1_m2
       RECT 9.830 1.960 10.090 4.865 ;
       RECT 11.110 1.960 11.370 4.225 ;
       RECT 12.390 2.140 12.650 4.865 ;
-      RECT 13.670 1.960 13.930 4.865 ;
       RECT 14.790 0.240 15.020 5.365 ;
     LAYER met2 ;
       RECT 0.740 3.055 14.460 3.555 ;

@@ -42,6 +42,8 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
     LAYER li1 ;
       RECT 0.180 0.240 22.730 0.410 ;
       RECT 0.180 0.840 3.085 1.010 ;
+      RECT 0.180 1.780 1.085 2.790 ;
+      RECT 0.180 1.780 2.365 2.790 ;
       RECT 0.180 6.415 22.730 6.585 ;
       RECT 0.240 0.240 0.410 6.585 ;
       RECT 0.915 1.780 1.085 2.790 ;
@@ -62,13 +64,13 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 18.835 1.950 19.005 2.620 ;
       RECT 19.395 0.840 22.730 1.010 ;
       RECT 20.115 1.780 20.285 2.790 ;
+      RECT 20.115 1.780 22.730 2.790 ;
       RECT 21.395 1.780 21.565 2.790 ;
+      RECT 21.395 1.780 22.730 2.790 ;
       RECT 22.500 0.240 22.670 6.585 ;
     LAYER met1 ;
       RECT 0.180 6.385 22.730 6.615 ;
       RECT 0.210 0.240 0.440 6.585 ;
-      RECT 0.870 1.960 1.130 6.085 ;
-      RECT 2.150 1.960 2.410 6.085 ;
       RECT 3.430 2.140 3.690 6.085 ;
       RECT 4.675 1.335 22.170 1.595 ;
       RECT 4.710 1.960 4.970 4.985 ;
@@ -83,8 +85,6 @@ MACRO current_mirror_p_w1_l1_f2_r2_d2_m3
       RECT 16.230 1.960 16.490 6.085 ;
       RECT 17.510 1.960 17.770 4.985 ;
       RECT 18.790 2.140 19.050 6.085 ;
-      RECT 20.070 1.960 20.330 6.085 ;
-      RECT 21.350 1.960 21.610 6.085 ;
       RECT 22.470 0.240 22.700 6.585 ;
     LAYER met2 ;
       RECT 0.740 3.055 22.140 3.855 ;

@@ -42,6 +42,8 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
     LAYER li1 ;
       RECT 0.180 0.240 20.970 0.410 ;
       RECT 0.180 0.840 2.335 1.010 ;
+      RECT 0.180 1.770 1.085 3.800 ;
+      RECT 0.180 1.770 1.865 3.800 ;
       RECT 0.180 8.615 20.970 8.785 ;
       RECT 0.240 0.240 0.410 8.785 ;
       RECT 0.915 1.770 1.085 3.800 ;
@@ -70,13 +72,13 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 18.075 2.280 18.245 3.290 ;
       RECT 18.385 0.840 20.970 1.010 ;
       RECT 18.855 1.770 19.025 3.800 ;
+      RECT 18.855 1.770 20.970 3.800 ;
       RECT 19.635 1.770 19.805 3.800 ;
+      RECT 19.635 1.770 20.970 3.800 ;
       RECT 20.740 0.240 20.910 8.785 ;
     LAYER met1 ;
       RECT 0.180 8.585 20.970 8.815 ;
       RECT 0.210 0.240 0.440 8.785 ;
-      RECT 0.870 1.920 1.130 8.285 ;
-      RECT 1.650 1.920 1.910 8.285 ;
       RECT 2.430 2.460 2.690 8.285 ;
       RECT 3.175 1.335 20.410 1.595 ;
       RECT 3.210 1.920 3.470 6.785 ;
@@ -99,8 +101,6 @@ MACRO current_mirror_p_w2_l0p5_f2_r4_d2_m4
       RECT 16.470 1.920 16.730 8.285 ;
       RECT 17.250 1.920 17.510 6.785 ;
       RECT 18.030 2.460 18.290 8.285 ;
-      RECT 18.810 1.920 19.070 8.285 ;
-      RECT 19.590 1.920 19.850 8.285 ;
       RECT 20.710 0.240 20.940 8.785 ;
     LAYER met2 ;
       RECT 0.740 4.055 20.380 5.255 ;

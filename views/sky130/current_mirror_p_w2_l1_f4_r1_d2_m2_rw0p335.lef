@@ -42,6 +42,8 @@ MACRO current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335
     LAYER li1 ;
       RECT 0.180 0.260 27.940 0.430 ;
       RECT 0.180 0.885 3.130 1.055 ;
+      RECT 0.180 1.815 1.130 3.845 ;
+      RECT 0.180 1.815 2.410 3.845 ;
       RECT 0.180 6.260 27.940 6.430 ;
       RECT 0.260 0.260 0.430 6.430 ;
       RECT 0.960 1.815 1.130 3.845 ;
@@ -66,13 +68,13 @@ MACRO current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335
       RECT 24.000 2.325 24.170 3.335 ;
       RECT 24.560 0.885 27.940 1.055 ;
       RECT 25.280 1.815 25.450 3.845 ;
+      RECT 25.280 1.815 27.940 3.845 ;
       RECT 26.560 1.815 26.730 3.845 ;
+      RECT 26.560 1.815 27.940 3.845 ;
       RECT 27.685 0.260 27.855 6.430 ;
     LAYER met1 ;
       RECT 0.180 6.230 27.940 6.460 ;
       RECT 0.230 0.260 0.460 6.430 ;
-      RECT 0.915 1.965 1.175 5.910 ;
-      RECT 2.195 1.965 2.455 5.910 ;
       RECT 3.475 2.505 3.735 5.910 ;
       RECT 4.720 1.380 27.335 1.640 ;
       RECT 4.755 1.965 5.015 5.270 ;
@@ -91,8 +93,6 @@ MACRO current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335
       RECT 21.395 1.965 21.655 5.910 ;
       RECT 22.675 1.965 22.935 5.270 ;
       RECT 23.955 2.505 24.215 5.910 ;
-      RECT 25.235 1.965 25.495 5.910 ;
-      RECT 26.515 1.965 26.775 5.910 ;
       RECT 27.655 0.260 27.885 6.430 ;
     LAYER met2 ;
       RECT 0.785 4.100 27.305 4.600 ;

@@ -58,6 +58,10 @@ MACRO diff_pair_n_w1_l0p5_f12_rows2_d2_m3
     LAYER li1 ;
       RECT 0.125 0.185 14.245 0.355 ;
       RECT 0.125 2.420 2.280 2.590 ;
+      RECT 0.125 3.360 1.030 4.370 ;
+      RECT 0.125 3.360 1.810 4.370 ;
+      RECT 0.125 12.300 1.030 13.310 ;
+      RECT 0.125 12.300 1.810 13.310 ;
       RECT 0.125 14.080 2.280 14.250 ;
       RECT 0.125 16.315 14.245 16.485 ;
       RECT 0.185 0.185 0.355 16.485 ;
@@ -102,17 +106,17 @@ MACRO diff_pair_n_w1_l0p5_f12_rows2_d2_m3
       RECT 12.090 2.420 14.245 2.590 ;
       RECT 12.090 14.080 14.245 14.250 ;
       RECT 12.560 3.360 12.730 4.370 ;
+      RECT 12.560 3.360 14.245 4.370 ;
       RECT 12.560 12.300 12.730 13.310 ;
+      RECT 12.560 12.300 14.245 13.310 ;
       RECT 13.340 3.360 13.510 4.370 ;
+      RECT 13.340 3.360 14.245 4.370 ;
       RECT 13.340 12.300 13.510 13.310 ;
+      RECT 13.340 12.300 14.245 13.310 ;
       RECT 14.015 0.185 14.185 16.485 ;
     LAYER met1 ;
       RECT 0.125 16.285 14.245 16.515 ;
       RECT 0.155 0.185 0.385 16.485 ;
-      RECT 0.815 3.540 1.075 7.665 ;
-      RECT 0.815 9.005 1.075 13.130 ;
-      RECT 1.595 3.540 1.855 7.665 ;
-      RECT 1.595 9.005 1.855 13.130 ;
       RECT 2.375 3.720 2.635 7.665 ;
       RECT 2.375 9.005 2.635 12.950 ;
       RECT 3.120 2.915 4.230 3.175 ;
@@ -155,10 +159,6 @@ MACRO diff_pair_n_w1_l0p5_f12_rows2_d2_m3
       RECT 10.955 9.005 11.215 13.130 ;
       RECT 11.735 3.720 11.995 7.665 ;
       RECT 11.735 9.005 11.995 12.950 ;
-      RECT 12.515 3.540 12.775 7.665 ;
-      RECT 12.515 9.005 12.775 13.130 ;
-      RECT 13.295 3.540 13.555 7.665 ;
-      RECT 13.295 9.005 13.555 13.130 ;
       RECT 13.985 0.185 14.215 16.485 ;
     LAYER met2 ;
       RECT 0.685 4.635 13.685 5.435 ;

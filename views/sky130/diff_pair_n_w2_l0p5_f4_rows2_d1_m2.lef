@@ -58,6 +58,8 @@ MACRO diff_pair_n_w2_l0p5_f4_rows2_d1_m2
     LAYER li1 ;
       RECT 0.125 0.185 6.445 0.355 ;
       RECT 0.125 1.500 1.500 1.670 ;
+      RECT 0.125 2.430 1.030 4.460 ;
+      RECT 0.125 9.310 1.030 11.340 ;
       RECT 0.125 12.100 1.500 12.270 ;
       RECT 0.125 13.415 6.445 13.585 ;
       RECT 0.185 0.185 0.355 13.585 ;
@@ -84,13 +86,13 @@ MACRO diff_pair_n_w2_l0p5_f4_rows2_d1_m2
       RECT 5.070 1.500 6.445 1.670 ;
       RECT 5.070 12.100 6.445 12.270 ;
       RECT 5.540 2.430 5.710 4.460 ;
+      RECT 5.540 2.430 6.445 4.460 ;
       RECT 5.540 9.310 5.710 11.340 ;
+      RECT 5.540 9.310 6.445 11.340 ;
       RECT 6.215 0.185 6.385 13.585 ;
     LAYER met1 ;
       RECT 0.125 13.385 6.445 13.615 ;
       RECT 0.155 0.185 0.385 13.585 ;
-      RECT 0.815 2.580 1.075 6.525 ;
-      RECT 0.815 7.245 1.075 11.190 ;
       RECT 1.595 3.120 1.855 6.525 ;
       RECT 1.595 7.245 1.855 10.650 ;
       RECT 1.950 1.995 2.280 2.255 ;
@@ -117,8 +119,6 @@ MACRO diff_pair_n_w2_l0p5_f4_rows2_d1_m2
       RECT 4.325 11.515 4.585 13.085 ;
       RECT 4.715 3.120 4.975 6.525 ;
       RECT 4.715 7.245 4.975 10.650 ;
-      RECT 5.495 2.580 5.755 6.525 ;
-      RECT 5.495 7.245 5.755 11.190 ;
       RECT 6.185 0.185 6.415 13.585 ;
     LAYER met2 ;
       RECT 0.685 4.715 5.885 5.215 ;

@@ -58,6 +58,10 @@ MACRO diff_pair_n_w4_l1_f16_rows2_d2_m4
     LAYER li1 ;
       RECT 0.125 0.185 27.365 0.355 ;
       RECT 0.125 3.220 3.030 3.390 ;
+      RECT 0.125 4.130 1.030 8.200 ;
+      RECT 0.125 4.130 2.310 8.200 ;
+      RECT 0.125 18.870 1.030 22.940 ;
+      RECT 0.125 18.870 2.310 22.940 ;
       RECT 0.125 23.680 3.030 23.850 ;
       RECT 0.125 26.715 27.365 26.885 ;
       RECT 0.185 0.185 0.355 26.885 ;
@@ -110,17 +114,17 @@ MACRO diff_pair_n_w4_l1_f16_rows2_d2_m4
       RECT 24.460 3.220 27.365 3.390 ;
       RECT 24.460 23.680 27.365 23.850 ;
       RECT 25.180 4.130 25.350 8.200 ;
+      RECT 25.180 4.130 27.365 8.200 ;
       RECT 25.180 18.870 25.350 22.940 ;
+      RECT 25.180 18.870 27.365 22.940 ;
       RECT 26.460 4.130 26.630 8.200 ;
+      RECT 26.460 4.130 27.365 8.200 ;
       RECT 26.460 18.870 26.630 22.940 ;
+      RECT 26.460 18.870 27.365 22.940 ;
       RECT 27.135 0.185 27.305 26.885 ;
     LAYER met1 ;
       RECT 0.125 26.685 27.365 26.915 ;
       RECT 0.155 0.185 0.385 26.885 ;
-      RECT 0.815 4.220 1.075 12.665 ;
-      RECT 0.815 14.405 1.075 22.850 ;
-      RECT 2.095 4.220 2.355 12.665 ;
-      RECT 2.095 14.405 2.355 22.850 ;
       RECT 3.375 5.300 3.635 12.665 ;
       RECT 3.375 14.405 3.635 21.770 ;
       RECT 4.620 3.715 7.510 3.975 ;
@@ -171,10 +175,6 @@ MACRO diff_pair_n_w4_l1_f16_rows2_d2_m4
       RECT 22.575 14.405 22.835 22.850 ;
       RECT 23.855 5.300 24.115 12.665 ;
       RECT 23.855 14.405 24.115 21.770 ;
-      RECT 25.135 4.220 25.395 12.665 ;
-      RECT 25.135 14.405 25.395 22.850 ;
-      RECT 26.415 4.220 26.675 12.665 ;
-      RECT 26.415 14.405 26.675 22.850 ;
       RECT 27.105 0.185 27.335 26.885 ;
     LAYER met2 ;
       RECT 0.685 8.435 26.805 9.635 ;

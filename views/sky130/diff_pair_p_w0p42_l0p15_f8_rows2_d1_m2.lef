@@ -58,6 +58,8 @@ MACRO diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2
     LAYER li1 ;
       RECT 0.180 0.240 6.120 0.410 ;
       RECT 0.180 1.555 1.380 1.725 ;
+      RECT 0.180 2.545 1.085 2.875 ;
+      RECT 0.180 7.845 1.085 8.175 ;
       RECT 0.180 8.995 1.380 9.165 ;
       RECT 0.180 10.310 6.120 10.480 ;
       RECT 0.240 0.240 0.410 10.480 ;
@@ -92,13 +94,13 @@ MACRO diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2
       RECT 4.920 1.555 6.120 1.725 ;
       RECT 4.920 8.995 6.120 9.165 ;
       RECT 5.215 2.545 5.385 2.875 ;
+      RECT 5.215 2.545 6.120 2.875 ;
       RECT 5.215 7.845 5.385 8.175 ;
+      RECT 5.215 7.845 6.120 8.175 ;
       RECT 5.890 0.240 6.060 10.480 ;
     LAYER met1 ;
       RECT 0.180 10.280 6.120 10.510 ;
       RECT 0.210 0.240 0.440 10.480 ;
-      RECT 0.870 2.565 1.130 5.000 ;
-      RECT 0.870 5.720 1.130 8.155 ;
       RECT 1.300 2.565 1.560 5.000 ;
       RECT 1.300 5.720 1.560 8.155 ;
       RECT 1.695 2.050 2.025 2.310 ;
@@ -133,8 +135,6 @@ MACRO diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2
       RECT 4.310 8.410 4.570 9.980 ;
       RECT 4.740 2.565 5.000 5.000 ;
       RECT 4.740 5.720 5.000 8.155 ;
-      RECT 5.170 2.565 5.430 5.000 ;
-      RECT 5.170 5.720 5.430 8.155 ;
       RECT 5.860 0.240 6.090 10.480 ;
     LAYER met2 ;
       RECT 0.740 3.190 5.560 3.690 ;

@@ -58,6 +58,8 @@ MACRO diff_pair_p_w1_l0p3_f4_rows2_d1_m3
     LAYER li1 ;
       RECT 0.180 0.240 6.500 0.410 ;
       RECT 0.180 2.475 2.055 2.645 ;
+      RECT 0.180 3.415 1.685 4.425 ;
+      RECT 0.180 12.355 1.685 13.365 ;
       RECT 0.180 14.135 2.055 14.305 ;
       RECT 0.180 16.370 6.500 16.540 ;
       RECT 0.240 0.240 0.410 16.540 ;
@@ -84,13 +86,13 @@ MACRO diff_pair_p_w1_l0p3_f4_rows2_d1_m3
       RECT 4.625 2.475 6.500 2.645 ;
       RECT 4.625 14.135 6.500 14.305 ;
       RECT 4.995 3.415 5.165 4.425 ;
+      RECT 4.995 3.415 6.500 4.425 ;
       RECT 4.995 12.355 5.165 13.365 ;
+      RECT 4.995 12.355 6.500 13.365 ;
       RECT 6.270 0.240 6.440 16.540 ;
     LAYER met1 ;
       RECT 0.180 16.340 6.500 16.570 ;
       RECT 0.210 0.240 0.440 16.540 ;
-      RECT 1.470 3.595 1.730 7.720 ;
-      RECT 1.470 9.060 1.730 13.185 ;
       RECT 2.050 3.775 2.310 7.720 ;
       RECT 2.050 9.060 2.310 13.005 ;
       RECT 2.305 2.970 2.635 3.230 ;
@@ -117,8 +119,6 @@ MACRO diff_pair_p_w1_l0p3_f4_rows2_d1_m3
       RECT 4.080 13.550 4.340 16.040 ;
       RECT 4.370 3.775 4.630 7.720 ;
       RECT 4.370 9.060 4.630 13.005 ;
-      RECT 4.950 3.595 5.210 7.720 ;
-      RECT 4.950 9.060 5.210 13.185 ;
       RECT 6.240 0.240 6.470 16.540 ;
     LAYER met2 ;
       RECT 0.740 0.770 5.940 1.570 ;

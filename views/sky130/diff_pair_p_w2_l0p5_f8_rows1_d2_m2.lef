@@ -58,6 +58,8 @@ MACRO diff_pair_p_w2_l0p5_f8_rows1_d2_m2
     LAYER li1 ;
       RECT 0.180 0.240 17.420 0.410 ;
       RECT 0.180 1.555 2.335 1.725 ;
+      RECT 0.180 2.485 1.085 4.515 ;
+      RECT 0.180 2.485 1.865 4.515 ;
       RECT 0.180 6.910 17.420 7.080 ;
       RECT 0.240 0.240 0.410 7.080 ;
       RECT 0.915 2.485 1.085 4.515 ;
@@ -85,13 +87,13 @@ MACRO diff_pair_p_w2_l0p5_f8_rows1_d2_m2
       RECT 14.955 2.995 15.125 4.005 ;
       RECT 15.265 1.555 17.420 1.725 ;
       RECT 15.735 2.485 15.905 4.515 ;
+      RECT 15.735 2.485 17.420 4.515 ;
       RECT 16.515 2.485 16.685 4.515 ;
+      RECT 16.515 2.485 17.420 4.515 ;
       RECT 17.190 0.240 17.360 7.080 ;
     LAYER met1 ;
       RECT 0.180 6.880 17.420 7.110 ;
       RECT 0.210 0.240 0.440 7.080 ;
-      RECT 0.870 2.635 1.130 6.580 ;
-      RECT 1.650 2.635 1.910 6.580 ;
       RECT 2.430 3.175 2.690 6.580 ;
       RECT 3.175 2.050 5.065 2.310 ;
       RECT 3.210 2.635 3.470 6.580 ;
@@ -117,8 +119,6 @@ MACRO diff_pair_p_w2_l0p5_f8_rows1_d2_m2
       RECT 13.350 2.635 13.610 6.580 ;
       RECT 14.130 2.635 14.390 6.580 ;
       RECT 14.910 3.175 15.170 6.580 ;
-      RECT 15.690 2.635 15.950 6.580 ;
-      RECT 16.470 2.635 16.730 6.580 ;
       RECT 17.160 0.240 17.390 7.080 ;
     LAYER met2 ;
       RECT 0.740 4.770 16.860 5.270 ;

@@ -58,6 +58,10 @@ MACRO diff_pair_p_w2_l1_f12_rows2_d2_m3
     LAYER li1 ;
       RECT 0.180 0.240 22.300 0.410 ;
       RECT 0.180 2.475 3.085 2.645 ;
+      RECT 0.180 3.405 1.085 5.435 ;
+      RECT 0.180 3.405 2.365 5.435 ;
+      RECT 0.180 13.345 1.085 15.375 ;
+      RECT 0.180 13.345 2.365 15.375 ;
       RECT 0.180 16.135 3.085 16.305 ;
       RECT 0.180 18.370 22.300 18.540 ;
       RECT 0.240 0.240 0.410 18.540 ;
@@ -102,17 +106,17 @@ MACRO diff_pair_p_w2_l1_f12_rows2_d2_m3
       RECT 19.395 2.475 22.300 2.645 ;
       RECT 19.395 16.135 22.300 16.305 ;
       RECT 20.115 3.405 20.285 5.435 ;
+      RECT 20.115 3.405 22.300 5.435 ;
       RECT 20.115 13.345 20.285 15.375 ;
+      RECT 20.115 13.345 22.300 15.375 ;
       RECT 21.395 3.405 21.565 5.435 ;
+      RECT 21.395 3.405 22.300 5.435 ;
       RECT 21.395 13.345 21.565 15.375 ;
+      RECT 21.395 13.345 22.300 15.375 ;
       RECT 22.070 0.240 22.240 18.540 ;
     LAYER met1 ;
       RECT 0.180 18.340 22.300 18.570 ;
       RECT 0.210 0.240 0.440 18.540 ;
-      RECT 0.870 3.555 1.130 8.720 ;
-      RECT 0.870 10.060 1.130 15.225 ;
-      RECT 2.150 3.555 2.410 8.720 ;
-      RECT 2.150 10.060 2.410 15.225 ;
       RECT 3.430 4.095 3.690 8.720 ;
       RECT 3.430 10.060 3.690 14.685 ;
       RECT 4.675 2.970 6.285 3.230 ;
@@ -155,10 +159,6 @@ MACRO diff_pair_p_w2_l1_f12_rows2_d2_m3
       RECT 17.510 10.060 17.770 15.225 ;
       RECT 18.790 4.095 19.050 8.720 ;
       RECT 18.790 10.060 19.050 14.685 ;
-      RECT 20.070 3.555 20.330 8.720 ;
-      RECT 20.070 10.060 20.330 15.225 ;
-      RECT 21.350 3.555 21.610 8.720 ;
-      RECT 21.350 10.060 21.610 15.225 ;
       RECT 22.040 0.240 22.270 18.540 ;
     LAYER met2 ;
       RECT 0.740 5.690 21.740 6.490 ;

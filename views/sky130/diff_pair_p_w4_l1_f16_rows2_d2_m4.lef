@@ -58,6 +58,10 @@ MACRO diff_pair_p_w4_l1_f16_rows2_d2_m4
     LAYER li1 ;
       RECT 0.180 0.240 27.420 0.410 ;
       RECT 0.180 3.275 3.085 3.445 ;
+      RECT 0.180 4.185 1.085 8.255 ;
+      RECT 0.180 4.185 2.365 8.255 ;
+      RECT 0.180 18.925 1.085 22.995 ;
+      RECT 0.180 18.925 2.365 22.995 ;
       RECT 0.180 23.735 3.085 23.905 ;
       RECT 0.180 26.770 27.420 26.940 ;
       RECT 0.240 0.240 0.410 26.940 ;
@@ -110,17 +114,17 @@ MACRO diff_pair_p_w4_l1_f16_rows2_d2_m4
       RECT 24.515 3.275 27.420 3.445 ;
       RECT 24.515 23.735 27.420 23.905 ;
       RECT 25.235 4.185 25.405 8.255 ;
+      RECT 25.235 4.185 27.420 8.255 ;
       RECT 25.235 18.925 25.405 22.995 ;
+      RECT 25.235 18.925 27.420 22.995 ;
       RECT 26.515 4.185 26.685 8.255 ;
+      RECT 26.515 4.185 27.420 8.255 ;
       RECT 26.515 18.925 26.685 22.995 ;
+      RECT 26.515 18.925 27.420 22.995 ;
       RECT 27.190 0.240 27.360 26.940 ;
     LAYER met1 ;
       RECT 0.180 26.740 27.420 26.970 ;
       RECT 0.210 0.240 0.440 26.940 ;
-      RECT 0.870 4.275 1.130 12.720 ;
-      RECT 0.870 14.460 1.130 22.905 ;
-      RECT 2.150 4.275 2.410 12.720 ;
-      RECT 2.150 14.460 2.410 22.905 ;
       RECT 3.430 5.355 3.690 12.720 ;
       RECT 3.430 14.460 3.690 21.825 ;
       RECT 4.675 3.770 7.565 4.030 ;
@@ -171,10 +175,6 @@ MACRO diff_pair_p_w4_l1_f16_rows2_d2_m4
       RECT 22.630 14.460 22.890 22.905 ;
       RECT 23.910 5.355 24.170 12.720 ;
       RECT 23.910 14.460 24.170 21.825 ;
-      RECT 25.190 4.275 25.450 12.720 ;
-      RECT 25.190 14.460 25.450 22.905 ;
-      RECT 26.470 4.275 26.730 12.720 ;
-      RECT 26.470 14.460 26.730 22.905 ;
       RECT 27.160 0.240 27.390 26.940 ;
     LAYER met2 ;
       RECT 0.740 8.490 26.860 9.690 ;

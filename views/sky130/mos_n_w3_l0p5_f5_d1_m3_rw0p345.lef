@@ -42,6 +42,7 @@ MACRO mos_n_w3_l0p5_f5_d1_m3_rw0p345
     LAYER li1 ;
       RECT 0.125 0.210 8.160 0.380 ;
       RECT 0.125 0.840 2.380 1.010 ;
+      RECT 0.125 1.760 1.910 4.810 ;
       RECT 0.125 7.340 8.160 7.510 ;
       RECT 0.210 0.210 0.380 7.510 ;
       RECT 1.740 1.760 1.910 4.810 ;
@@ -54,20 +55,19 @@ MACRO mos_n_w3_l0p5_f5_d1_m3_rw0p345
       RECT 6.420 2.440 6.590 4.130 ;
       RECT 6.730 0.840 8.160 1.010 ;
       RECT 7.200 1.760 7.370 4.810 ;
+      RECT 7.200 1.760 8.160 4.810 ;
       RECT 7.900 0.210 8.070 7.510 ;
     LAYER met1 ;
       RECT 0.125 7.310 8.160 7.540 ;
       RECT 0.180 0.210 0.410 7.510 ;
       RECT 0.740 0.795 1.540 1.595 ;
       RECT 0.740 1.335 5.890 1.595 ;
-      RECT 1.695 1.880 1.955 6.985 ;
       RECT 2.475 2.600 2.735 6.985 ;
       RECT 3.255 1.880 3.515 5.885 ;
       RECT 4.035 1.880 4.295 6.985 ;
       RECT 4.815 1.880 5.075 5.885 ;
       RECT 5.595 1.880 5.855 6.985 ;
       RECT 6.375 2.600 6.635 5.885 ;
-      RECT 7.155 1.880 7.415 5.885 ;
       RECT 7.870 0.210 8.100 7.510 ;
     LAYER met2 ;
       RECT 0.740 0.795 1.540 1.595 ;

@@ -42,6 +42,8 @@ MACRO mos_n_w5_l1_f15_d2_m4
     LAYER li1 ;
       RECT 0.125 0.185 27.310 0.355 ;
       RECT 0.125 1.130 4.255 1.300 ;
+      RECT 0.125 2.200 2.255 6.950 ;
+      RECT 0.125 2.200 3.535 6.950 ;
       RECT 0.125 10.405 27.310 10.575 ;
       RECT 0.185 0.185 0.355 10.575 ;
       RECT 2.085 2.200 2.255 6.950 ;
@@ -65,15 +67,15 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 23.845 3.390 24.015 5.760 ;
       RECT 24.405 1.130 27.310 1.300 ;
       RECT 25.125 2.200 25.295 6.950 ;
+      RECT 25.125 2.200 27.310 6.950 ;
       RECT 26.405 2.200 26.575 6.950 ;
+      RECT 26.405 2.200 27.310 6.950 ;
       RECT 27.080 0.185 27.250 10.575 ;
     LAYER met1 ;
       RECT 0.125 10.375 27.310 10.605 ;
       RECT 0.155 0.185 0.385 10.575 ;
       RECT 0.685 0.685 1.885 1.885 ;
       RECT 0.685 1.625 22.815 1.885 ;
-      RECT 2.040 2.270 2.300 10.075 ;
-      RECT 3.320 2.270 3.580 10.075 ;
       RECT 4.600 3.530 4.860 10.075 ;
       RECT 5.880 2.270 6.140 8.575 ;
       RECT 7.160 2.270 7.420 10.075 ;
@@ -90,8 +92,6 @@ MACRO mos_n_w5_l1_f15_d2_m4
       RECT 21.240 2.270 21.500 8.575 ;
       RECT 22.520 2.270 22.780 10.075 ;
       RECT 23.800 3.530 24.060 8.575 ;
-      RECT 25.080 2.270 25.340 8.575 ;
-      RECT 26.360 2.270 26.620 8.575 ;
       RECT 27.050 0.185 27.280 10.575 ;
     LAYER met2 ;
       RECT 0.685 0.685 1.885 1.885 ;

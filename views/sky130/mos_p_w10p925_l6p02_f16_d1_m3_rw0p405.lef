@@ -42,6 +42,7 @@ MACRO mos_p_w10p925_l6p02_f16_d1_m3_rw0p405
     LAYER li1 ;
       RECT 0.180 0.295 116.275 0.465 ;
       RECT 0.180 0.955 5.255 1.125 ;
+      RECT 0.180 1.925 2.025 12.795 ;
       RECT 0.180 15.410 116.275 15.580 ;
       RECT 0.295 0.295 0.465 15.580 ;
       RECT 1.855 1.925 2.025 12.795 ;
@@ -65,13 +66,13 @@ MACRO mos_p_w10p925_l6p02_f16_d1_m3_rw0p405
       RECT 108.955 4.645 109.125 10.075 ;
       RECT 112.025 0.955 116.275 1.125 ;
       RECT 115.255 1.925 115.425 12.795 ;
+      RECT 115.255 1.925 116.275 12.795 ;
       RECT 115.985 0.295 116.155 15.580 ;
     LAYER met1 ;
       RECT 0.180 15.380 116.275 15.610 ;
       RECT 0.265 0.295 0.495 15.580 ;
       RECT 0.855 0.910 1.655 1.710 ;
       RECT 0.855 1.450 102.905 1.710 ;
-      RECT 1.810 1.995 2.070 15.025 ;
       RECT 8.110 4.695 8.370 15.025 ;
       RECT 14.410 1.995 14.670 13.925 ;
       RECT 20.710 1.995 20.970 15.025 ;
@@ -89,7 +90,6 @@ MACRO mos_p_w10p925_l6p02_f16_d1_m3_rw0p405
       RECT 96.310 1.995 96.570 15.025 ;
       RECT 102.610 1.995 102.870 13.925 ;
       RECT 108.910 4.695 109.170 15.025 ;
-      RECT 115.210 1.995 115.470 15.025 ;
       RECT 115.955 0.295 116.185 15.580 ;
     LAYER met2 ;
       RECT 0.855 0.910 1.655 1.710 ;

@@ -42,6 +42,9 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
     LAYER li1 ;
       RECT 0.180 0.395 9.925 0.565 ;
       RECT 0.180 1.150 3.450 1.320 ;
+      RECT 0.180 2.170 1.920 3.520 ;
+      RECT 0.180 2.170 2.500 3.520 ;
+      RECT 0.180 2.170 3.080 3.520 ;
       RECT 0.180 5.520 9.925 5.690 ;
       RECT 0.395 0.395 0.565 5.690 ;
       RECT 1.750 2.170 1.920 3.520 ;
@@ -57,17 +60,17 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
       RECT 6.970 2.510 7.140 3.180 ;
       RECT 7.180 1.150 9.925 1.320 ;
       RECT 7.550 2.170 7.720 3.520 ;
+      RECT 7.550 2.170 9.925 3.520 ;
       RECT 8.130 2.170 8.300 3.520 ;
+      RECT 8.130 2.170 9.925 3.520 ;
       RECT 8.710 2.170 8.880 3.520 ;
+      RECT 8.710 2.170 9.925 3.520 ;
       RECT 9.540 0.395 9.710 5.690 ;
     LAYER met1 ;
       RECT 0.180 5.490 9.925 5.720 ;
       RECT 0.365 0.395 0.595 5.690 ;
       RECT 1.050 1.405 1.550 1.905 ;
       RECT 1.050 1.645 6.640 1.905 ;
-      RECT 1.705 2.340 1.965 5.035 ;
-      RECT 2.285 2.340 2.545 5.035 ;
-      RECT 2.865 2.340 3.125 5.035 ;
       RECT 3.445 2.700 3.705 5.035 ;
       RECT 4.025 2.340 4.285 4.395 ;
       RECT 4.605 2.340 4.865 5.035 ;
@@ -75,9 +78,6 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
       RECT 5.765 2.340 6.025 5.035 ;
       RECT 6.345 2.340 6.605 4.395 ;
       RECT 6.925 2.700 7.185 5.035 ;
-      RECT 7.505 2.340 7.765 5.035 ;
-      RECT 8.085 2.340 8.345 5.035 ;
-      RECT 8.665 2.340 8.925 5.035 ;
       RECT 9.510 0.395 9.740 5.690 ;
     LAYER met2 ;
       RECT 1.575 3.865 9.055 4.365 ;

@@ -42,6 +42,8 @@ MACRO mos_p_w2_l0p5_f3_d2_m3
     LAYER li1 ;
       RECT 0.180 0.240 8.105 0.410 ;
       RECT 0.180 0.840 3.160 1.010 ;
+      RECT 0.180 1.770 1.910 3.800 ;
+      RECT 0.180 1.770 2.690 3.800 ;
       RECT 0.180 6.315 8.105 6.485 ;
       RECT 0.240 0.240 0.410 6.485 ;
       RECT 1.740 1.770 1.910 3.800 ;
@@ -53,21 +55,19 @@ MACRO mos_p_w2_l0p5_f3_d2_m3
       RECT 5.640 2.280 5.810 3.290 ;
       RECT 5.950 0.840 8.105 1.010 ;
       RECT 6.420 1.770 6.590 3.800 ;
+      RECT 6.420 1.770 8.105 3.800 ;
       RECT 7.200 1.770 7.370 3.800 ;
+      RECT 7.200 1.770 8.105 3.800 ;
       RECT 7.875 0.240 8.045 6.485 ;
     LAYER met1 ;
       RECT 0.180 6.285 8.105 6.515 ;
       RECT 0.210 0.240 0.440 6.485 ;
       RECT 0.740 0.795 1.540 1.595 ;
       RECT 0.740 1.335 5.110 1.595 ;
-      RECT 1.695 1.920 1.955 5.985 ;
-      RECT 2.475 1.920 2.735 5.985 ;
       RECT 3.255 2.460 3.515 5.985 ;
       RECT 4.035 1.920 4.295 4.885 ;
       RECT 4.815 1.920 5.075 5.985 ;
       RECT 5.595 2.460 5.855 4.885 ;
-      RECT 6.375 1.920 6.635 4.885 ;
-      RECT 7.155 1.920 7.415 4.885 ;
       RECT 7.845 0.240 8.075 6.485 ;
     LAYER met2 ;
       RECT 0.740 0.795 1.540 1.595 ;

@@ -42,6 +42,8 @@ MACRO mos_p_w5_l1_f16_d2_m4
     LAYER li1 ;
       RECT 0.180 0.240 28.645 0.410 ;
       RECT 0.180 1.185 4.310 1.355 ;
+      RECT 0.180 2.255 2.310 7.005 ;
+      RECT 0.180 2.255 3.590 7.005 ;
       RECT 0.180 10.460 28.645 10.630 ;
       RECT 0.240 0.240 0.410 10.630 ;
       RECT 2.140 2.255 2.310 7.005 ;
@@ -66,15 +68,15 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 25.180 3.445 25.350 5.815 ;
       RECT 25.740 1.185 28.645 1.355 ;
       RECT 26.460 2.255 26.630 7.005 ;
+      RECT 26.460 2.255 28.645 7.005 ;
       RECT 27.740 2.255 27.910 7.005 ;
+      RECT 27.740 2.255 28.645 7.005 ;
       RECT 28.415 0.240 28.585 10.630 ;
     LAYER met1 ;
       RECT 0.180 10.430 28.645 10.660 ;
       RECT 0.210 0.240 0.440 10.630 ;
       RECT 0.740 0.740 1.940 1.940 ;
       RECT 0.740 1.680 24.150 1.940 ;
-      RECT 2.095 2.325 2.355 10.130 ;
-      RECT 3.375 2.325 3.635 10.130 ;
       RECT 4.655 3.585 4.915 10.130 ;
       RECT 5.935 2.325 6.195 8.630 ;
       RECT 7.215 2.325 7.475 10.130 ;
@@ -92,8 +94,6 @@ MACRO mos_p_w5_l1_f16_d2_m4
       RECT 22.575 2.325 22.835 10.130 ;
       RECT 23.855 2.325 24.115 8.630 ;
       RECT 25.135 3.585 25.395 10.130 ;
-      RECT 26.415 2.325 26.675 10.130 ;
-      RECT 27.695 2.325 27.955 10.130 ;
       RECT 28.385 0.240 28.615 10.630 ;
     LAYER met2 ;
       RECT 0.740 0.740 1.940 1.940 ;

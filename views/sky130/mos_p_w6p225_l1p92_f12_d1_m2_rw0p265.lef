@@ -42,6 +42,7 @@ MACRO mos_p_w6p225_l1p92_f12_d1_m2_rw0p265
     LAYER li1 ;
       RECT 0.180 0.225 33.095 0.395 ;
       RECT 0.180 0.815 2.765 0.985 ;
+      RECT 0.180 1.815 1.585 7.925 ;
       RECT 0.180 9.740 33.095 9.910 ;
       RECT 0.225 0.225 0.395 9.910 ;
       RECT 1.415 1.815 1.585 7.925 ;
@@ -61,13 +62,13 @@ MACRO mos_p_w6p225_l1p92_f12_d1_m2_rw0p265
       RECT 30.015 3.345 30.185 6.395 ;
       RECT 31.035 0.815 33.095 0.985 ;
       RECT 32.215 1.815 32.385 7.925 ;
+      RECT 32.215 1.815 33.095 7.925 ;
       RECT 32.875 0.225 33.045 9.910 ;
     LAYER met1 ;
       RECT 0.180 9.710 33.095 9.940 ;
       RECT 0.195 0.225 0.425 9.910 ;
       RECT 0.715 1.070 1.215 1.570 ;
       RECT 0.715 1.310 28.065 1.570 ;
-      RECT 1.370 1.845 1.630 9.425 ;
       RECT 3.570 3.465 3.830 9.425 ;
       RECT 5.770 1.845 6.030 8.785 ;
       RECT 7.970 1.845 8.230 9.425 ;
@@ -81,7 +82,6 @@ MACRO mos_p_w6p225_l1p92_f12_d1_m2_rw0p265
       RECT 25.570 1.845 25.830 9.425 ;
       RECT 27.770 1.845 28.030 8.785 ;
       RECT 29.970 3.465 30.230 9.425 ;
-      RECT 32.170 1.845 32.430 9.425 ;
       RECT 32.845 0.225 33.075 9.910 ;
     LAYER met2 ;
       RECT 1.240 8.255 32.560 8.755 ;

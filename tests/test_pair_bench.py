@@ -1,0 +1,175 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from bench_reading import one_figure, read_figures, tool
+from jarlay.library import sweep
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/devices_sky130.toml"
+DECK = ROOT / "benches" / "pair.sp"
+CELL = "diff_pair_n_w2_l0p5_f4_rows2_d1_m2"
+DENSITY = 10e-6
+DROP = 0.3
+COMMON_MODE = {"n": 1.0, "p": 0.1}
+RAIL = {"n": "0", "p": "vdd"}
+VDD = 1.8
+SKEW = 0.05
+
+INSTANCE = re.compile(r"(?m)^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (diff_pair_\w+)$")
+
+
+def pair_cells():
+    cells = [name for name, (primitive, _) in sweep("sky130").items() if primitive == "diff_pair"]
+    assert cells, "the sky130 sweep has no diff_pair cells"
+    return cells
+
+
+def pair_sizes(cell):
+    """type, width per side and length in um, fingers per side"""
+    primitive, params = sweep("sky130")[cell]
+    assert primitive == "diff_pair"
+    return params["type"], params["width"] * params["fingers"] / 1000, params["length"] / 1000, params["fingers"]
+
+
+def deck_instances(deck):
+    """cell: (suffix, da, db, ga, gb, s, b) for every pair instance in the deck"""
+    instances = {}
+    for suffix, *nodes, cell in INSTANCE.findall(deck):
+        assert cell not in instances, f"{cell} is placed twice"
+        instances[cell] = (suffix, *nodes)
+    return instances
+
+
+def bare_pair_offset(tmp_path):
+    """offset of two bare kit nfets at the cell's sizes and bias, held at matched drains by a high-gain loop"""
+    kind, width_um, length_um, fingers = pair_sizes(CELL)
+    assert kind == "n"
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    assert library.is_file(), f"no kit models at {library}"
+    side_current = width_um * DENSITY
+    deck = f"""bare nfet pair at the bench's bias, offset by a loop that matches the drains
+.lib {library} tt
+.temp 27
+Vdd vdd 0 {VDD}
+Vcm cm 0 {COMMON_MODE[kind]}
+Eloop input 0 da db 1e4
+Ega ga cm input 0 0.5
+Egb gb cm input 0 -0.5
+Itail tail 0 {2 * side_current:.6e}
+Ra vdd da {DROP * (1 + SKEW) / side_current:.6e}
+Rb vdd db {DROP / side_current:.6e}
+Xa da ga tail 0 sky130_fd_pr__nfet_01v8 W={width_um:g} L={length_um:g} nf={fingers}
+Xb db gb tail 0 sky130_fd_pr__nfet_01v8 W={width_um:g} L={length_um:g} nf={fingers}
+.control
+op
+let bare_offset_mv = 1000 * v(input)
+let bare_drains_mv = 1000 * (v(da) - v(db))
+print bare_offset_mv bare_drains_mv
+.endc
+.end
+"""
+    (tmp_path / "pair.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    done = subprocess.run([tool("ngspice"), "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*(error|fatal)\b", log), log[-2000:]
+    figures = read_figures(done.stdout)
+    # a rise at ga lowers da, so the positive gain closes a negative loop; a latched loop leaves the drains apart
+    assert abs(one_figure(figures, "bare_drains_mv")) < 1e-2
+    return one_figure(figures, "bare_offset_mv")
+
+
+def bench_figures(skew):
+    """the bench's figures on the schematic netlists at tt, with every load a skew heavier than load b"""
+    done = subprocess.run([tool("signoff"), "sim", CONFIG, "pair", "--corner", "tt", "--schematic", "--samples", "0",
+                           "--at", f"skew={skew}"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    # the skew puts every offset far outside its row, so exit 1 is expected
+    assert done.returncode in (0, 1), output
+    assert "runs failed" not in output and "not measured" not in output, output
+    folder = re.search(r"runs in (\S+)", output)
+    assert folder, output
+    logs = sorted((ROOT / folder[1] / "pair").glob("tt*skew*/run.log"))
+    assert len(logs) == 1, f"expected one run log for the skew, found {logs}"
+    return read_figures(logs[0].read_text(errors="replace"))
+
+
+def test_deck_holds_every_pair():
+    deck = DECK.read_text()
+    assert re.search(r"(?m)^\.param density=10u$", deck)
+    drop = re.search(r"(?m)^\.param drop=(\S+)$", deck)
+    assert drop and float(drop[1]) == DROP
+    sweep = re.search(r"(?m)^Vinput input 0 0$", deck) and re.search(r"(?m)^dc Vinput (\S+) (\S+) (\S+)$", deck)
+    # the smallest pairs reached 65 mV in the 40 mismatch samples
+    assert sweep and float(sweep[1]) <= -0.2 and float(sweep[2]) >= 0.2 and sweep[3] == "5m"
+    for kind, common_mode in COMMON_MODE.items():
+        source = re.search(rf"(?m)^Vcm_{kind} cm_{kind} 0 (\S+)$", deck)
+        assert source and float(source[1]) == common_mode
+
+    instances = deck_instances(deck)
+    assert sorted(instances) == sorted(pair_cells()), f"{DECK.name} does not place exactly the sweep's pairs"
+    printed = re.search(r"(?m)^\s*foreach cell (.+)$", deck)
+    assert printed
+    for cell, (suffix, da, db, ga, gb, tail, body) in instances.items():
+        kind, width_um, _, _ = pair_sizes(cell)
+        assert body == RAIL[kind], f"{cell}: body on {body}"
+
+        current = re.search(rf"(?m)^Itail_{suffix} (\S+) (\S+) \{{2\*(\S+)\*density\}}$", deck)
+        assert current and float(current[3]) == pytest.approx(width_um), f"{cell}: tail current"
+        assert current[1 if kind == "n" else 2] == tail, f"{cell}: tail current direction"
+
+        for side, drain, scale in (("a", da, r"\*\(1\+skew\)"), ("b", db, "")):
+            load = re.search(rf"(?m)^Rload_{suffix}{side} (\S+) (\S+) \{{drop{scale}/\((\S+)\*density\)\}}$", deck)
+            assert load and float(load[3]) == pytest.approx(width_um), f"{cell}: load {side}"
+            rail = "vdd" if kind == "n" else "0"
+            assert sorted(load.group(1, 2)) == sorted((drain, rail)), f"{cell}: load {side} nodes"
+
+        for gate, name, half in ((ga, "a", "0.5"), (gb, "b", "-0.5")):
+            assert re.search(rf"(?m)^Eg{name}_{suffix} {gate} cm_{kind} input 0 {half}$", deck), f"{cell}: g{name}"
+        assert re.search(rf"(?m)^meas dc input_{suffix} when v\({da}\)=v\({db}\)$", deck), f"{cell}: crossing"
+        assert re.search(rf"(?m)^let offset_{suffix} = 1000 \* input_{suffix}$", deck), f"{cell}: offset"
+        assert suffix in printed[1].split(), f"{cell}: offset_mv"
+
+
+def test_mismatch_sample_judges_smallest_pair():
+    deck = DECK.read_text()
+    branch = re.search(r"(?m)^if mismatch > 0\.5\n\s*let offset_mv = offset_(\w+)\n\s*print offset_mv\nelse$", deck)
+    assert branch, "the mismatch branch must print offset_mv once"
+    smallest = min(pair_cells(), key=lambda cell: pair_sizes(cell)[1] * pair_sizes(cell)[2])
+    assert branch[1] == deck_instances(deck)[smallest][0], f"a mismatch sample must judge {smallest}"
+
+
+def test_bench_matches_bare_pair(tmp_path):
+    expected = bare_pair_offset(tmp_path)
+    # a heavier load a lowers da, so the input must steer less current into a
+    assert expected < -0.5, f"bare pair offset {expected:.4g} mV is too small or of the wrong sign"
+
+    figures = bench_figures(SKEW)
+    deck = DECK.read_text()
+    instances = deck_instances(deck)
+    suffix = instances[CELL][0]
+    measured = one_figure(figures, f"offset_{suffix}")
+    assert measured == pytest.approx(expected, rel=0.1), f"bench {measured:.5g} mV, bare pair {expected:.5g} mV"
+
+    kind, width_um, _, _ = pair_sizes(CELL)
+    assert one_figure(figures, f"tail_ua_{suffix}") == pytest.approx(2e6 * width_um * DENSITY, rel=1e-3)
+    # matched drains carry the ideal split of the tail between loads 1 + skew and 1
+    drain = VDD - DROP * 2 * (1 + SKEW) / (2 + SKEW)
+    assert one_figure(figures, f"vda_{suffix}") == pytest.approx(drain, abs=1e-4)
+    assert one_figure(figures, f"vdb_{suffix}") == pytest.approx(drain, abs=1e-4)
+
+    judged = figures.get("offset_mv", [])
+    assert len(judged) == len(instances), f"offset_mv printed {len(judged)} times, not once per pair"
+    assert measured in judged
+    # in a pmos pair the heavier load a raises da, so ga must rise to steer less current into a
+    for cell, (other, *_) in instances.items():
+        offset = one_figure(figures, f"offset_{other}")
+        sign = -1 if pair_sizes(cell)[0] == "n" else 1
+        assert sign * offset > 0.5, f"{cell}: offset {offset:.4g} mV is too small or of the wrong sign"

@@ -4,7 +4,7 @@ A primitive is a function of the kit table and its parameters that returns a cel
 
 ## MOS row
 
-One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. A dummy's diffusion joins its neighbouring terminal. The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
+One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. The diffusion column between the last dummy and the row belongs to the end finger. Every other dummy column is tied to the guard ring by a local-interconnect strap, so no dummy has both diffusions on a signal net. Magic extracts such a dummy with its two terminals merged into one node, and the end finger then gains a second source path through the dummy's far column. With both dummy columns on the source, the one-row pmos pair with 2 µm fingers (`diff_pair_p_w2_l0p5_f8_rows1_d2_m2`) read +0.77 mV of offset after extraction at commit 3e18533, and −0.055 mV with the columns on the ring (the datasheet's run). The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
 
 | Parameter | Meaning |
 |---|---|
@@ -22,7 +22,7 @@ One diffusion strip carries the active fingers with `dummies` gates at each end,
 | `s` | source bus, pad in the middle of the row |
 | `b` | guard ring (metal1) |
 
-The subcircuit lists the active device (total width, finger count in `nf`) and one device for the dummies of each end, with its gate on `b` and both diffusions on the neighbouring terminal.
+The subcircuit lists the active device (total width, finger count in `nf`) and, at each end, the dummy beside the row (from the neighbouring terminal to `b`, gate on `b`) and one device for the other dummies of that end, with every terminal on `b`.
 
 ## Differential pair
 
@@ -30,7 +30,7 @@ The two sides A and B share one source. On one row they sit as ABBA, and on two 
 
 The upper row of a two-row pair is the lower row turned by 180° with A and B swapped. Its buses face the lower row's buses across a gap. Three metal3 joins tie `da`, `s` and `db` of the two bus sets, with `s` in the middle, and two metal3 straps at the far ends tie the gate buses (`ga` at the left, `gb` at the right). The whole cell is its own image under that turn with the sides swapped, so this holds for the source resistance too. The source port sits on the `s` join halfway between the bus sets, and the drain ports on the joins, one the image of the other.
 
-A unit of odd size ends on drain columns. On one row that would put `da` on both end columns and `db` on none, so one row takes only even units (fingers per side a multiple of 4). Two rows take units of any size, and the lower row's end columns are then `da` and the upper row's `db`.
+Every end finger of one ABBA row belongs to side A. An end column serves one finger where an inner column serves two, so it carries half the contacts, and one row therefore needs an even number of contacts a column (finger widths of 0.59 to 0.925 µm, 1.27 to 1.605 µm and so on, on SKY130). At 0.42 µm the single contact of an end column gave a one-row nmos pair (L = 0.5 µm, 4 fingers a side) −0.50 mV of offset after extraction at tt, where widths of 1.5 and 2 µm gave +0.011 and −0.024 mV (a scratch scan through `signoff sim`, not committed). A unit of odd size ends on drain columns, which on one row would put `da` on both end columns and `db` on none, so one row also takes only even units (fingers per side a multiple of 4). Two rows take any width and any unit size, because the upper row puts side B at the ends. With odd units the lower row's end columns are `da` and the upper row's `db`.
 
 | Parameter | Meaning |
 |---|---|
@@ -45,7 +45,7 @@ A unit of odd size ends on drain columns. On one row that would put `da` on both
 | `s` | common source |
 | `b` | guard ring |
 
-Adjacent units' gate bars, local-interconnect straps and metal1 pads must keep their spacings. With one-finger units this needs a length of at least 0.22 µm on SKY130 (the strap spacing, li.3), and a shorter length is refused with the rule's name. The subcircuit lists one device a side and one device for the dummies of each row end, with its gate on `b` and both diffusions on the neighbouring terminal.
+Adjacent units' gate bars, local-interconnect straps and metal1 pads must keep their spacings. With one-finger units this needs a length of at least 0.22 µm on SKY130 (the strap spacing, li.3), and a shorter length is refused with the rule's name. The subcircuit lists one device a side and the dummies of each row end as for the MOS row.
 
 ## Current mirror
 
