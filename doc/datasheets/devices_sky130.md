@@ -1,30 +1,55 @@
 # devices_sky130 datasheet
 
-The current mirrors of the SKY130 sweep, measured by the `mirror` bench on the netlists that the sign-off extracts with parasitic resistance and capacitance (`parasitics = "rc"`). Each reference is fed 10 µA per µm of its total width and the output is held at the reference's drain voltage. The figure is the output current over the ratio times the reference current, minus one.
+The differential pairs and current mirrors of the SKY130 sweep, measured by the `pair` and `mirror` benches on the netlists that the sign-off extracts with parasitic resistance and capacitance (`parasitics = "rc"`). Both benches bias every device at 10 µA per µm of gate width.
 
-The table was made by `signoff sim signoff/devices_sky130.toml mirror --corner tt,ss,ff --samples 0` and the sigma column by `signoff sim signoff/devices_sky130.toml mirror --corner tt` (40 mismatch samples, the sign-off's seeds), both on the layouts and bench of commit 45e51ef.
+Every table was made by `signoff run signoff/devices_sky130.toml` on commit 1a9cc03 (verdict `SIGNOFF PASS devices_sky130`). The corner columns come from its tt, ss and ff runs, and the sigma columns from its 40 mismatch samples at tt (the sign-off's seeds), read from each run's log.
+
+## Differential pairs
+
+Each side carries half of an ideal tail current, into a resistor load that drops 0.3 V. One differential input, swept from −200 to +200 mV in 5 mV steps, drives every pair around its common mode (1.0 V for nmos, 0.1 V for pmos). The offset is the input at which the two drains are equal, found between sweep points. The sign is that of `ga` against `gb`.
+
+| Cell | Rows | Side W / L (µm) | V(tail) at tt (V) | Offset tt (mV) | Offset ss (mV) | Offset ff (mV) | Sigma tt (mV) |
+|---|---|---|---|---|---|---|---|
+| diff_pair_n_w0p42_l0p15_f8_rows2_d1_m2 | 2 | 3.36 / 0.15 | 0.188 | −0.0000001 | −0.0000001 | −0.0000001 | 27.2 |
+| diff_pair_n_w1_l0p5_f12_rows2_d2_m3 | 2 | 12 / 0.5 | 0.139 | −0.0000004 | −0.0000004 | −0.0000004 | 3.24 |
+| diff_pair_n_w2_l0p5_f4_rows2_d1_m2 | 2 | 8 / 0.5 | 0.145 | −0.0000002 | −0.0000002 | −0.0000001 | 2.65 |
+| diff_pair_n_w4_l1_f16_rows2_d2_m4 | 2 | 64 / 1 | 0.109 | −0.0000072 | −0.0000072 | −0.0000072 | 0.829 |
+| diff_pair_n_w1p5_l0p3_f8_rows1_d2_m3 | 1 | 12 / 0.3 | 0.166 | +0.0340 | +0.0340 | +0.0340 | 3.08 |
+| diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2 | 2 | 3.36 / 0.15 | 1.107 | −0.0000014 | −0.0000014 | −0.0000013 | 11.4 |
+| diff_pair_p_w1_l0p3_f4_rows2_d1_m3 | 2 | 4 / 0.3 | 1.363 | +0.0000002 | +0.0000002 | +0.0000002 | 7.58 |
+| diff_pair_p_w2_l0p5_f8_rows1_d2_m2 | 1 | 16 / 0.5 | 1.502 | −0.0548 | −0.0559 | −0.0541 | 3.48 |
+| diff_pair_p_w2_l1_f12_rows2_d2_m3 | 2 | 24 / 1 | 1.663 | +0.0000088 | +0.0000089 | +0.0000086 | 2.31 |
+| diff_pair_p_w4_l1_f16_rows2_d2_m4 | 2 | 64 / 1 | 1.675 | +0.0000104 | +0.0000106 | +0.0000103 | 1.02 |
+
+The specification's `pair_offset` (within ±0.2 mV at tt, ss and ff) is met by every pair, the worst being −0.0559 mV (the one-row pmos pair, at ss). A two-row pair is its own image under a half turn with the sides swapped, so its systematic offset is below 0.00002 mV. The two one-row pairs keep 0.034 and 0.055 mV. In one row every end finger belongs to side A, and its end column carries half an inner column's contacts, which the two-row pattern does not need to rely on.
+
+The stretch row `pair_offset_sigma` (at most 2 mV) is judged on `diff_pair_n_w0p42_l0p15_f8_rows2_d1_m2`, the nmos pair of the smallest gate area (0.504 µm² a side), and is missed at 27.2 mV. Only the two 64 µm² pairs come under 2 mV (0.829 and 1.02 mV). The nmos figures do not follow one Pelgrom coefficient: 0.829 mV at 64 µm² gives 6.6 mV·µm, which predicts 9.3 mV at 0.504 µm², not 27.2 mV. The kit's mismatch model grows with narrower fingers, and the extracted netlist holds every 0.42 µm finger as its own device. The 40 samples of that pair spread over ±65 mV, inside the bench's ±200 mV sweep.
+
+V(tail) of a pmos pair is the common source against ground, with the body at the 1.8 V supply. The pmos inputs sit at 0.1 V because the long pmos pairs need up to 1.6 V of source-gate voltage at this current density.
+
+## Current mirrors
+
+Each reference is fed 10 µA per µm of its total width, and the output is held at the reference's drain voltage. The figure is the output current over the ratio times the reference current, minus one.
 
 | Cell | Reference W / L (µm) | V(ref) at tt (V) | Error tt (%) | Error ss (%) | Error ff (%) | Sigma tt (%) |
 |---|---|---|---|---|---|---|
-| current_mirror_n_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.887 | +0.251 | +0.199 | +0.309 | 2.45 |
-| current_mirror_n_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.887 | +0.176 | +0.139 | +0.217 | 2.30 |
-| current_mirror_n_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.828 | +0.071 | +0.059 | +0.085 | 2.08 |
-| current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6 | 16 / 1 | 0.874 | +0.151 | +0.121 | +0.185 | 0.804 |
-| current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395 | 16.86 / 3.305 | 1.086 | −0.267 | −0.206 | −0.333 | 0.244 |
-| current_mirror_p_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.306 | +0.396 | +0.327 | +0.467 | 1.60 |
-| current_mirror_p_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.306 | +0.298 | +0.246 | +0.352 | 1.35 |
-| current_mirror_p_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.466 | +0.172 | +0.150 | +0.197 | 1.45 |
-| current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335 | 16 / 1 | 0.271 | +0.256 | +0.223 | +0.290 | 0.858 |
-| current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25 | 4 / 0.5 | 0.493 | +0.269 | +0.234 | +0.307 | 2.86 |
+| current_mirror_n_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.887 | +0.135 | +0.107 | +0.166 | 2.45 |
+| current_mirror_n_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.887 | +0.053 | +0.042 | +0.065 | 2.29 |
+| current_mirror_n_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.828 | −0.052 | −0.043 | −0.061 | 2.07 |
+| current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6 | 16 / 1 | 0.874 | −0.028 | −0.022 | −0.034 | 0.803 |
+| current_mirror_n_w4p215_l3p305_f2_r3_d1_m2_rw0p395 | 16.86 / 3.305 | 1.086 | −0.284 | −0.218 | −0.354 | 0.244 |
+| current_mirror_p_w1_l1_f2_r1_d1_m2 | 4 / 1 | 0.306 | +0.213 | +0.176 | +0.251 | 1.59 |
+| current_mirror_p_w1_l1_f2_r2_d2_m3 | 4 / 1 | 0.306 | +0.099 | +0.082 | +0.117 | 1.35 |
+| current_mirror_p_w2_l0p5_f2_r4_d2_m4 | 8 / 0.5 | 0.466 | −0.028 | −0.024 | −0.031 | 1.45 |
+| current_mirror_p_w2_l1_f4_r1_d2_m2_rw0p335 | 16 / 1 | 0.271 | −0.036 | −0.031 | −0.040 | 0.855 |
+| current_mirror_p_w1_l0p5_f2_r2_d1_m3_rw0p25 | 4 / 0.5 | 0.493 | +0.142 | +0.123 | +0.162 | 2.86 |
 
-V(ref) of a pmos mirror is the reference's drain voltage against ground, with the source at the 1.8 V supply. The names ending in `rw` carry a ring width other than the default 0.29 µm. The ring does not touch the devices, and the first six cells gave the same errors with the ring of commit e86027e.
+V(ref) of a pmos mirror is the reference's drain voltage against ground, with the source at the 1.8 V supply. The names ending in `rw` carry a ring width other than the default 0.29 µm.
 
-The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being +0.467 % (pmos, ratio 1, at ff). The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. By the usual scaling of mismatch with the square root of gate area, 0.5 % needs about 24 times that area, which is a sizing matter for the blocks. The ratio-3 mirror with a 16.86 µm by 3.305 µm reference, 14 times the gate area, gives 0.244 %.
+The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being −0.354 % (the ratio-3 nmos mirror at ff). The output units sit at both ends of the row. Before commit 1a9cc03 the dummy columns beyond the row were on the source, and the extraction merged such a dummy's terminals, which handed the end fingers a second source path. Every error was then positive for one or two fingers per unit, with +0.467 % the worst (pmos, ratio 1, at ff). With those columns on the guard ring the same cell reads +0.251 %. The ratio-3 mirror at L = 3.305 µm moved little (−0.333 % to −0.354 % at ff), and its negative error was not traced.
 
-A sigma from 40 samples has a sampling spread of about ±11 %, and the samples a device draws depend on its place in the deck. When four mirrors were added to the deck at commit 45e51ef, the sigma of the pmos mirrors moved (ratio 4 from 1.97 % to 1.45 %) while the nmos ratio-1 cell, the first in the deck and the one the row judges, kept 2.45 %.
+The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. By the usual scaling of mismatch with the square root of gate area, 0.5 % needs about 24 times that area, which is a sizing matter for the blocks. The ratio-3 mirror with 14 times the gate area gives 0.244 %. A sigma from 40 samples has a sampling spread of about ±11 %, and the samples a device draws depend on its place in the deck.
 
-The systematic error is positive in every cell of one or two fingers per unit at lengths of 1 µm or less. The output units sit at both ends of the row, and a row's end source column serves one active finger where an inner column serves two. The end columns carry half the contacts of an inner column, which took the worst case from +0.634 % to +0.467 %. The rest of the error was not traced further. The error falls roughly as one over the ratio, because only the two end fingers gain. The ratio-3 mirror at L = 3.305 µm is the only cell with a negative error (−0.267 % at tt). Its cause was not traced either.
+## MOS row
 
-The extracted netlist holds each finger as its own device, so the kit's width-dependent mismatch scaling sees the finger width rather than the total, and the extracted sigma is about 1.2 times the schematic's (2.06 % for the smallest nmos mirror).
-
-A MOS row on its own carries no row of the specification: its drain current after extraction is set by the diffusion contact resistance, which no layout removes. It is judged inside the mirror, where that resistance is common to both sides.
+A MOS row on its own carries no row of the specification: its drain current after extraction is set by the diffusion contact resistance, which no layout removes. It is judged inside the pair and the mirror, where that resistance is common to both sides.
