@@ -1,6 +1,9 @@
 import math
+import os
 import re
 import shutil
+import subprocess
+from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
@@ -33,3 +36,30 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH"
     return path
+
+
+def ngspice_figures(folder, deck):
+    """the figures of a plain deck run by ngspice alone in folder, one thread"""
+    (folder / "bare.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
+    done = subprocess.run([tool("ngspice"), "-b", "bare.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?im)^\s*(error|fatal)\b", log), log[-2000:]
+    return read_figures(done.stdout)
+
+
+def bench_figures(root, config, bench, param, value):
+    """a bench's figures on the schematic netlists at tt with one deck parameter set; the row it judges may
+    be missed there, so exit 1 is allowed"""
+    done = subprocess.run([tool("signoff"), "sim", config, bench, "--corner", "tt", "--schematic", "--samples", "0",
+                           "--at", f"{param}={value}"], cwd=root, capture_output=True, text=True, timeout=300)
+    output = done.stdout + done.stderr
+    assert done.returncode in (0, 1), output
+    assert "runs failed" not in output and "not measured" not in output, output
+    folder = re.search(r"runs in (\S+)", output)
+    assert folder, output
+    logs = sorted((Path(root) / folder[1] / bench).glob(f"tt*{param}*/run.log"))
+    assert len(logs) == 1, f"expected one run log for {param}, found {logs}"
+    return read_figures(logs[0].read_text(errors="replace"))

@@ -1,11 +1,10 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bench_reading import one_figure, read_figures, tool
+from bench_reading import bench_figures, ngspice_figures, one_figure
 from jarlay.library import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,31 +44,9 @@ print pair_error reference_current
 .endc
 .end
 """
-    (tmp_path / "pair.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
-    done = subprocess.run([tool("ngspice"), "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    assert not re.search(r"(?im)^\s*(error|fatal)\b", log), log[-2000:]
-    figures = read_figures(done.stdout)
+    figures = ngspice_figures(tmp_path, deck)
     assert one_figure(figures, "reference_current") == pytest.approx(reference_um * DENSITY, rel=1e-4)
     return one_figure(figures, "pair_error")
-
-
-def bench_figures(step):
-    """the bench's figures on the schematic netlists at tt, with every output held step above its reference"""
-    done = subprocess.run([tool("signoff"), "sim", CONFIG, "mirror", "--corner", "tt", "--schematic", "--samples", "0",
-                           "--at", f"step={step}"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    output = done.stdout + done.stderr
-    # at a large step the ratio row is missed, so exit 1 is expected
-    assert done.returncode in (0, 1), output
-    assert "runs failed" not in output and "not measured" not in output, output
-    folder = re.search(r"runs in (\S+)", output)
-    assert folder, output
-    logs = sorted((ROOT / folder[1] / "mirror").glob("tt*step*/run.log"))
-    assert len(logs) == 1, f"expected one run log for the step, found {logs}"
-    return read_figures(logs[0].read_text(errors="replace"))
 
 
 def test_deck_holds_every_mirror():
@@ -93,7 +70,7 @@ def test_bench_matches_bare_pair(tmp_path):
     # the step must make the error large, so that a doubled or flipped figure shows
     assert expected > 1.0, f"bare pair error {expected:.4g} % is too small to compare"
 
-    figures = bench_figures(STEP)
+    figures = bench_figures(ROOT, CONFIG, "mirror", "step", STEP)
     measured = one_figure(figures, FIGURE)
     assert measured == pytest.approx(expected, rel=0.1), f"bench {measured:.5g} %, bare pair {expected:.5g} %"
     judged = figures.get("ratio_error_pct", [])

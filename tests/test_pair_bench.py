@@ -1,11 +1,10 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from bench_reading import one_figure, read_figures, tool
+from bench_reading import bench_figures, ngspice_figures, one_figure
 from jarlay.library import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -73,32 +72,10 @@ print bare_offset_mv bare_drains_mv
 .endc
 .end
 """
-    (tmp_path / "pair.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset numdgt=10\n")
-    done = subprocess.run([tool("ngspice"), "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    assert not re.search(r"(?im)^\s*(error|fatal)\b", log), log[-2000:]
-    figures = read_figures(done.stdout)
+    figures = ngspice_figures(tmp_path, deck)
     # a rise at ga lowers da, so the positive gain closes a negative loop; a latched loop leaves the drains apart
     assert abs(one_figure(figures, "bare_drains_mv")) < 1e-2
     return one_figure(figures, "bare_offset_mv")
-
-
-def bench_figures(skew):
-    """the bench's figures on the schematic netlists at tt, with every load a skew heavier than load b"""
-    done = subprocess.run([tool("signoff"), "sim", CONFIG, "pair", "--corner", "tt", "--schematic", "--samples", "0",
-                           "--at", f"skew={skew}"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    output = done.stdout + done.stderr
-    # the skew puts every offset far outside its row, so exit 1 is expected
-    assert done.returncode in (0, 1), output
-    assert "runs failed" not in output and "not measured" not in output, output
-    folder = re.search(r"runs in (\S+)", output)
-    assert folder, output
-    logs = sorted((ROOT / folder[1] / "pair").glob("tt*skew*/run.log"))
-    assert len(logs) == 1, f"expected one run log for the skew, found {logs}"
-    return read_figures(logs[0].read_text(errors="replace"))
 
 
 def test_deck_holds_every_pair():
@@ -151,7 +128,7 @@ def test_bench_matches_bare_pair(tmp_path):
     # a heavier load a lowers da, so the input must steer less current into a
     assert expected < -0.5, f"bare pair offset {expected:.4g} mV is too small or of the wrong sign"
 
-    figures = bench_figures(SKEW)
+    figures = bench_figures(ROOT, CONFIG, "pair", "skew", SKEW)
     deck = DECK.read_text()
     instances = deck_instances(deck)
     suffix = instances[CELL][0]

@@ -92,7 +92,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     grow = kit.rule("implant.active_enclosure")
     cell.add_rect(device["implant"], row.diffusion.grow(grow))
 
-    # nets of every column, dummies joined to their neighbour
+    # nets of every column; the dummy columns beyond the row go to the ring
     nets = ["b"] * dummies + list(columns) + ["b"] * dummies
     centres = column_centres(kit, length, gates)
 
