@@ -25,7 +25,7 @@ ROLES = (
     "poly_contact.active_space", "poly_contact.pactive_space",
     "poly_contact_implant.active_contact_space", "poly_contact_implant.width", "poly_contact_implant.space",
     "poly_contact_implant.enclosure",
-    "metal.wide",
+    "metal.wide", "tap.nactive_distance", "tap.pactive_distance",
 )
 
 

@@ -476,6 +476,27 @@ def test_pair_widths_either_side_of_a_contact_step_draw(sky130, width, rows):
     library.build(sky130, "edge", "diff_pair", pair_params(width=width, rows=rows, fingers=4, length=500))
 
 
+# two-row pairs of wide fingers from a random draw whose middle diffusion broke the latch-up distance in
+# Magic's check; Magic passed 11900 and 10955 nm and failed 11910 and 10965 nm
+WIDE_N = dict(type="n", length=1455, fingers=20, rows=2, dummies=1, top="metal3", ring_width=285)
+WIDE_P = dict(type="p", length=5195, fingers=16, rows=2, dummies=2, top="metal4", ring_width=580)
+
+
+@pytest.mark.parametrize("params, width, rule", [(WIDE_N, 11905, "LU.2"), (WIDE_P, 10960, "LU.3")])
+def test_diffusion_too_far_from_the_ring_is_refused(sky130, params, width, rule):
+    library.build(sky130, "near", "diff_pair", dict(params, width=width - sky130.grid))
+    with pytest.raises(ValueError, match=rf"lies 15000 nm from the guard ring's contacts, not less than 15000 nm "
+                                         rf"\(rule {rule.replace('.', '[.]')}\)"):
+        library.build(sky130, "far", "diff_pair", dict(params, width=width))
+
+
+def test_a_grown_ring_can_break_the_latch_up_distance(sky130):
+    params = mos_params(width=5000, fingers=4)
+    library.build(sky130, "grown", "mos", dict(params, ring_size=(29000, 29000)))
+    with pytest.raises(ValueError, match=r"\(rule LU\.2\)"):
+        library.build(sky130, "grown", "mos", dict(params, ring_size=(30000, 30000)))
+
+
 def test_centroid_reader_sees_a_split_pattern(sky130, tmp_path, monkeypatch):
     # the same row drawn AABB must show the two sides' centroids a unit apart
     def split(unit):

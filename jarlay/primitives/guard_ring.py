@@ -57,6 +57,14 @@ def ring_runs(bands, contact, space, end):
     return corners, runs
 
 
+def contact_centres(kit, inner, width):
+    """the box through the middle of the ring's four contact bands"""
+    contact = kit.rule("contact.size")
+    inset = kit.snap_down((width - contact) // 2)
+    bottom, top, left, right = ring_bands(ring_sides(inner, width), inset, contact)
+    return Rect(left.cx, bottom.cy, right.cx, top.cy)
+
+
 def draw_ring(cell, kit, kind, inner, width):
     """tap ring around the hole inner; returns the metal1 rectangles of its four sides"""
     if kind not in KINDS:

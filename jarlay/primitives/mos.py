@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .guard_ring import draw_ring
+from .guard_ring import contact_centres, draw_ring
 from .via_stack import cut_array, cut_count, draw_stack
 
 TYPES = {"n": "nmos", "p": "pmos"}
@@ -205,6 +205,21 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     return row
 
 
+def check_tap_distance(cell, kit, kind, inner, ring_width):
+    """every diffusion point must lie within the latch-up distance of a ring contact's centre, counted along x
+    or y as the kit's check grows the contacts"""
+    role = "tap.nactive_distance" if kind == "nmos" else "tap.pactive_distance"
+    limit = kit.rule(role)
+    centres = contact_centres(kit, inner, ring_width)
+    for strip in cell.flat()["active"]:
+        x = min(max(centres.cx, strip.x0), strip.x1)
+        y = min(max(centres.cy, strip.y0), strip.y1)
+        distance = min(x - centres.x0, centres.x1 - x, y - centres.y0, centres.y1 - y)
+        if distance >= limit:
+            raise ValueError(f"{cell.name}: a point of the diffusion lies {distance} nm from the guard ring's "
+                             f"contacts, not less than {limit} nm (rule {kit.cite(role)})")
+
+
 def finish(cell, kit, kind, row, ring_width, ring_size=None):
     """buses drawn, guard ring around the content, dummy gates tied to the ring; ring_size, the inside
     of the ring in nm, defaults to the content and its clearance"""
@@ -226,6 +241,7 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
         dx = kit.snap_down((width - inner.width) // 2)
         dy = kit.snap_down((height - inner.height) // 2)
         inner = Rect(inner.x0 - dx, inner.y0 - dy, inner.x0 - dx + width, inner.y0 - dy + height)
+    check_tap_distance(cell, kit, kind, inner, ring_width)
     metals = draw_ring(cell, kit, RING[kind], inner, ring_width)
     for side, strap in row.dummy_straps:
         if side == "left":

@@ -72,8 +72,9 @@ A closed ring of tap with one band of contacts, local interconnect, contacts to 
 |---|---|---|
 | ring width | at least 0.25 µm (the cells use 0.29 µm by default) | one contact and its tap enclosure on both sides (licon.5a) |
 | inside of the ring | at least 0.63 µm on a side | the tap implant, 0.125 µm into the hole on each side (nsd.5a), keeps its own spacing of 0.38 µm across it (nsdm.1) |
+| diffusion inside a cell's ring | every point less than 15 µm from the centre of a ring contact, along x or y | latch-up (LU.2 for n diffusion, LU.3 for p), which Magic checks by growing the tap contacts |
 
-A smaller width or inside is refused with the rule's name. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings. A cell whose ring width differs from 0.29 µm carries it at the end of its name (`rw0p395` for 0.395 µm).
+A smaller width or inside is refused with the rule's name, and so is a cell whose diffusion lies too far from the ring. The first cells to reach that distance are two-row pairs of wide fingers, whose rows sit on either side of the bus sets. A random draw found four such pairs failing Magic's check (fingers of 13 to 19 µm), and Magic passed the widths just below the refusal (a pair of 20 fingers a side at L = 1.455 µm: 11.9 µm clean, 11.91 µm failing). The refusal comes one grid step earlier than Magic, which still passes a distance of exactly 15 µm. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings. A cell whose ring width differs from 0.29 µm carries it at the end of its name (`rw0p395` for 0.395 µm).
 
 | Port | Net |
 |---|---|
