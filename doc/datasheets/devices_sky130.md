@@ -21,9 +21,9 @@ Each side carries half of an ideal tail current, into a resistor load that drops
 | diff_pair_p_w2_l1_f12_rows2_d2_m3 | 2 | 24 / 1 | 1.663 | +0.0000088 | +0.0000089 | +0.0000086 | 2.31 |
 | diff_pair_p_w4_l1_f16_rows2_d2_m4 | 2 | 64 / 1 | 1.675 | +0.0000104 | +0.0000106 | +0.0000103 | 1.02 |
 
-The specification's `pair_offset` (within ±0.2 mV at tt, ss and ff) is met by every pair, the worst being −0.0559 mV (the one-row pmos pair, at ss). A two-row pair is its own image under a half turn with the sides swapped, so its systematic offset is below 0.00002 mV. The two one-row pairs keep 0.034 and 0.055 mV. In one row every end finger belongs to side A, and its end column carries half an inner column's contacts, which the two-row pattern does not need to rely on.
+The specification's `pair_offset` (within ±0.2 mV at tt, ss and ff) is met by every pair, the worst being −0.0559 mV (the one-row pmos pair, at ss). A two-row pair is its own image under a half turn with the sides swapped, so its systematic offset is below 0.00002 mV. The two one-row pairs keep 0.034 and 0.055 mV. In one row every end finger belongs to side A and is balanced only by its end column carrying half an inner column's contacts, whereas two rows put side B at the ends of the upper row.
 
-The stretch row `pair_offset_sigma` (at most 2 mV) is judged on `diff_pair_n_w0p42_l0p15_f8_rows2_d1_m2`, the nmos pair of the smallest gate area (0.504 µm² a side), and is missed at 27.2 mV. Only the two 64 µm² pairs come under 2 mV (0.829 and 1.02 mV). The nmos figures do not follow one Pelgrom coefficient: 0.829 mV at 64 µm² gives 6.6 mV·µm, which predicts 9.3 mV at 0.504 µm², not 27.2 mV. The kit's mismatch model grows with narrower fingers, and the extracted netlist holds every 0.42 µm finger as its own device. The 40 samples of that pair spread over ±65 mV, inside the bench's ±200 mV sweep.
+The stretch row `pair_offset_sigma` (at most 2 mV) is judged on `diff_pair_n_w0p42_l0p15_f8_rows2_d1_m2`, the nmos pair of the smallest gate area (0.504 µm² a side), and is missed at 27.2 mV. Only the two 64 µm² pairs come under 2 mV (0.829 and 1.02 mV). The nmos figures do not follow one Pelgrom coefficient: 0.829 mV at 64 µm² gives 6.6 mV·µm, which predicts 9.3 mV at 0.504 µm², not 27.2 mV. The kit's mismatch model scales with each instance's width. The extracted netlist holds every 0.42 µm finger as its own device, while a schematic instance carries the total width of its fingers. On the schematic netlists the same 40 samples give 13.7 mV for that pair, half the extracted figure, and 0.525 mV for the 64 µm² nmos pair (`signoff sim signoff/devices_sky130.toml pair --corner tt --schematic --samples 40` on commit b2701b5). The 40 extracted samples of the smallest pair lie within ±65 mV, inside the bench's ±200 mV sweep.
 
 V(tail) of a pmos pair is the common source against ground, with the body at the 1.8 V supply. The pmos inputs sit at 0.1 V because the long pmos pairs need up to 1.6 V of source-gate voltage at this current density.
 
@@ -48,7 +48,7 @@ V(ref) of a pmos mirror is the reference's drain voltage against ground, with th
 
 The specification's `mirror_ratio_error` (within ±1 % at tt, ss and ff) is met by every cell, the worst being −0.354 % (the ratio-3 nmos mirror at ff). The output units sit at both ends of the row. Before commit 1a9cc03 the dummy columns beyond the row were on the source, and the extraction merged such a dummy's terminals, which handed the end fingers a second source path. Every error was then positive for one or two fingers per unit, with +0.467 % the worst (pmos, ratio 1, at ff). With those columns on the guard ring the same cell reads +0.251 %. The ratio-3 mirror at L = 3.305 µm moved little (−0.333 % to −0.354 % at ff), and its negative error was not traced.
 
-The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. By the usual scaling of mismatch with the square root of gate area, 0.5 % needs about 24 times that area, which is a sizing matter for the blocks. The ratio-3 mirror with 14 times the gate area gives 0.244 %. A sigma from 40 samples has a sampling spread of about ±11 %, and the samples a device draws depend on its place in the deck.
+The stretch row `mirror_ratio_sigma` (at most 0.5 %) is judged on `current_mirror_n_w1_l1_f2_r1_d1_m2`, the sweep's smallest mirror, and is missed at 2.45 %. By the usual scaling of mismatch with the square root of gate area, 0.5 % needs about 24 times that area, which is a sizing matter for the blocks. The ratio-3 mirror with 14 times the gate area gives 0.244 %. A sigma from 40 samples has a sampling spread of about ±11 %, and the samples a device draws depend on its place in the deck. For the same reason as for the pairs, the extracted sigma is about 1.2 times the schematic's (2.06 % for the smallest nmos mirror on the schematic, measured at commit 45e51ef).
 
 ## MOS row
 
