@@ -80,7 +80,8 @@ def build(kit, name, primitive, params, extra):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jarlay.draw",
-                                     description="draw random mos, pair and mirror points for DRC, LVS and the LEF check")
+                                     description="draw random mos, pair and mirror points for DRC, LVS and the LEF "
+                                                 "check")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--count", type=int, required=True)

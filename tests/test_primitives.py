@@ -73,7 +73,8 @@ def mirror_params(**changes):
     ("diff_pair", pair_params(width=585), r"finger width 585 nm holds 1 contacts a column, .* one row needs an even"),
     ("diff_pair", pair_params(width=930), r"finger width 930 nm holds 3 contacts a column"),
 ], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",
-        "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring", "pair fingers 5", "pair rows 2 fingers 6",
+        "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring", "pair fingers 5",
+        "pair rows 2 fingers 6",
         "pair odd unit", "pair unit 3", "pair no fingers", "pair rows 3", "pair unit 1 li", "pair unit 1 poly",
         "narrow pair", "one row, one contact", "one row, three contacts"])
 def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, primitive, params, message):
@@ -524,7 +525,8 @@ def test_pair_sides_see_equal_wiring(drawings, sky130, name):
 def test_mos_reads_its_own_fingers(drawings):
     # the reader itself: one finger between one dummy at each end
     gates = drawings("mos_n_w0p42_l0p15_f1_d1_m2").gates()
-    assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["b", "s"]), ("g", ["d", "s"]), ("b", ["b", "d"])]
+    assert [(gate.net, sorted(gate.sides)) for gate in gates] == [("b", ["b", "s"]), ("g", ["d", "s"]),
+                                                                   ("b", ["b", "d"])]
     assert {gate.rect[3] - gate.rect[1] for gate in gates} == {420}
     assert {gate.rect[2] - gate.rect[0] for gate in gates} == {150}
 

@@ -1,7 +1,7 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
-from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, check_device, column_centres, draw_row, dummy_devices,
-                  finish, gate_left, parse_type, port_stack, row_geometry)
+from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, bus_size, check_device, column_centres, draw_row,
+                  dummy_devices, finish, gate_left, parse_type, port_stack, row_geometry)
 from .via_stack import cut_array, cut_count, enclosures
 
 SAME = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}
@@ -26,12 +26,6 @@ def stub_places(kit, length, unit, dummies):
         else:
             places.append(centres[start + unit // 2])
     return places
-
-
-def bus_size(kit, pad):
-    height = max(pad[1], kit.rule("cut1.size") + 2 * kit.rule("cut1.above_enclosure"))
-    space = max(kit.rule(f"{layer}.space") for layer in kit.routing[1:kit.routing.index(pad[0]) + 1])
-    return height, space
 
 
 def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent):
@@ -144,7 +138,8 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
         bottom = "metal2" if top == "metal2" else "metal3"
         for net, bus in (("da", lower.buses["da"]), ("db", moved["db"])):
             port_stack(cell, kit, net, bottom, top, Rect(join_x[net][0], bus.y0, join_x[net][1], bus.y1))
-        source = Rect(join_x["s"][0], lower.buses["db"].y1 + space, join_x["s"][1], lower.buses["db"].y1 + space + height)
+        gap = lower.buses["db"].y1 + space
+        source = Rect(join_x["s"][0], gap, join_x["s"][1], gap + height)
         if top == "metal2":
             cell.add_rect("metal2", source)
             cut_array(cell, kit, "cut2", source, *enclosures(kit, "cut2", source.width, source.height))

@@ -76,6 +76,13 @@ def stretched(kit, layer, rect, along_x=False):
     return rect.grow(0, kit.snap_up((need - rect.height + 1) // 2))
 
 
+def bus_size(kit, pad):
+    """height of a metal2 bus that holds a port pad of pad = (metal, size), and the space between two such buses"""
+    height = max(pad[1], kit.rule("cut1.size") + 2 * kit.rule("cut1.above_enclosure"))
+    space = max(kit.rule(f"{layer}.space") for layer in kit.routing[1:kit.routing.index(pad[0]) + 1])
+    return height, space
+
+
 def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units=None, reach=()):
     """one diffusion strip, active fingers between dummies; columns holds the net of every active
     source/drain column, buses the metal2 bus order above the row (nearest first), units the gate net
@@ -165,8 +172,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
              max(r.x1 for r in every) + implant_grow, contact_top + implant_grow)
 
     # source and drain columns up to their buses
-    space2 = max(kit.rule(f"{layer}.space") for layer in kit.routing[1:kit.routing.index(pad[0]) + 1])
-    height = max(pad[1], kit.rule("cut1.size") + 2 * kit.rule("cut1.above_enclosure"))
+    height, space2 = bus_size(kit, pad)
     base = endcap + kit.rule("metal2.space")
     for order, net in enumerate(buses):
         y0 = base + order * (height + space2)
