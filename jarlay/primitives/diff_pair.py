@@ -1,7 +1,7 @@
 from ..circuit import Subckt
 from ..layout import Cell, Rect
 from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, bus_size, check_device, column_centres, draw_row,
-                  dummy_devices, finish, gate_left, parse_type, port_stack, row_geometry)
+                  dummy_devices, finish, gate_left, parse_type, port_stack, row_length)
 from .via_stack import cut_array, cut_count, enclosures
 
 SAME = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}
@@ -85,8 +85,7 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
     pad = (top, PAD_NM[top])
     height, space = bus_size(kit, pad)
     gates = 4 * unit + 2 * dummies
-    inner, end, _ = row_geometry(kit, length)
-    right = 2 * end + gates * length + (gates - 1) * inner
+    right = row_length(kit, length, gates)
     middle = kit.snap_down(right // 2)
     strip = kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure")
     places = stub_places(kit, length, unit, dummies)

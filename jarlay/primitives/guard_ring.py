@@ -57,11 +57,16 @@ def ring_runs(bands, contact, space, end):
     return corners, runs
 
 
+def contact_bands(kit, inner, width):
+    """the four sides of a ring and their contact bands, each band snapped down into the middle of its side"""
+    contact = kit.rule("contact.size")
+    sides = ring_sides(inner, width)
+    return sides, ring_bands(sides, kit.snap_down((width - contact) // 2), contact)
+
+
 def contact_centres(kit, inner, width):
     """the box through the middle of the ring's four contact bands"""
-    contact = kit.rule("contact.size")
-    inset = kit.snap_down((width - contact) // 2)
-    bottom, top, left, right = ring_bands(ring_sides(inner, width), inset, contact)
+    bottom, top, left, right = contact_bands(kit, inner, width)[1]
     return Rect(left.cx, bottom.cy, right.cx, top.cy)
 
 
@@ -81,10 +86,8 @@ def draw_ring(cell, kit, kind, inner, width):
     device = kit.device("nmos" if kind == "substrate" else "pmos")
     first = kit.conductors[0]
     contact = kit.rule("contact.size")
-    inset = kit.snap_down((width - contact) // 2)
     cover = kit.rule("cut0.above_enclosure")
-    sides = ring_sides(inner, width)
-    bands = ring_bands(sides, inset, contact)
+    sides, bands = contact_bands(kit, inner, width)
     end = corner_end(kit)
     for cut in ("contact", "cut0"):
         size, space = kit.rule(f"{cut}.size"), kit.rule(f"{cut}.space")

@@ -53,6 +53,12 @@ def row_geometry(kit, length):
     return inner, kit.snap_up(end), length + inner
 
 
+def row_length(kit, length, gates):
+    """the diffusion strip of gates gates on one pitch, with its end extensions"""
+    inner, end, _ = row_geometry(kit, length)
+    return 2 * end + gates * length + (gates - 1) * inner
+
+
 def column_centres(kit, length, gates):
     inner, end, pitch = row_geometry(kit, length)
     first = end - kit.rule("contact.gate_space") - kit.rule("contact.size") // 2
@@ -92,10 +98,8 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     device = kit.device(kind)
     first = kit.conductors[0]
     contact = kit.rule("contact.size")
-    inner, end, pitch = row_geometry(kit, length)
-    right = 2 * end + gates * length + (gates - 1) * inner
     row = Row()
-    row.diffusion = cell.add("active", 0, 0, right, width)
+    row.diffusion = cell.add("active", 0, 0, row_length(kit, length, gates), width)
     grow = kit.rule("implant.active_enclosure")
     cell.add_rect(device["implant"], row.diffusion.grow(grow))
 
