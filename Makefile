@@ -4,7 +4,7 @@ SEED ?= 23
 COUNT ?= 80
 VENV := .venv
 PY := $(VENV)/bin/python
-CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml)
+CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml signoff/passives_$(kit).toml)
 
 .PHONY: all venv views structure lefs signoff test benchmark clean draw
 

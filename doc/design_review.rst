@@ -181,8 +181,9 @@ not written yet is marked with the part it comes with.
      - Minor
      - Corrected, and long CMFB resistors are drawn as folded strings. (The
        plan, section Primitives.)
-     - Comes with the passives issue: the hand calculation of a string's
-       resistance at 325 Ω/sq in the passives tests.
+     - ``test_designed_resistance_by_hand`` (325 Ω/sq and the head
+       resistance, within 0.1 %) and ``test_designed_resistance_equals_the_kit_model``
+       (one ngspice run of the kit's model, within 0.5 %).
    * - R13
      - ``midpoint_error`` with C-only extraction sees no wiring resistance
      - The extracted netlist holds the drawn resistor bodies and no wire
@@ -191,7 +192,9 @@ not written yet is marked with the part it comes with.
      - No fix. The row is kept because it judges the drawn bodies, which LVS
        does not compare, and the datasheet states what it does not cover.
        (The plan, section Specification of the primitives.)
-     - Comes with the passives issue: the ``string`` bench.
+     - The ``string`` bench (``midpoint_error`` and
+       ``string_resistance_error``). The passives datasheet says that wiring
+       resistance is not covered.
    * - R14
      - Capacitor ratio at the smallest unit is fragile
      - A 1 µm SKY130 MiM unit is 2.76 fF, so one stray wire crossing is
@@ -199,8 +202,9 @@ not written yet is marked with the part it comes with.
      - Minor
      - The ``caps`` bench measures the arrays at the unit sizes the blocks
        use. (The plan, section Specification of the primitives.)
-     - Comes with the passives issue: the choice of cells for the ``caps``
-       bench.
+     - The ``caps`` bench measures the MDAC's 250 fF units, the CMFB's 75 fF
+       units and the comparator divider's 50 fF units. The 1 µm and the tall
+       arrays of the sweep are drawn and checked but no bench judges them.
    * - R15
      - ``NAME:*`` rows cover nothing
      - The sign-off notes such a row and skips it, so a miss without its own

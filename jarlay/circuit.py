@@ -28,6 +28,18 @@ class Subckt:
                   names["fingers"]: str(fingers)}
         self.devices.append(Device(f"X{prefix}{len(self.devices) + 1}", (d, g, s, b), device["model"], params))
 
+    def cap(self, kit, top, bottom, width_nm, length_nm):
+        device = kit.device("mim")
+        names, unit = device["params"], device["unit"]
+        params = {names["width"]: um(width_nm) + unit, names["length"]: um(length_nm) + unit}
+        self.devices.append(Device(f"XC{len(self.devices) + 1}", (top, bottom), device["model"], params))
+
+    def res(self, kit, a, b, bulk, width_nm, length_nm):
+        device = kit.device("resistor")
+        names, unit = device["params"], device["unit"]
+        params = {names["width"]: um(width_nm) + unit, names["length"]: um(length_nm) + unit}
+        self.devices.append(Device(f"XR{len(self.devices) + 1}", (a, b, bulk), device["model"], params))
+
     def text(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from .library import PRIMITIVES
+from .library import FAMILIES, PRIMITIVES
 from .views import write_views
 
 TYPES = ("n", "p")
@@ -41,7 +41,7 @@ def on_grid(rng, grid, low, high):
 
 def draw_point(rng, grid):
     """primitive, parameters and the ring's growth over its default inside (None for the default)"""
-    primitive = rng.choice(sorted(PRIMITIVES))
+    primitive = rng.choice(sorted(name for name in PRIMITIVES if FAMILIES[name] == "devices"))
     params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *WIDTH), length=on_grid(rng, grid, *LENGTH))
     if primitive == "mos":
         params["fingers"] = rng.randint(1, MOS_FINGERS)

@@ -11,7 +11,20 @@ KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models")
 DEVICE_FIELDS = {
     "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
     "pmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
+    "mim": ("model", "params", "unit", "bottom", "top", "via", "marker", "area_ff_um2", "dw_um"),
+    "resistor": ("model", "params", "unit", "widths_um", "contacts", "width_rules", "contact_rules", "l_min_um",
+                 "implant", "poly_contact_implant", "marker", "res_implant", "sheet_ohm", "head_ohm_um",
+                 "head_width_um", "length_add_um", "width_add_um", "narrow_width_um", "narrow_factor"),
 }
+# device fields that name a layer of [layers] ("" for none)
+DEVICE_LAYERS = {
+    "nmos": ("implant", "well", "tap_implant"),
+    "pmos": ("implant", "well", "tap_implant"),
+    "mim": ("bottom", "top", "via", "marker"),
+    "resistor": ("implant", "poly_contact_implant", "marker", "res_implant"),
+}
+DEVICE_PARAMS = {"nmos": ("width", "length", "fingers"), "pmos": ("width", "length", "fingers"),
+                 "mim": ("width", "length"), "resistor": ("width", "length")}
 
 # every role that a primitive asks for
 ROLES = (
@@ -26,6 +39,11 @@ ROLES = (
     "poly_contact_implant.active_contact_space", "poly_contact_implant.width", "poly_contact_implant.space",
     "poly_contact_implant.enclosure",
     "metal.wide", "tap.nactive_distance", "tap.pactive_distance",
+    "mim.width", "mim.space", "mim.bottom_space", "mim.bottom_enclosure", "mim.via_enclosure", "mim.via_space",
+    "mim.lower_via_space",
+    "res.contact_width", "res.contact_length", "res.contact_space",
+    "res.active_space", "res_implant.width", "res_implant.space",
+    "res_implant.enclosure", "res.implant_enclosure", "res.poly_contact_implant_enclosure", "res_implant.poly_space",
 )
 
 
@@ -118,6 +136,12 @@ class Kit:
             for field in fields:
                 if field not in self.devices[device]:
                     raise KitError(f"kit {name}: [devices.{device}] has no field '{field}'")
+            for field in DEVICE_LAYERS[device]:
+                layer = self.devices[device][field]
+                if layer and layer not in self.layers:
+                    raise KitError(f"kit {name}: [devices.{device}] {field} = '{layer}' is not a layer of [layers]")
+            if sorted(self.devices[device]["params"]) != sorted(DEVICE_PARAMS[device]):
+                raise KitError(f"kit {name}: [devices.{device}] params must name {', '.join(DEVICE_PARAMS[device])}")
 
     def _nm(self, um, what):
         nm = round(um * 1000)

@@ -1,8 +1,14 @@
+from .primitives.cap_array import cap_array
 from .primitives.current_mirror import current_mirror
 from .primitives.diff_pair import diff_pair
 from .primitives.mos import RING_WIDTH_NM, mos
+from .primitives.resistor_string import resistor_string
 
-PRIMITIVES = {"mos": mos, "current_mirror": current_mirror, "diff_pair": diff_pair}
+PRIMITIVES = {"mos": mos, "current_mirror": current_mirror, "diff_pair": diff_pair, "cap_array": cap_array,
+              "resistor_string": resistor_string}
+# the sign-off configuration (devices_KIT or passives_KIT) that holds each primitive's cells
+FAMILIES = {"mos": "devices", "current_mirror": "devices", "diff_pair": "devices", "cap_array": "passives",
+            "resistor_string": "passives"}
 
 
 def number(nm):
@@ -12,6 +18,16 @@ def number(nm):
 
 
 def cell_name(primitive, params):
+    if primitive == "cap_array":
+        ratio = params["pattern"].replace(":", "to")
+        return (f"cap_array_{ratio}_w{number(params['width'])}_l{number(params['length'])}"
+                f"_d{params['dummies']}")
+    if primitive == "resistor_string":
+        words = [primitive, f"w{number(params['width'])}", f"l{number(params['length'])}", f"u{params['units']}",
+                 f"d{params['dummies']}", f"m{params['top'][-1]}"]
+        if params.get("pad") is not None:
+            words.append(f"pad{number(params['pad'])}")
+        return "_".join(words)
     words = [primitive, params["type"], f"w{number(params['width'])}", f"l{number(params['length'])}",
              f"f{params['fingers']}"]
     if "ratio" in params:
@@ -37,6 +53,14 @@ def _mirror(type, width, length, fingers, ratio, dummies, top, ring_width=RING_W
 def _pair(type, width, length, fingers, rows, dummies, top, ring_width=RING_WIDTH_NM):
     return "diff_pair", dict(type=type, width=width, length=length, fingers=fingers, rows=rows, dummies=dummies,
                              top=top, ring_width=ring_width)
+
+
+def _caps(width, length, pattern, dummies=1):
+    return "cap_array", dict(width=width, length=length, pattern=pattern, dummies=dummies)
+
+
+def _string(width, length, units, dummies, top, pad=None):
+    return "resistor_string", dict(width=width, length=length, units=units, dummies=dummies, top=top, pad=pad)
 
 
 # smallest legal finger, a middle size, a large row with many fingers; ports on metal2, 3 and 4
@@ -77,6 +101,26 @@ _POINTS = {
         _pair("p", 2000, 500, 8, 1, 2, "metal2"),
         _pair("p", 2000, 1000, 12, 2, 2, "metal3"),
         _pair("p", 4000, 1000, 16, 2, 2, "metal4"),
+        # capacitor arrays: the mdac's 250 fF units (cs = cf = 0.5 pF), the cmfb's 75 fF units, the comparator
+        # divider's 50 fF units, the smallest legal unit, and a tall unit
+        _caps(11030, 11030, "1:1"),
+        _caps(5975, 5975, "1:1"),
+        _caps(1000, 1000, "1:1"),
+        _caps(4850, 4850, "1:3"),
+        _caps(1000, 1000, "1:3", 2),
+        _caps(3000, 6000, "1:3"),
+        # resistor strings of 2, 4 and 8 units at two widths; one-unit strings carry the via stack sweep, each
+        # head brought up to another metal with another cut array
+        _string(690, 8000, 2, 1, "metal2"),
+        _string(690, 8000, 4, 1, "metal2"),
+        _string(690, 8000, 8, 2, "metal3"),
+        _string(1410, 8000, 2, 1, "metal3"),
+        _string(1410, 8000, 4, 2, "metal2"),
+        _string(1410, 8000, 8, 1, "metal3"),
+        _string(690, 8000, 1, 1, "metal2", 320),
+        _string(1410, 8000, 1, 1, "metal3"),
+        _string(690, 8000, 1, 1, "metal4", 2000),
+        _string(1410, 8000, 1, 1, "metal5", 3000),
     ],
 }
 
@@ -86,6 +130,11 @@ def sweep(kit_name):
     if kit_name not in _POINTS:
         raise KeyError(f"no sweep for kit '{kit_name}' (known: {', '.join(sorted(_POINTS))})")
     return {cell_name(primitive, params): (primitive, params) for primitive, params in _POINTS[kit_name]}
+
+
+def family(kit_name, name):
+    """the cells of one sign-off family of a kit"""
+    return {cell: point for cell, point in sweep(kit_name).items() if FAMILIES[point[0]] == name}
 
 
 def build(kit, name, primitive, params):

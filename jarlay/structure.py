@@ -7,6 +7,7 @@ import gdstk
 
 from . import kit as kits
 from . import library
+from .primitives.cap_array import PATTERNS
 
 SIDES = ("bottom", "top", "left", "right")
 
@@ -170,15 +171,21 @@ def check_conductor(layout, layer, side, band, axis, need):
             f"{um(need[1])} um in one piece"]
 
 
-def check_ring(layout, kit, primitive, params):
+def ring_hole(layout):
+    """the largest space left in the tap's bounding box, which is the inside of the ring"""
     tap = layout.shapes("tap")
-    outer = box(tap)
-    inside = gdstk.boolean(outer.polygon(), tap, "not")
+    inside = gdstk.boolean(box(tap).polygon(), tap, "not")
     if not inside:
-        return ["guard ring: the tap has no opening"]
+        raise Finding("guard ring: the tap has no opening")
+    return box(max(inside, key=lambda polygon: polygon.area()))
 
-    # the largest space left in the tap's bounding box is the inside of the ring
-    hole = box(max(inside, key=lambda polygon: polygon.area()))
+
+def check_ring(layout, kit, primitive, params):
+    outer = box(layout.shapes("tap"))
+    try:
+        hole = ring_hole(layout)
+    except Finding as error:
+        return [str(error)]
     reached = {"bottom": hole.y0 <= outer.y0, "top": hole.y1 >= outer.y1,
                "left": hole.x0 <= outer.x0, "right": hole.x1 >= outer.x1}
     open_sides = [side for side in SIDES if reached[side]]
@@ -284,8 +291,71 @@ def check_rows(layout, kit, primitive, params):
     return findings
 
 
+# capacitor arrays
+
+def grid_places(values, name, expected):
+    """distinct values, and a finding when there are not the expected number"""
+    places = sorted(set(values))
+    if len(places) != expected:
+        return places, [f"{len(places)} {name} of units, expected {expected}"]
+    return places, []
+
+
+def check_caps(layout, kit, primitive, params):
+    marker = kit.device("mim")["marker"]
+    units = [box(polygon) for polygon in layout.shapes(marker)]
+    rows = PATTERNS[params["pattern"]]
+    dummies = params["dummies"]
+    findings = []
+    wrong = [unit for unit in units if (unit.x1 - unit.x0, unit.y1 - unit.y0) != (params["width"], params["length"])]
+    if wrong:
+        findings.append(f"{len(wrong)} units are not {params['width']} x {params['length']} nm "
+                        f"(the first at {where(wrong[0])})")
+    columns, found = grid_places([unit.x0 for unit in units], "columns", len(rows[0]) + 2 * dummies)
+    findings += found
+    lines, found = grid_places([unit.y0 for unit in units], "rows", len(rows) + 2 * dummies)
+    findings += found
+    present = {(unit.x0, unit.y0) for unit in units}
+    for row, y in enumerate(lines):
+        for column, x in enumerate(columns):
+            if (x, y) not in present:
+                findings.append(f"no unit at column {column}, row {row} ({um(x)}, {um(y)}) um")
+    if len(units) != len(present):
+        findings.append(f"{len(units) - len(present)} units lie on top of others")
+    return findings
+
+
+# resistor strings
+
+def check_strings(layout, kit, primitive, params):
+    strips = sorted(box(polygon) for polygon in layout.shapes(kit.device("resistor")["marker"]))
+    expected = params["units"] + 2 * params["dummies"]
+    findings = []
+    if len(strips) != expected:
+        findings.append(f"{len(strips)} resistor strips, expected {expected} ({params['units']} units, "
+                        f"{params['dummies']} {'dummy' if params['dummies'] == 1 else 'dummies'} at each side)")
+    wrong = [strip for strip in strips if (strip.x1 - strip.x0, strip.y1 - strip.y0) != (params["width"],
+                                                                                          params["length"])]
+    if wrong:
+        findings.append(f"{len(wrong)} strips are not {params['width']} x {params['length']} nm "
+                        f"(the first at {where(wrong[0])})")
+    pitches = {after.x0 - before.x0 for before, after in zip(strips, strips[1:])}
+    if len(pitches) > 1:
+        findings.append(f"strips are not on one pitch (from {min(pitches)} to {max(pitches)} nm)")
+
+    # a missing side strip shows as more room between the ring and the strips on that side
+    hole = ring_hole(layout)
+    left, right = strips[0].x0 - hole.x0, hole.x1 - strips[-1].x1
+    if left != right:
+        side = "left" if left > right else "right"
+        findings.append(f"no dummy strip at the {side} side (the strips lie {left} nm from the ring on the left "
+                        f"and {right} nm on the right)")
+    return findings
+
+
 CHECKS = {"mos": (check_ring, check_rows), "current_mirror": (check_ring, check_rows),
-          "diff_pair": (check_ring, check_rows)}
+          "diff_pair": (check_ring, check_rows), "cap_array": (check_caps,),
+          "resistor_string": (check_ring, check_strings)}
 
 
 def check_cell(path, name, kit, primitive, params):
@@ -347,7 +417,8 @@ def run(kit_name, paths, out=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jarlay.structure",
-                                     description="check guard rings and MOS rows of built GDS cells")
+                                     description="check guard rings, MOS rows, capacitor rings and resistor "
+                                                 "strings of built GDS cells")
     parser.add_argument("--kit", required=True)
     parser.add_argument("paths", nargs="+", metavar="PATH", help="GDS files, or folders holding them")
     args = parser.parse_args(argv)

@@ -14,19 +14,31 @@ def configuration(name):
         return tomllib.load(handle)
 
 
-def test_devices_cells_are_the_sweep():
-    cells = configuration("devices_sky130")["library"]["cells"]
+FAMILIES = ("devices", "passives")
+
+
+@pytest.mark.parametrize("family", FAMILIES)
+def test_cells_are_the_family_sweep(family):
+    cells = configuration(f"{family}_sky130")["library"]["cells"]
     assert len(cells) == len(set(cells))
+    assert sorted(cells) == sorted(library.family("sky130", family))
+
+
+def test_every_sweep_cell_is_in_one_family():
+    cells = [cell for family in FAMILIES for cell in configuration(f"{family}_sky130")["library"]["cells"]]
     assert sorted(cells) == sorted(library.sweep("sky130"))
 
 
-def test_devices_configuration_includes_its_locked_limits():
-    assert configuration("devices_sky130")["include"] == "signoff/devices_sky130.limits.toml"
+@pytest.mark.parametrize("family", FAMILIES)
+def test_configuration_includes_its_locked_limits(family):
+    assert configuration(f"{family}_sky130")["include"] == f"signoff/{family}_sky130.limits.toml"
 
 
-def test_every_fault_patch_exists_and_says_it_is_deliberate():
-    faults = configuration("devices_sky130")["fault"]
-    assert {fault["name"] for fault in faults} == {"ring_side", "mirror_dummy", "pair_dummy"}
+@pytest.mark.parametrize("family, names", [("devices", {"ring_side", "mirror_dummy", "pair_dummy"}),
+                                           ("passives", {"cap_dummy", "string_dummy"})])
+def test_every_fault_patch_exists_and_says_it_is_deliberate(family, names):
+    faults = configuration(f"{family}_sky130")["fault"]
+    assert {fault["name"] for fault in faults} == names
     for fault in faults:
         head = (ROOT / fault["patch"]).read_text().splitlines()[:5]
         assert any("deliberate test bug" in line.lower() for line in head)

@@ -58,9 +58,9 @@ def test_device_fields(table):
     for device, fields in kits.DEVICE_FIELDS.items():
         entry = table["devices"][device]
         assert sorted(set(fields) - set(entry)) == []
-        assert set(entry["params"]) == {"width", "length", "fingers"}
-        for layer in (entry["implant"], entry["well"], entry["tap_implant"]):
-            assert layer == "" or layer in table["layers"]
+        assert set(entry["params"]) == set(kits.DEVICE_PARAMS[device])
+        for field in kits.DEVICE_LAYERS[device]:
+            assert entry[field] == "" or entry[field] in table["layers"], f"{device}.{field}"
 
 
 def test_conductors_have_pin_label_and_lef(table):

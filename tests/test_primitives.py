@@ -15,6 +15,7 @@ from jarlay.primitives.guard_ring import guard_ring
 SWEEP = library.sweep("sky130")
 MIRRORS = [name for name, (primitive, _) in SWEEP.items() if primitive == "current_mirror"]
 PAIRS = [name for name, (primitive, _) in SWEEP.items() if primitive == "diff_pair"]
+ROWS = list(library.family("sky130", "devices"))
 SWAP = {"da": "db", "db": "da", "ga": "gb", "gb": "ga", "s": "s", "b": "b"}
 NMOS_MIN_WIDTH = ('model = "sky130_fd_pr__nfet_01v8"\nparams = { width = "W", length = "L", fingers = "nf" }\n'
                   'unit = ""\nw_min_um = 0.42')
@@ -421,7 +422,7 @@ def written_devices(path, kit, kind):
     return {key: (count, width, sorted(lengths)) for key, (count, width, lengths) in devices.items()}
 
 
-@pytest.mark.parametrize("name", SWEEP)
+@pytest.mark.parametrize("name", ROWS)
 def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name):
     # gates are grouped by gate net and the nets of their two columns, so dummies stay apart from the device
     _, params = SWEEP[name]
@@ -432,7 +433,7 @@ def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name
     assert dummies == 2 * params["dummies"] * params.get("rows", 1)
 
 
-@pytest.mark.parametrize("name", SWEEP)
+@pytest.mark.parametrize("name", ROWS)
 def test_every_dummy_reaches_the_body(drawings, name):
     # a dummy with both diffusions on a signal net is extracted with its two terminals merged, which hands
     # the end finger a second source path through the dummy's far column

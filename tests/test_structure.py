@@ -16,8 +16,11 @@ SWEEP = library.sweep(KIT)
 MOS = "mos_n_w2_l0p5_f4_d2_m3"
 MIRROR = "current_mirror_n_w1_l1_f2_r2_d2_m3"
 PAIR = "diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2"
+CAPS = "cap_array_1to3_w4p85_l4p85_d1"
+STRING = "resistor_string_w0p69_l8_u4_d1_m2"
 LAYERS = {name: layer.gds for name, layer in kits.load(KIT).layers.items()}
 TAP, ACTIVE, POLY, CONTACT, METAL1 = (LAYERS[name] for name in ("tap", "active", "poly", "contact", "metal1"))
+MIM, RES_BODY = LAYERS["mim"], LAYERS["res_body"]
 RING_LAYERS = {LAYERS[name] for name in ("tap", "contact", "li", "cut0", "metal1")}
 
 
@@ -181,6 +184,67 @@ def test_gate_off_pitch(built, tmp_path, shift):
     assert lines[0].endswith(f"gates are not on one pitch (from {pitch[0] - 10} to {pitch[0] + 10} nm)")
 
 
+def units(top):
+    """MiM units, bottom row first, left to right"""
+    return sorted((polygon for polygon in top.polygons if on(polygon, MIM)), key=lambda p: (nm(p)[1], nm(p)[0]))
+
+
+@pytest.mark.parametrize("which, column, row", [(0, 0, 0), (-1, 5, 3), (7, 1, 1)],
+                         ids=["lower left", "upper right", "active"])
+def test_cap_unit_removed(built, tmp_path, which, column, row):
+    lines = findings(edited(built, tmp_path, CAPS, lambda top: top.remove(units(top)[which])))
+    assert len(lines) == 1
+    assert lines[0].startswith(f"{CAPS}: no unit at column {column}, row {row} (")
+
+
+def test_cap_dummy_column_removed(built, tmp_path):
+    def change(top):
+        left = min(nm(polygon)[0] for polygon in units(top))
+        top.remove(*[polygon for polygon in units(top) if nm(polygon)[0] == left])
+
+    assert findings(edited(built, tmp_path, CAPS, change)) == [f"{CAPS}: 5 columns of units, expected 6"]
+
+
+@pytest.mark.parametrize("grow", [5, -5])
+def test_cap_unit_of_another_size(built, tmp_path, grow):
+    def change(top):
+        unit = units(top)[3]
+        x0, y0, x1, y1 = nm(unit)
+        top.remove(unit)
+        top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), ((x1 + grow) / 1000, y1 / 1000), layer=MIM[0],
+                                datatype=MIM[1]))
+
+    lines = findings(edited(built, tmp_path, CAPS, change))
+    assert len(lines) == 1 and lines[0].startswith(f"{CAPS}: 1 units are not 4850 x 4850 nm (the first at ")
+
+
+def strips(top):
+    return sorted((polygon for polygon in top.polygons if on(polygon, RES_BODY)), key=nm)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_string_dummy_removed(built, tmp_path, side):
+    def change(top):
+        strip = strips(top)[0 if side == "left" else -1]
+        x0, x1 = nm(strip)[0], nm(strip)[2]
+        top.remove(strip, *[polygon for polygon in top.polygons if on(polygon, POLY)
+                            and x0 <= nm(polygon)[0] and nm(polygon)[2] <= x1])
+
+    lines = findings(edited(built, tmp_path, STRING, change))
+    assert lines[0] == f"{STRING}: 5 resistor strips, expected 6 (4 units, 1 dummy at each side)"
+    assert lines[1].startswith(f"{STRING}: no dummy strip at the {side} side (the strips lie ")
+    assert len(lines) == 2
+
+
+@pytest.mark.parametrize("shift", [10, -10])
+def test_string_strip_off_pitch(built, tmp_path, shift):
+    def change(top):
+        strips(top)[2].translate(shift / 1000, 0)
+
+    lines = findings(edited(built, tmp_path, STRING, change))
+    assert len(lines) == 1 and lines[0].startswith(f"{STRING}: strips are not on one pitch (from ")
+
+
 # files that cannot be judged
 
 def test_missing_and_stray_gds(built, tmp_path):
@@ -224,7 +288,9 @@ def test_unknown_kit(built, capsys):
 
 @pytest.mark.parametrize("fault, says", [("ring_side", "guard ring is open on the right side"),
                                          ("mirror_dummy", "gap at the left end"),
-                                         ("pair_dummy", "gap at the right end")])
+                                         ("pair_dummy", "gap at the right end"),
+                                         ("cap_dummy", "no unit at column"),
+                                         ("string_dummy", "no dummy strip at the right side")])
 def test_planted_fault(tmp_path, fault, says):
     shutil.copytree(ROOT / "jarlay", tmp_path / "jarlay", ignore=shutil.ignore_patterns("__pycache__"))
     patch = ROOT / "tests" / "faults" / f"{fault}.patch"

@@ -2,7 +2,7 @@
 
 jarlay draws analog layout primitives, and the blocks made of them, for the SKY130 and IHP SG13G2 process kits. Every shape comes from one table of layers and rules per kit (`jarlay/kits/KIT.toml`), so a primitive is written once. Each cell is emitted as GDS, a SPICE subcircuit written from its parameters, and a LEF abstract.
 
-The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1's first part on SKY130: the kit table, the MOS row, guard rings, via stacks, the common-centroid differential pair and the interdigitated current mirror.
+The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on SKY130: the kit table, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. They are signed off in two configurations, `signoff/devices_sky130.toml` (MOS row, pair and mirror) and `signoff/passives_sky130.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads).
 
 ## Commands
 
@@ -24,11 +24,13 @@ Python 3.11 with `venv`, GNU make, and the following tools on PATH, which come w
 
 `signoff run signoff/NAME.toml` judges a configuration: DRC (on SKY130 the kit's KLayout deck and Magic's full rules), LVS after Magic extraction, parasitic extraction, the LEF, the committed views, the benches over the locked corners and mismatch, and the planted faults. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
 
+The sign-off's LVS compares a MiM's area and not its W and L, and it does not compare resistor bodies. The library's own tests hold every emitted MiM and resistor to its drawn plate or strip, and a `tool:` row on `signoff/pending` says so.
+
 ## Kits
 
-| Kit | Supply | nmos | pmos | Ports of a cell on |
-|---|---|---|---|---|
-| sky130 | 1.8 V | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8 | metal2 to metal4, labelled on x/5 with pins on x/16 |
+| Kit | Supply | nmos | pmos | MiM | Poly resistor | Ports of a cell on |
+|---|---|---|---|---|---|---|
+| sky130 | 1.8 V | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8 | sky130_fd_pr__cap_mim_m3_1 | sky130_fd_pr__res_high_po | metal1 to metal5, labelled on x/5 with pins on x/16 |
 
 ## Layout
 
