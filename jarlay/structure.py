@@ -293,6 +293,15 @@ def check_rows(layout, kit, primitive, params):
 
 # capacitor arrays
 
+def wrong_size(boxes, name, params):
+    """a finding for the boxes that are not the parameters' width by length"""
+    wrong = [found for found in boxes if (found.x1 - found.x0, found.y1 - found.y0) != (params["width"],
+                                                                                        params["length"])]
+    if not wrong:
+        return []
+    return [f"{len(wrong)} {name} are not {params['width']} x {params['length']} nm (the first at {where(wrong[0])})"]
+
+
 def grid_places(values, name, expected):
     """distinct values, and a finding when there are not the expected number"""
     places = sorted(set(values))
@@ -306,11 +315,7 @@ def check_caps(layout, kit, primitive, params):
     units = [box(polygon) for polygon in layout.shapes(marker)]
     rows = PATTERNS[params["pattern"]]
     dummies = params["dummies"]
-    findings = []
-    wrong = [unit for unit in units if (unit.x1 - unit.x0, unit.y1 - unit.y0) != (params["width"], params["length"])]
-    if wrong:
-        findings.append(f"{len(wrong)} units are not {params['width']} x {params['length']} nm "
-                        f"(the first at {where(wrong[0])})")
+    findings = wrong_size(units, "units", params)
     columns, found = grid_places([unit.x0 for unit in units], "columns", len(rows[0]) + 2 * dummies)
     findings += found
     lines, found = grid_places([unit.y0 for unit in units], "rows", len(rows) + 2 * dummies)
@@ -334,11 +339,7 @@ def check_strings(layout, kit, primitive, params):
     if len(strips) != expected:
         findings.append(f"{len(strips)} resistor strips, expected {expected} ({params['units']} units, "
                         f"{params['dummies']} {'dummy' if params['dummies'] == 1 else 'dummies'} at each side)")
-    wrong = [strip for strip in strips if (strip.x1 - strip.x0, strip.y1 - strip.y0) != (params["width"],
-                                                                                          params["length"])]
-    if wrong:
-        findings.append(f"{len(wrong)} strips are not {params['width']} x {params['length']} nm "
-                        f"(the first at {where(wrong[0])})")
+    findings += wrong_size(strips, "strips", params)
     pitches = {after.x0 - before.x0 for before, after in zip(strips, strips[1:])}
     if len(pitches) > 1:
         findings.append(f"strips are not on one pitch (from {min(pitches)} to {max(pitches)} nm)")

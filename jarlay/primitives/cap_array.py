@@ -46,27 +46,23 @@ def outer_side(row, column, dummies, active_rows, columns):
     return "left" if column < dummies else "right"
 
 
-def grown(rect, side, margin):
-    if side == "bottom":
-        return Rect(rect.x0, rect.y0 - margin, rect.x1, rect.y1)
-    if side == "top":
-        return Rect(rect.x0, rect.y0, rect.x1, rect.y1 + margin)
-    if side == "left":
-        return Rect(rect.x0 - margin, rect.y0, rect.x1, rect.y1)
-    return Rect(rect.x0, rect.y0, rect.x1 + margin, rect.y1)
-
-
-def tie_spot(kit, rect, side, via):
-    """room for the tie vias beside a dummy's MiM, on its outer side"""
+def dummy_tie(kit, rect, side, margin, via):
+    """a dummy's bottom plate grown by margin on its outer side, and the room there for the vias that tie it
+    to its top plate"""
+    plate = rect.grow(kit.rule("mim.bottom_enclosure"))
     space = 2 * kit.rule("mim.via_space")
     size = kit.rule(f"{via}.size")
     if side == "bottom":
-        return Rect(rect.x0, rect.y0 - space - size, rect.x1, rect.y0 - space)
+        return (Rect(plate.x0, plate.y0 - margin, plate.x1, plate.y1),
+                Rect(rect.x0, rect.y0 - space - size, rect.x1, rect.y0 - space))
     if side == "top":
-        return Rect(rect.x0, rect.y1 + space, rect.x1, rect.y1 + space + size)
+        return (Rect(plate.x0, plate.y0, plate.x1, plate.y1 + margin),
+                Rect(rect.x0, rect.y1 + space, rect.x1, rect.y1 + space + size))
     if side == "left":
-        return Rect(rect.x0 - space - size, rect.y0, rect.x0 - space, rect.y1)
-    return Rect(rect.x1 + space, rect.y0, rect.x1 + space + size, rect.y1)
+        return (Rect(plate.x0 - margin, plate.y0, plate.x1, plate.y1),
+                Rect(rect.x0 - space - size, rect.y0, rect.x0 - space, rect.y1))
+    return (Rect(plate.x0, plate.y0, plate.x1 + margin, plate.y1),
+            Rect(rect.x1 + space, rect.y0, rect.x1 + space + size, rect.y1))
 
 
 def cap_array(kit, name, width, length, pattern, dummies=1):
@@ -86,6 +82,7 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
     # them the exits; a dummy grows its plate outwards to hold the via that ties it to its top plate
     enclose = kit.rule("mim.bottom_enclosure")
     gap = max(kit.rule("mim.bottom_space"), kit.rule("mim.space") - 2 * enclose)
+    # the lower vias keep three times the capm.8 space from the MiM, a margin; the rule's own edge was not probed
     clear = max(3 * kit.rule("mim.lower_via_space"), enclose)
     bus = kit.rule(f"{lower_cut}.size") + 2 * kit.rule(f"{lower_cut}.below_enclosure_end")
     bus_space = kit.rule(f"{lower}.space")
@@ -127,9 +124,8 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
         index = row - dummies
         plate = rect.grow(enclose)
         if net is None:
-            side = outer_side(row, column, dummies, active_rows, columns)
-            cell.add_rect(bottom, grown(plate, side, margin))
-            spot = tie_spot(kit, rect, side, via)
+            grown, spot = dummy_tie(kit, rect, outer_side(row, column, dummies, active_rows, columns), margin, via)
+            cell.add_rect(bottom, grown)
             cut_array(cell, kit, via, spot, 0, 0)
             cell.add_rect(top, rect.union(spot.grow(kit.rule(f"{via}.above_enclosure_end"))))
             continue
