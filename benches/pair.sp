@@ -20,7 +20,7 @@ Vcm_n cm_n 0 1.0
 * density. at 0.5 V their tails would rise above vdd and forward-bias the source junctions.
 Vcm_p cm_p 0 0.1
 
-* nmos, widths per side 3.36, 12, 8, 64 and 12 um
+* nmos, widths per side 3.36, 12, 8, 64, 12, 47.64 and 41.04 um
 Xn1 da_n1 db_n1 ga_n1 gb_n1 tail_n1 0 diff_pair_n_w0p42_l0p15_f8_rows2_d1_m2
 Itail_n1 tail_n1 sink_n1 {2*3.36*density}
 Vsense_n1 sink_n1 0 0
@@ -61,7 +61,23 @@ Rload_n5b vdd db_n5 {drop/(12*density)}
 Ega_n5 ga_n5 cm_n input 0 0.5
 Egb_n5 gb_n5 cm_n input 0 -0.5
 
-* pmos, widths per side 3.36, 4, 16, 24 and 64 um
+Xn6 da_n6 db_n6 ga_n6 gb_n6 tail_n6 0 diff_pair_n_w3p97_l1_f12_rows1_d2_m4_rw0p31
+Itail_n6 tail_n6 sink_n6 {2*47.64*density}
+Vsense_n6 sink_n6 0 0
+Rload_n6a vdd da_n6 {drop*(1+skew)/(47.64*density)}
+Rload_n6b vdd db_n6 {drop/(47.64*density)}
+Ega_n6 ga_n6 cm_n input 0 0.5
+Egb_n6 gb_n6 cm_n input 0 -0.5
+
+Xn7 da_n7 db_n7 ga_n7 gb_n7 tail_n7 0 diff_pair_n_w5p13_l0p475_f8_rows1_d3_m3_rw0p325
+Itail_n7 tail_n7 sink_n7 {2*41.04*density}
+Vsense_n7 sink_n7 0 0
+Rload_n7a vdd da_n7 {drop*(1+skew)/(41.04*density)}
+Rload_n7b vdd db_n7 {drop/(41.04*density)}
+Ega_n7 ga_n7 cm_n input 0 0.5
+Egb_n7 gb_n7 cm_n input 0 -0.5
+
+* pmos, widths per side 3.36, 4, 16, 24, 64, 31.44 and 10.32 um
 Xp1 da_p1 db_p1 ga_p1 gb_p1 tail_p1 vdd diff_pair_p_w0p42_l0p15_f8_rows2_d1_m2
 Vsense_p1 vdd feed_p1 0
 Itail_p1 feed_p1 tail_p1 {2*3.36*density}
@@ -102,6 +118,22 @@ Rload_p5b db_p5 0 {drop/(64*density)}
 Ega_p5 ga_p5 cm_p input 0 0.5
 Egb_p5 gb_p5 cm_p input 0 -0.5
 
+Xp6 da_p6 db_p6 ga_p6 gb_p6 tail_p6 vdd diff_pair_p_w7p86_l1_f4_rows1_d1_m2_rw0p305
+Vsense_p6 vdd feed_p6 0
+Itail_p6 feed_p6 tail_p6 {2*31.44*density}
+Rload_p6a da_p6 0 {drop*(1+skew)/(31.44*density)}
+Rload_p6b db_p6 0 {drop/(31.44*density)}
+Ega_p6 ga_p6 cm_p input 0 0.5
+Egb_p6 gb_p6 cm_p input 0 -0.5
+
+Xp7 da_p7 db_p7 ga_p7 gb_p7 tail_p7 vdd diff_pair_p_w2p58_l0p5_f4_rows1_d1_m3_rw0p485
+Vsense_p7 vdd feed_p7 0
+Itail_p7 feed_p7 tail_p7 {2*10.32*density}
+Rload_p7a da_p7 0 {drop*(1+skew)/(10.32*density)}
+Rload_p7b db_p7 0 {drop/(10.32*density)}
+Ega_p7 ga_p7 cm_p input 0 0.5
+Egb_p7 gb_p7 cm_p input 0 -0.5
+
 .control
 * the crossing between 5 mV steps lies within 1e-4 mV of the one between 1 mV steps
 dc Vinput -0.2 0.2 5m
@@ -112,78 +144,106 @@ meas dc input_n2 when v(da_n2)=v(db_n2)
 meas dc input_n3 when v(da_n3)=v(db_n3)
 meas dc input_n4 when v(da_n4)=v(db_n4)
 meas dc input_n5 when v(da_n5)=v(db_n5)
+meas dc input_n6 when v(da_n6)=v(db_n6)
+meas dc input_n7 when v(da_n7)=v(db_n7)
 meas dc input_p1 when v(da_p1)=v(db_p1)
 meas dc input_p2 when v(da_p2)=v(db_p2)
 meas dc input_p3 when v(da_p3)=v(db_p3)
 meas dc input_p4 when v(da_p4)=v(db_p4)
 meas dc input_p5 when v(da_p5)=v(db_p5)
+meas dc input_p6 when v(da_p6)=v(db_p6)
+meas dc input_p7 when v(da_p7)=v(db_p7)
 
 let offset_n1 = 1000 * input_n1
 let offset_n2 = 1000 * input_n2
 let offset_n3 = 1000 * input_n3
 let offset_n4 = 1000 * input_n4
 let offset_n5 = 1000 * input_n5
+let offset_n6 = 1000 * input_n6
+let offset_n7 = 1000 * input_n7
 let offset_p1 = 1000 * input_p1
 let offset_p2 = 1000 * input_p2
 let offset_p3 = 1000 * input_p3
 let offset_p4 = 1000 * input_p4
 let offset_p5 = 1000 * input_p5
-print offset_n1 offset_n2 offset_n3 offset_n4 offset_n5 offset_p1 offset_p2 offset_p3 offset_p4 offset_p5
+let offset_p6 = 1000 * input_p6
+let offset_p7 = 1000 * input_p7
+print offset_n1 offset_n2 offset_n3 offset_n4 offset_n5 offset_n6 offset_n7 offset_p1 offset_p2 offset_p3 offset_p4 offset_p5 offset_p6 offset_p7
 
 meas dc itail_n1 find i(vsense_n1) when v(da_n1)=v(db_n1)
 meas dc itail_n2 find i(vsense_n2) when v(da_n2)=v(db_n2)
 meas dc itail_n3 find i(vsense_n3) when v(da_n3)=v(db_n3)
 meas dc itail_n4 find i(vsense_n4) when v(da_n4)=v(db_n4)
 meas dc itail_n5 find i(vsense_n5) when v(da_n5)=v(db_n5)
+meas dc itail_n6 find i(vsense_n6) when v(da_n6)=v(db_n6)
+meas dc itail_n7 find i(vsense_n7) when v(da_n7)=v(db_n7)
 meas dc itail_p1 find i(vsense_p1) when v(da_p1)=v(db_p1)
 meas dc itail_p2 find i(vsense_p2) when v(da_p2)=v(db_p2)
 meas dc itail_p3 find i(vsense_p3) when v(da_p3)=v(db_p3)
 meas dc itail_p4 find i(vsense_p4) when v(da_p4)=v(db_p4)
 meas dc itail_p5 find i(vsense_p5) when v(da_p5)=v(db_p5)
+meas dc itail_p6 find i(vsense_p6) when v(da_p6)=v(db_p6)
+meas dc itail_p7 find i(vsense_p7) when v(da_p7)=v(db_p7)
 let tail_ua_n1 = 1e6 * itail_n1
 let tail_ua_n2 = 1e6 * itail_n2
 let tail_ua_n3 = 1e6 * itail_n3
 let tail_ua_n4 = 1e6 * itail_n4
 let tail_ua_n5 = 1e6 * itail_n5
+let tail_ua_n6 = 1e6 * itail_n6
+let tail_ua_n7 = 1e6 * itail_n7
 let tail_ua_p1 = 1e6 * itail_p1
 let tail_ua_p2 = 1e6 * itail_p2
 let tail_ua_p3 = 1e6 * itail_p3
 let tail_ua_p4 = 1e6 * itail_p4
 let tail_ua_p5 = 1e6 * itail_p5
-print tail_ua_n1 tail_ua_n2 tail_ua_n3 tail_ua_n4 tail_ua_n5 tail_ua_p1 tail_ua_p2 tail_ua_p3 tail_ua_p4 tail_ua_p5
+let tail_ua_p6 = 1e6 * itail_p6
+let tail_ua_p7 = 1e6 * itail_p7
+print tail_ua_n1 tail_ua_n2 tail_ua_n3 tail_ua_n4 tail_ua_n5 tail_ua_n6 tail_ua_n7 tail_ua_p1 tail_ua_p2 tail_ua_p3 tail_ua_p4 tail_ua_p5 tail_ua_p6 tail_ua_p7
 
 meas dc vtail_n1 find v(tail_n1) when v(da_n1)=v(db_n1)
 meas dc vtail_n2 find v(tail_n2) when v(da_n2)=v(db_n2)
 meas dc vtail_n3 find v(tail_n3) when v(da_n3)=v(db_n3)
 meas dc vtail_n4 find v(tail_n4) when v(da_n4)=v(db_n4)
 meas dc vtail_n5 find v(tail_n5) when v(da_n5)=v(db_n5)
+meas dc vtail_n6 find v(tail_n6) when v(da_n6)=v(db_n6)
+meas dc vtail_n7 find v(tail_n7) when v(da_n7)=v(db_n7)
 meas dc vtail_p1 find v(tail_p1) when v(da_p1)=v(db_p1)
 meas dc vtail_p2 find v(tail_p2) when v(da_p2)=v(db_p2)
 meas dc vtail_p3 find v(tail_p3) when v(da_p3)=v(db_p3)
 meas dc vtail_p4 find v(tail_p4) when v(da_p4)=v(db_p4)
 meas dc vtail_p5 find v(tail_p5) when v(da_p5)=v(db_p5)
+meas dc vtail_p6 find v(tail_p6) when v(da_p6)=v(db_p6)
+meas dc vtail_p7 find v(tail_p7) when v(da_p7)=v(db_p7)
 
 meas dc vda_n1 find v(da_n1) when v(da_n1)=v(db_n1)
 meas dc vda_n2 find v(da_n2) when v(da_n2)=v(db_n2)
 meas dc vda_n3 find v(da_n3) when v(da_n3)=v(db_n3)
 meas dc vda_n4 find v(da_n4) when v(da_n4)=v(db_n4)
 meas dc vda_n5 find v(da_n5) when v(da_n5)=v(db_n5)
+meas dc vda_n6 find v(da_n6) when v(da_n6)=v(db_n6)
+meas dc vda_n7 find v(da_n7) when v(da_n7)=v(db_n7)
 meas dc vda_p1 find v(da_p1) when v(da_p1)=v(db_p1)
 meas dc vda_p2 find v(da_p2) when v(da_p2)=v(db_p2)
 meas dc vda_p3 find v(da_p3) when v(da_p3)=v(db_p3)
 meas dc vda_p4 find v(da_p4) when v(da_p4)=v(db_p4)
 meas dc vda_p5 find v(da_p5) when v(da_p5)=v(db_p5)
+meas dc vda_p6 find v(da_p6) when v(da_p6)=v(db_p6)
+meas dc vda_p7 find v(da_p7) when v(da_p7)=v(db_p7)
 
 meas dc vdb_n1 find v(db_n1) when v(da_n1)=v(db_n1)
 meas dc vdb_n2 find v(db_n2) when v(da_n2)=v(db_n2)
 meas dc vdb_n3 find v(db_n3) when v(da_n3)=v(db_n3)
 meas dc vdb_n4 find v(db_n4) when v(da_n4)=v(db_n4)
 meas dc vdb_n5 find v(db_n5) when v(da_n5)=v(db_n5)
+meas dc vdb_n6 find v(db_n6) when v(da_n6)=v(db_n6)
+meas dc vdb_n7 find v(db_n7) when v(da_n7)=v(db_n7)
 meas dc vdb_p1 find v(db_p1) when v(da_p1)=v(db_p1)
 meas dc vdb_p2 find v(db_p2) when v(da_p2)=v(db_p2)
 meas dc vdb_p3 find v(db_p3) when v(da_p3)=v(db_p3)
 meas dc vdb_p4 find v(db_p4) when v(da_p4)=v(db_p4)
 meas dc vdb_p5 find v(db_p5) when v(da_p5)=v(db_p5)
+meas dc vdb_p6 find v(db_p6) when v(da_p6)=v(db_p6)
+meas dc vdb_p7 find v(db_p7) when v(da_p7)=v(db_p7)
 
 * a mismatch sample prints the judged offset once, for the nmos pair of the smallest gate area per side
 * (p1 has the same area), because a sigma row takes one value a sample. the other pairs' spread is in
@@ -192,7 +252,7 @@ if mismatch > 0.5
   let offset_mv = offset_n1
   print offset_mv
 else
-  foreach cell n1 n2 n3 n4 n5 p1 p2 p3 p4 p5
+  foreach cell n1 n2 n3 n4 n5 n6 n7 p1 p2 p3 p4 p5 p6 p7
     let offset_mv = offset_{$cell}
     print offset_mv
   end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import kit as kits
 from .library import FAMILIES, PRIMITIVES
-from .views import write_views
+from .views import write_all
 
 TYPES = ("n", "p")
 TOPS = ("metal2", "metal3", "metal4")
@@ -113,12 +113,15 @@ def main(argv=None):
 
     # views, points and the sign-off configuration
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for cell, subckt in built:
-        write_views(cell, subckt, out / args.kit)
-    (out / "points.json").write_text(json.dumps(points, indent=1) + "\n")
     cells = ", ".join(f'"{cell.name}"' for cell, _ in built)
-    (out / "draw.toml").write_text(CONFIG.format(kit=args.kit, seed=args.seed, cells=cells, out=out.as_posix()))
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        write_all(built, out / args.kit)
+        (out / "points.json").write_text(json.dumps(points, indent=1) + "\n")
+        (out / "draw.toml").write_text(CONFIG.format(kit=args.kit, seed=args.seed, cells=cells, out=out.as_posix()))
+    except OSError as error:
+        print(f"error: can't write {error.filename or out}: {error.strerror or error}", file=sys.stderr)
+        return 1
     print(f"{out}: {len(built)} drawn, {len(points) - len(built)} refused")
     return 0
 

@@ -1,4 +1,5 @@
 import datetime
+import numbers
 from dataclasses import dataclass, field
 
 import gdstk
@@ -11,6 +12,29 @@ ORIENTATIONS = ("R0", "MX", "MY", "R180")
 
 class LayoutError(ValueError):
     pass
+
+
+NM = "number of nanometres"
+COUNT = "count"
+
+
+def whole(name, unit, **values):
+    """the values as ints, in the order given; a bool, string, float, NaN or infinity is refused by name"""
+    checked = []
+    for parameter, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral):
+            raise ValueError(f"{name}: {parameter} must be a whole {unit}, not {value!r}")
+        checked.append(int(value))
+    return checked
+
+
+def inside(name, ring_size):
+    """a ring's inside width and height in nm, or None for the default"""
+    if ring_size is None:
+        return None
+    if isinstance(ring_size, (str, bytes)) or not hasattr(ring_size, "__len__") or len(ring_size) != 2:
+        raise ValueError(f"{name}: ring_size must be the ring's inside width and height in nm, not {ring_size!r}")
+    return tuple(whole(name, NM, **{"ring_size width": ring_size[0], "ring_size height": ring_size[1]}))
 
 
 @dataclass(frozen=True)

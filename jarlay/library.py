@@ -89,8 +89,8 @@ _POINTS = {
         _mirror("n", 4215, 3305, 2, 3, 1, "metal2", ring_width=395),
         _mos("p", 10925, 6020, 16, 1, "metal3", ring_width=405),
         _mos("p", 6225, 1920, 12, 1, "metal2", ring_width=265),
-        # pairs: one and two rows, odd and even units, the smallest finger and 64 um a side; odd units, and widths
-        # of an odd contact count, only on two rows
+        # pairs: one and two rows, odd and even units, the smallest finger and 64 um a side; odd units only on two
+        # rows
         _pair("n", 420, 150, 8, 2, 1, "metal2"),
         _pair("n", 1000, 500, 12, 2, 2, "metal3"),
         _pair("n", 2000, 500, 4, 2, 1, "metal2"),
@@ -101,6 +101,12 @@ _POINTS = {
         _pair("p", 2000, 500, 8, 1, 2, "metal2"),
         _pair("p", 2000, 1000, 12, 2, 2, "metal3"),
         _pair("p", 4000, 1000, 16, 2, 2, "metal4"),
+        # one-row pairs at the widths of a random draw that hold an odd contact count (23, 11, 7 and 15), refused
+        # before their inner columns dropped a contact; lengths kept within the pair bench's bias
+        _pair("p", 7860, 1000, 4, 1, 1, "metal2", ring_width=305),
+        _pair("n", 3970, 1000, 12, 1, 2, "metal4", ring_width=310),
+        _pair("p", 2580, 500, 4, 1, 1, "metal3", ring_width=485),
+        _pair("n", 5130, 475, 8, 1, 3, "metal3", ring_width=325),
         # capacitor arrays: the mdac's 250 fF units (cs = cf = 0.5 pF), the cmfb's 75 fF units, the comparator
         # divider's 50 fF units, the smallest legal unit, and a tall unit
         _caps(11030, 11030, "1:1"),

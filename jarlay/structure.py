@@ -215,12 +215,12 @@ def check_ring(layout, kit, primitive, params):
 # mos rows
 
 def gate_count(primitive, params):
-    """active gates of one row and dummies at each of its ends"""
+    """active gates of one row, dummies at each of its ends and dummies in its middle"""
     if primitive == "mos":
-        return params["fingers"], params["dummies"]
+        return params["fingers"], params["dummies"], 0
     if primitive == "diff_pair":
-        return 2 * params["fingers"] // params["rows"], params["dummies"]
-    return params["fingers"] * 2 * (params["ratio"] + 1), params["dummies"]
+        return 2 * params["fingers"] // params["rows"], params["dummies"], int(params["rows"] == 1)
+    return params["fingers"] * 2 * (params["ratio"] + 1), params["dummies"], 0
 
 
 def row_count(primitive, params):
@@ -236,8 +236,8 @@ def row_axis(strip, gates):
 
 
 def check_strip(strip, poly, primitive, params):
-    active, dummies = gate_count(primitive, params)
-    expected = active + 2 * dummies
+    active, dummies, middle = gate_count(primitive, params)
+    expected = active + 2 * dummies + middle
     name = f"diffusion strip at {where(strip)}"
     gates = [box(piece) for piece in gdstk.boolean(poly, strip.polygon(), "and")]
     if not gates:
@@ -250,7 +250,8 @@ def check_strip(strip, poly, primitive, params):
     gates.sort(key=lambda gate: gate.along(axis))
     if len(gates) != expected:
         findings.append(f"{name} is crossed by {len(gates)} gates, expected {expected} "
-                        f"({active} active, {dummies} {'dummy' if dummies == 1 else 'dummies'} at each end)")
+                        f"({active} active, {dummies} {'dummy' if dummies == 1 else 'dummies'} at each end"
+                        f"{', 1 dummy in the middle' if middle else ''})")
     low, high = strip.across(axis)
     if high - low != params["width"]:
         findings.append(f"{name} is {high - low} nm wide, expected {params['width']} nm")

@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import os
 import sys
 import tempfile
@@ -13,24 +14,65 @@ from .lef import write_lef
 
 WRITERS = (("gds", write_gds), ("spice", write_spice), ("lef", write_lef))
 
+# mkstemp makes private files, so every view gets the mode that the umask gives a new file
+UMASK = os.umask(0)
+os.umask(UMASK)
 
-def write_views(cell, subckt, out):
-    """all three views or none: each is written beside its place and moved in at the end"""
-    staged = []
+
+def make_folders(folder, made):
+    """create folder and its missing parents, adding each one created here to made, parents first"""
+    missing = []
+    while not folder.exists():
+        missing.append(folder)
+        folder = folder.parent
+    for folder in reversed(missing):
+        # another run can create the same folder between the check and mkdir
+        try:
+            folder.mkdir()
+        except FileExistsError:
+            if not folder.is_dir():
+                raise
+            continue
+        made.append(folder)
+
+
+def write_all(pairs, out):
+    """every view of every (cell, subckt) or none, staged beside their places and moved in at the end; an
+    OSError is raised again with the view folder as its filename, and a failed move leaves the views moved
+    before it in place, because a replaced file can't be brought back"""
+    staged, made = [], []
     try:
-        for view, writer in WRITERS:
-            folder = out / view
-            folder.mkdir(parents=True, exist_ok=True)
-            handle, temporary = tempfile.mkstemp(dir=folder, suffix=".part")
-            os.close(handle)
-            staged.append((Path(temporary), folder / f"{cell.name}.{view}"))
-            writer(subckt if view == "spice" else cell, Path(temporary))
+        for cell, subckt in pairs:
+            for view, writer in WRITERS:
+                folder = out / view
+                make_folders(folder, made)
+                try:
+                    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".part")
+                    os.close(handle)
+                    staged.append((Path(temporary), folder / f"{cell.name}.{view}"))
+                    writer(subckt if view == "spice" else cell, Path(temporary))
+                    os.chmod(temporary, 0o666 & ~UMASK)
+                except OSError as error:
+                    raise OSError(error.errno, error.strerror or str(error), str(folder)) from error
+
+        # moves
+        for temporary, final in staged:
+            try:
+                os.replace(temporary, final)
+            except OSError as error:
+                raise OSError(error.errno, error.strerror or str(error), str(final.parent)) from error
     except BaseException:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
+        # a folder that another run has written into is kept
+        for folder in reversed(made):
+            with contextlib.suppress(OSError):
+                folder.rmdir()
         raise
-    for temporary, final in staged:
-        os.replace(temporary, final)
+
+
+def write_views(cell, subckt, out):
+    write_all([(cell, subckt)], out)
 
 
 def main(argv=None):
@@ -63,12 +105,21 @@ def main(argv=None):
             print(f"error: {error}", file=sys.stderr)
             return 1
         times[name] = time.perf_counter() - start
-    for cell, subckt in built:
-        start = time.perf_counter()
-        write_views(cell, subckt, out)
-        times[cell.name] += time.perf_counter() - start
-        if args.time:
-            print(f"{cell.name:45s} {times[cell.name] * 1000:8.1f} ms")
+
+    # the time from a yield to the next request is the staging of that cell
+    def timed():
+        for cell, subckt in built:
+            start = time.perf_counter()
+            yield cell, subckt
+            times[cell.name] += time.perf_counter() - start
+            if args.time:
+                print(f"{cell.name:45s} {times[cell.name] * 1000:8.1f} ms")
+
+    try:
+        write_all(timed(), out)
+    except OSError as error:
+        print(f"error: can't write {error.filename or out}: {error.strerror or error}", file=sys.stderr)
+        return 1
     total = sum(times.values())
     if args.time:
         print(f"{'total':45s} {total * 1000:8.1f} ms for {len(names)} cells, "

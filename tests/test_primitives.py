@@ -9,8 +9,10 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 
 from jarlay import library, views
+from jarlay.layout import Cell
 from jarlay.primitives import diff_pair as diff_pair_module
 from jarlay.primitives.guard_ring import guard_ring
+from jarlay.primitives.mos import draw_row
 
 SWEEP = library.sweep("sky130")
 MIRRORS = [name for name, (primitive, _) in SWEEP.items() if primitive == "current_mirror"]
@@ -55,7 +57,7 @@ def mirror_params(**changes):
     ("mos", mos_params(ring_width=245), r"ring width 245 nm is below 250 nm.*\(rule licon\.5a\)"),
     ("current_mirror", mirror_params(ratio=0), r"ratio 0 is not a whole number .* from 1 to 8"),
     ("current_mirror", mirror_params(ratio=9), r"ratio 9 is not a whole number .* from 1 to 8"),
-    ("current_mirror", mirror_params(ratio=2.5), r"ratio 2.5 is not a whole number .* from 1 to 8"),
+    ("current_mirror", mirror_params(ratio=2.5), r"ratio must be a whole count, not 2\.5"),
     ("current_mirror", mirror_params(fingers=3), r"fingers per unit 3 must be even"),
     ("current_mirror", mirror_params(fingers=0), r"fingers per unit 0 must be even and at least 2"),
     ("current_mirror", mirror_params(length=100), r"length 100 nm is below .* \(rule poly\.1a\)"),
@@ -71,13 +73,14 @@ def mirror_params(**changes):
      r"gate straps of ga and gb lie 165 nm apart at length 215 nm \(rule li\.3\)"),
     ("diff_pair", pair_params(fingers=4, rows=2, length=150), r"lie 160 nm apart at length 150 nm \(rule poly\.2\)"),
     ("diff_pair", pair_params(width=400), r"finger width 400 nm is below .* \(rule difftap\.2\)"),
-    ("diff_pair", pair_params(width=585), r"finger width 585 nm holds 1 contacts a column, .* one row needs an even"),
-    ("diff_pair", pair_params(width=930), r"finger width 930 nm holds 3 contacts a column"),
+    ("diff_pair", pair_params(width=585), r"finger width 585 nm holds a single contact a column, .* use two rows "
+                                          r"or a finger width of at least 590 nm \(rule licon\.2\)"),
+    ("diff_pair", pair_params(width=420), r"finger width 420 nm holds a single contact a column"),
 ], ids=["short", "length off grid", "no fingers", "width off grid", "narrow", "thin ring", "ratio 0", "ratio 9",
         "ratio 2.5", "odd unit", "empty unit", "short mirror", "thin mirror ring", "pair fingers 5",
         "pair rows 2 fingers 6",
         "pair odd unit", "pair unit 3", "pair no fingers", "pair rows 3", "pair unit 1 li", "pair unit 1 poly",
-        "narrow pair", "one row, one contact", "one row, three contacts"])
+        "narrow pair", "one row, one contact", "one row, smallest finger"])
 def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, primitive, params, message):
     monkeypatch.setattr(library, "sweep", lambda kit: {"bad": (primitive, params)})
     assert views.main(["--kit", "sky130", "--out", str(tmp_path)]) == 1
@@ -430,15 +433,24 @@ def test_spice_fingers_and_width_match_drawn_gates(built, drawings, sky130, name
     drawn = drawn_devices(drawings(name))
     assert drawn == written_devices(built / "spice" / f"{name}.spice", sky130, kind)
     dummies = sum(count for (gate, _), (count, _, _) in drawn.items() if gate == "b")
-    assert dummies == 2 * params["dummies"] * params.get("rows", 1)
+    middle = int(params.get("rows") == 1)
+    assert dummies == 2 * params["dummies"] * params.get("rows", 1) + middle
 
 
 @pytest.mark.parametrize("name", ROWS)
 def test_every_dummy_reaches_the_body(drawings, name):
     # a dummy with both diffusions on a signal net is extracted with its two terminals merged, which hands
-    # the end finger a second source path through the dummy's far column
+    # the end finger a second source path through the dummy's far column; the middle dummy of a one-row pair
+    # stands between two source columns that each have their own strap, so merging them adds no path
+    _, params = SWEEP[name]
     dummies = [gate for gate in drawings(name).gates() if gate.net == "b"]
-    assert dummies and all("b" in gate.sides for gate in dummies)
+    middle = [gate for gate in dummies if "b" not in gate.sides]
+    assert dummies and all("b" in gate.sides for gate in dummies if gate not in middle)
+    if params.get("rows") == 1:
+        assert len(middle) == 1 and middle[0].sides == {"s"}
+        assert dummies.index(middle[0]) == len(dummies) // 2
+    else:
+        assert middle == []
 
 
 @pytest.mark.parametrize("name", MIRRORS)
@@ -472,9 +484,9 @@ def test_pair_sides_share_one_centroid(drawings, sky130, name):
     assert gap <= sky130.grid
 
 
-@pytest.mark.parametrize("width, rows", [(590, 1), (925, 1), (1270, 1), (420, 2), (930, 2)])
+@pytest.mark.parametrize("width, rows", [(590, 1), (925, 1), (930, 1), (1270, 1), (420, 2), (585, 2), (930, 2)])
 def test_pair_widths_either_side_of_a_contact_step_draw(sky130, width, rows):
-    # one row takes 590 to 925 nm (two contacts) and 1270 nm (four); two rows take any count
+    # one row takes every width from 590 nm (two contacts); two rows take a single contact too
     library.build(sky130, "edge", "diff_pair", pair_params(width=width, rows=rows, fingers=4, length=500))
 
 
@@ -510,7 +522,8 @@ def test_centroid_reader_sees_a_split_pattern(sky130, tmp_path, monkeypatch):
     params = dict(type="n", width=590, length=150, fingers=4, rows=1, dummies=1, top="metal2")
     views.write_views(*library.build(sky130, "split", "diff_pair", params), tmp_path)
     gap, _ = centroid_gap(Drawing(sky130, tmp_path / "gds" / "split.gds"))
-    assert gap == 4 * (150 + 280)
+    # two units of two fingers and the middle dummy lie between the sides' centres
+    assert gap == 5 * (150 + 280)
 
 
 @pytest.mark.parametrize("name", PAIRS)
@@ -553,6 +566,67 @@ def test_end_columns_get_half_the_contacts(sky130, width, full, half):
 def test_single_finger_keeps_every_contact(sky130):
     cell, _ = library.build(sky130, "row", "mos", mos_params(width=2000, fingers=1, dummies=1))
     assert contacts_per_column(cell) == [6, 6, 6, 6]
+
+
+# contacts a finger width holds, (w - 2 * 40 + 170) // 340 (licon.1, licon.2, licon.5c), and the even count that
+# an inner column of one row carries
+ONE_ROW_CONTACTS = {1500: (4, 4), 2000: (6, 6), 2580: (7, 6), 3970: (11, 10), 5130: (15, 14), 7860: (23, 22)}
+ONE_ROW_PAIRS = [name for name in PAIRS if SWEEP[name][1]["rows"] == 1]
+
+
+@pytest.mark.parametrize("name", ONE_ROW_PAIRS)
+def test_one_row_pair_columns_from_the_gds(drawings, name):
+    params = SWEEP[name][1]
+    drawing = drawings(name)
+    (active,) = drawing.rects["active"]
+    columns = defaultdict(int)
+    for cut in drawing.rects["contact"]:
+        if overlapping(cut, active, False)[0, 0]:
+            columns[(cut[0] + cut[2]) // 2] += 1
+    counts = [columns[x] for x in sorted(columns)]
+    dummies = params["dummies"]
+    full, inner = ONE_ROW_CONTACTS[params["width"]]
+    # the row's columns: an end column, a side of inner ones, the two beside the middle dummy, the other side
+    # of inner ones and the other end column
+    row = counts[dummies:len(counts) - dummies]
+    fingers = params["fingers"]
+    assert len(row) == 2 * fingers + 2
+    assert set(row[1:fingers] + row[fingers + 2:-1]) == {inner} and inner % 2 == 0
+    assert row[0] == row[fingers] == row[fingers + 1] == row[-1] == inner // 2
+    assert counts[:dummies] == counts[len(counts) - dummies:] == [full] * dummies
+
+
+@pytest.mark.parametrize("name", ONE_ROW_PAIRS)
+def test_one_row_source_bus_is_fed_at_the_a_b_boundaries(drawings, name):
+    drawing = drawings(name)
+    source = [rect for rect in drawing.rects["metal2"] if drawing.name(drawing.net_of("metal2", rect)) == "s"]
+    bus = max(source, key=lambda rect: rect[2] - rect[0])
+    bridges = sorted(rect for rect in source if rect[1] == bus[3])
+    gates = [gate for gate in drawing.gates() if gate.net in ("ga", "gb")]
+    boundaries = [(before.rect[2] + after.rect[0]) // 2 for before, after in zip(gates, gates[1:])
+                  if {before.net, after.net} == {"ga", "gb"}]
+    assert len(boundaries) == 2
+    assert [(rect[0] + rect[2]) // 2 for rect in bridges] == boundaries
+    # the feeding bar above the bus reaches the bus only through the two bridges
+    above = [rect for rect in source if rect[1] > bus[3]]
+    assert above and all(rect[0] >= bridges[0][0] and rect[2] <= bridges[1][2] for rect in above)
+    (diffusion,) = drawing.rects["active"]
+    assert boundaries[0] + boundaries[1] == diffusion[0] + diffusion[2]
+
+
+def test_sweep_holds_the_drawn_odd_count_widths():
+    drawn = {(params["width"], params["type"]) for name, (_, params) in SWEEP.items() if name in ONE_ROW_PAIRS}
+    assert {7860, 3970, 2580, 5130} <= {width for width, _ in drawn}
+    assert {kind for width, kind in drawn if ONE_ROW_CONTACTS[width][0] % 2} == {"n", "p"}
+
+
+@pytest.mark.parametrize("count", [0, 7])
+def test_row_refuses_a_column_count_the_width_cannot_hold(sky130, count):
+    cell = Cell("row", sky130)
+    with pytest.raises(ValueError, match=rf"{count} contacts a column do not fit a finger width of 2000 nm, which "
+                                         rf"holds 1 to 6 \(rule licon\.2\)"):
+        draw_row(cell, sky130, "nmos", 2000, 500, ["s", "d", "s"], 1, ["d", "s"], ("metal2", 500),
+                 column_contacts=count)
 
 
 @pytest.mark.parametrize("primitive, params", [

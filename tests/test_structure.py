@@ -163,6 +163,24 @@ def test_pair_dummy_removed(built, tmp_path, row, end):
     assert lines[1].startswith(lines[0].split(" is crossed")[0] + ":")
 
 
+def test_one_row_pair_middle_dummy_removed(built, tmp_path):
+    name = "diff_pair_p_w7p86_l1_f4_rows1_d1_m2_rw0p305"
+    params = SWEEP[name][1]
+    expected = 2 * params["fingers"] + 2 * params["dummies"] + 1
+    assert findings(built / f"{name}.gds") == []
+
+    def change(top):
+        row = gates(top)
+        assert len(row) == expected
+        top.remove(row[expected // 2])
+
+    lines = findings(edited(built, tmp_path, name, change))
+    assert len(lines) == 2
+    assert lines[0].endswith(f"is crossed by {expected - 1} gates, expected {expected} (8 active, 1 dummy at each "
+                             f"end, 1 dummy in the middle)")
+    assert "gates are not on one pitch" in lines[1]
+
+
 def test_pair_row_missing(built, tmp_path):
     def change(top):
         top.remove(max((polygon for polygon in top.polygons if on(polygon, ACTIVE)), key=nm))

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import Cell, Rect
+from ..layout import COUNT, NM, Cell, Rect, whole
 from .via_stack import cut_array
 
 # active units row by row from the bottom; each pattern is its own image under a half turn, so both groups
@@ -17,7 +17,7 @@ def check_unit(kit, name, width, length, pattern, dummies):
     smallest = kit.rule("mim.width")
     via = kit.rule(f"{mim['via']}.size") + 2 * kit.rule("mim.via_enclosure")
     for value, what in ((width, "unit width"), (length, "unit length")):
-        if isinstance(value, bool) or not isinstance(value, int) or value % kit.grid:
+        if value % kit.grid:
             raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
         if value < via:
             raise ValueError(f"{name}: {what} {value} nm is too small for one MiM via, which needs {via} nm "
@@ -25,9 +25,9 @@ def check_unit(kit, name, width, length, pattern, dummies):
         if value < smallest:
             raise ValueError(f"{name}: {what} {value} nm is below the MiM minimum of {smallest} nm "
                              f"(rule {kit.cite('mim.width')})")
-    if pattern not in PATTERNS:
+    if not isinstance(pattern, str) or pattern not in PATTERNS:
         raise ValueError(f"{name}: pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+    if dummies < 1:
         raise ValueError(f"{name}: dummy rings must be a whole number of at least 1, not {dummies}")
 
 
@@ -67,6 +67,8 @@ def dummy_tie(kit, rect, side, margin, via):
 
 def cap_array(kit, name, width, length, pattern, dummies=1):
     """unit MiM capacitors in a common-centroid pattern inside rings of dummy units; ports common a b"""
+    width, length = whole(name, NM, width=width, length=length)
+    dummies, = whole(name, COUNT, dummies=dummies)
     check_unit(kit, name, width, length, pattern, dummies)
     mim = kit.device("mim")
     bottom, top, via = mim["bottom"], mim["top"], mim["via"]

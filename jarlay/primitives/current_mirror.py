@@ -1,6 +1,7 @@
 from ..circuit import Subckt
-from ..layout import Cell, Rect
-from .mos import PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type
+from ..layout import COUNT, Cell, Rect, whole
+from .mos import (PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type,
+                  row_parameters)
 from .via_stack import cut_array
 
 MAX_RATIO = 8
@@ -14,15 +15,18 @@ def unit_pattern(ratio):
 def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2",
                    ring_width=RING_WIDTH_NM, ring_size=None):
     """reference and output units in one row, the reference diode-connected; ports ref out s b"""
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+                                                                            ring_width, ring_size)
+    ratio, = whole(name, COUNT, ratio=ratio)
     kind = parse_type(name, type)
-    if isinstance(ratio, bool) or not isinstance(ratio, int) or not 1 <= ratio <= MAX_RATIO:
+    if not 1 <= ratio <= MAX_RATIO:
         raise ValueError(f"{name}: ratio {ratio} is not a whole number of output units per reference unit "
                          f"from 1 to {MAX_RATIO}")
-    if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+    if fingers < 2 or fingers % 2:
         raise ValueError(f"{name}: fingers per unit {fingers} must be even and at least 2, so that every unit "
                          f"starts and ends on a shared source")
     check_device(kit, name, kind, width, length, fingers, dummies)
-    if top not in PAD_NM:
+    if not isinstance(top, str) or top not in PAD_NM:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
     cell = Cell(name, kit)
     columns = ["s"]

@@ -1,7 +1,7 @@
 from ..circuit import Subckt
-from ..layout import Cell, Rect
-from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_ports, bus_size, check_device, column_centres, draw_row,
-                  dummy_devices, finish, gate_left, parse_type, port_stack, row_length)
+from ..layout import COUNT, Cell, Rect, whole
+from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_size, check_device, column_centres, draw_row,
+                  dummy_devices, finish, gate_left, parse_type, port_stack, row_length, row_parameters)
 from .via_stack import cut_array, cut_count, enclosures
 
 SAME = {"da": "da", "db": "db", "ga": "ga", "gb": "gb", "s": "s"}
@@ -16,11 +16,16 @@ def row_nets(unit):
     return columns, [("ga", unit), ("gb", unit), ("gb", unit), ("ga", unit)]
 
 
-def stub_places(kit, length, unit, dummies):
+def unit_starts(unit, dummies, split):
+    """first gate of each unit; a split row has a dummy gate between its two middle units"""
+    return [dummies + index * unit + (split and index >= 2) for index in range(4)]
+
+
+def stub_places(kit, length, unit, dummies, split=False):
     """x of the gate stub of each unit: its middle column, or its middle gate for an odd unit"""
-    centres = column_centres(kit, length, 4 * unit + 2 * dummies)
+    centres = column_centres(kit, length, 4 * unit + 2 * dummies + split)
     places = []
-    for start in range(dummies, dummies + 4 * unit, unit):
+    for start in unit_starts(unit, dummies, split):
         if unit % 2:
             places.append(kit.snap_down(gate_left(kit, length, start + unit // 2) + length // 2))
         else:
@@ -28,13 +33,19 @@ def stub_places(kit, length, unit, dummies):
     return places
 
 
-def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent):
-    """one ABBA row with its metal2 buses above and its two gate buses below, nearer one for ga;
-    names renames the nets, so the upper row of a pair is drawn as BAAB"""
+def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent, column_contacts=None,
+              split=False, order=("da", "s", "db")):
+    """one ABBA row with its metal2 buses above in order, nearest first, and its two gate buses below, nearer
+    one for ga; names renames the nets, so the upper row of a pair is drawn as BAAB; split puts a dummy gate
+    tied to the body between the two middle units, with a source column on each side"""
     columns, units = row_nets(unit)
+    if split:
+        columns.insert(2 * unit, "s")
+        units.insert(2, ("b", 1))
     row = draw_row(cell, kit, kind, width, length, [names[net] for net in columns], dummies,
-                   [names["da"], "s", names["db"]], pad, [(names[net], count) for net, count in units],
-                   reach=("da", "db", "s"))
+                   [names[net] for net in order], pad,
+                   [(names[net] if net in names else net, count) for net, count in units],
+                   reach=("da", "db", "s"), column_contacts=column_contacts)
     for bus in row.buses.values():
         cell.add_rect("metal2", bus)
 
@@ -47,7 +58,7 @@ def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent)
     strip = kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure")
     cover = kit.rule("cut1.above_enclosure")
     low = far.y0 + cover - kit.rule("cut1.below_enclosure_end")
-    for x, (net, landing) in zip(stub_places(kit, length, unit, dummies), row.gate_pads):
+    for x, (net, landing) in zip(stub_places(kit, length, unit, dummies, split), row.gate_pads):
         cell.add_rect("metal1", landing)
         stub = cell.add("metal1", x - strip // 2, low, x - strip // 2 + strip, landing.y1)
         bus = buses[net]
@@ -60,11 +71,14 @@ def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent)
 def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal2", ring_width=RING_WIDTH_NM,
               ring_size=None):
     """common-centroid pair, ABBA on one row or ABBA over BAAB on two, shared source; ports da db ga gb s b"""
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+                                                                            ring_width, ring_size)
+    rows, = whole(name, COUNT, rows=rows)
     kind = parse_type(name, type)
-    if isinstance(rows, bool) or rows not in (1, 2):
+    if rows not in (1, 2):
         raise ValueError(f"{name}: rows {rows} must be 1 (ABBA) or 2 (ABBA over BAAB)")
     units = 2 * rows
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < units or fingers % units:
+    if fingers < units or fingers % units:
         pattern = "ABBA" if rows == 1 else "ABBA over BAAB"
         raise ValueError(f"{name}: {fingers} fingers per side can't be split into the {units} equal units of "
                          f"{pattern}; fingers per side must be a multiple of {units}")
@@ -74,28 +88,48 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
                          f"both end columns and db on none, so the drains would not see equal wiring; "
                          f"fingers per side on one row must be a multiple of 4")
     check_device(kit, name, kind, width, length, fingers, dummies)
-    # the end columns of one row all serve side A, so they must carry exactly half an inner column's contacts
-    contacts, _, _ = cut_count(kit, "contact", width, kit.rule("contact.active_enclosure"))
-    if rows == 1 and contacts % 2:
-        raise ValueError(f"{name}: finger width {width} nm holds {contacts} contacts a column, and the end columns "
-                         f"of one row must carry exactly half of an inner column's, so one row needs an even count; "
-                         f"use two rows or another width")
-    if top not in PAD_NM:
+    # the half columns of one row (the ends, which serve side A, and the two beside the middle dummy) carry
+    # exactly half the contacts of a column between two fingers, which loses one where the width holds an odd count
+    below = kit.rule("contact.active_enclosure")
+    contacts, size, space = cut_count(kit, "contact", width, below)
+    if rows == 1 and contacts < 2:
+        two = 2 * size + space + 2 * below
+        raise ValueError(f"{name}: finger width {width} nm holds a single contact a column, and the end columns of "
+                         f"one row must carry exactly half of an inner column's; use two rows or a finger width of "
+                         f"at least {two} nm (rule {kit.cite('contact.space')})")
+    even = contacts - contacts % 2 if rows == 1 else None
+    split = rows == 1
+    if not isinstance(top, str) or top not in PAD_NM:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
     pad = (top, PAD_NM[top])
     height, space = bus_size(kit, pad)
-    gates = 4 * unit + 2 * dummies
+    gates = 4 * unit + 2 * dummies + split
     right = row_length(kit, length, gates)
     middle = kit.snap_down(right // 2)
     strip = kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure")
-    places = stub_places(kit, length, unit, dummies)
+    places = stub_places(kit, length, unit, dummies, split)
     port_pad = Rect(middle - pad[1] // 2, 0, middle - pad[1] // 2 + pad[1], 0)
     cell = Cell(name, kit)
 
     if rows == 1:
         extent = (min(places[0] - strip // 2, port_pad.x0), max(places[-1] - strip // 2 + strip, port_pad.x1))
-        row, gate_buses = draw_half(cell, kit, kind, width, length, unit, dummies, pad, SAME, extent)
-        bus_ports(cell, kit, row, top, pad[1])
+        row, gate_buses = draw_half(cell, kit, kind, width, length, unit, dummies, pad, SAME, extent, even, split,
+                                    ("da", "db", "s"))
+        for net in ("da", "db"):
+            bus = row.buses[net]
+            port_stack(cell, kit, net, "metal2", top, Rect(port_pad.x0, bus.y0, port_pad.x1, bus.y1))
+
+        # the source bus is fed at its two A-B boundary columns from a bar beyond it, so each half of the row
+        # is its own image with the sides swapped and no source current crosses the middle
+        centres = column_centres(kit, length, gates)
+        bus = row.buses["s"]
+        half = kit.snap_down(height // 2)
+        quarters = [centres[start] for start in unit_starts(unit, dummies, split)[1::2]]
+        bar = cell.add("metal2", quarters[0] - half, bus.y1 + space, quarters[1] - half + height,
+                       bus.y1 + space + height)
+        for x in quarters:
+            cell.add("metal2", x - half, bus.y1, x - half + height, bar.y0)
+        port_stack(cell, kit, "s", "metal2", top, Rect(port_pad.x0, bar.y0, port_pad.x1, bar.y1))
         straps = row.dummy_straps
     else:
         # metal3 joins of the two bus sets, s in the middle; gate straps at the far ends
@@ -158,4 +192,6 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
     # each row's end columns: sources for even units, else da on the lower row and db on the upper
     ends = ["s", "s"] * rows if unit % 2 == 0 else ["da", "da", "db", "db"]
     dummy_devices(subckt, kit, kind, ends, width, length, dummies)
+    if split:
+        subckt.mos(kit, kind, "s", "b", "s", "b", width, length, 1)
     return cell.moved_to_origin(), subckt

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import Cell, Rect
+from ..layout import NM, Cell, Rect, whole
 from .via_stack import cut_array
 
 KINDS = ("substrate", "nwell")
@@ -72,7 +72,7 @@ def contact_centres(kit, inner, width):
 
 def draw_ring(cell, kit, kind, inner, width):
     """tap ring around the hole inner; returns the metal1 rectangles of its four sides"""
-    if kind not in KINDS:
+    if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"{cell.name}: guard ring kind '{kind}' is not one of {', '.join(KINDS)}")
     smallest, role = min_ring_width(kit)
     if width < smallest:
@@ -114,6 +114,8 @@ def draw_ring(cell, kit, kind, inner, width):
 
 
 def guard_ring(kit, kind, inner_width, inner_height, ring_width):
+    inner_width, inner_height, ring_width = whole("guard_ring", NM, inner_width=inner_width, inner_height=inner_height,
+                                                  ring_width=ring_width)
     name = f"guard_ring_{kind}_w{inner_width}_h{inner_height}_r{ring_width}"
     cell = Cell(name, kit)
     cell.check(inner_width, inner_height)

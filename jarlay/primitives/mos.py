@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..circuit import Subckt
-from ..layout import Cell, Rect
+from ..layout import COUNT, NM, Cell, Rect, inside, whole
 from .guard_ring import contact_centres, draw_ring
 from .via_stack import cut_array, cut_count, draw_stack
 
@@ -39,9 +39,9 @@ def check_device(kit, name, kind, width, length, fingers, dummies):
     if length < l_min:
         raise ValueError(f"{name}: length {length} nm is below the {device['model']} minimum of {l_min} nm "
                          f"(rule {kit.cite('poly.width')})")
-    if not isinstance(fingers, int) or fingers < 1:
+    if fingers < 1:
         raise ValueError(f"{name}: fingers must be a whole number of at least 1, not {fingers}")
-    if not isinstance(dummies, int) or dummies < 1:
+    if dummies < 1:
         raise ValueError(f"{name}: dummies per end must be a whole number of at least 1, not {dummies}")
 
 
@@ -89,10 +89,13 @@ def bus_size(kit, pad):
     return height, space
 
 
-def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units=None, reach=()):
+def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units=None, reach=(),
+             column_contacts=None):
     """one diffusion strip, active fingers between dummies; columns holds the net of every active
     source/drain column, buses the metal2 bus order above the row (nearest first), units the gate net
-    and finger count of each unit from the left; the columns of a net in reach run up to the farthest bus"""
+    and finger count of each unit from the left (a one-finger unit of net b is a dummy inside the row, tied down
+    to the ring); the columns of a net in reach run up to the farthest bus; column_contacts, the count of a
+    column between two active fingers, defaults to as many as the width holds"""
     fingers = len(columns) - 1
     gates = fingers + 2 * dummies
     device = kit.device(kind)
@@ -133,6 +136,8 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
                      kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
     drawn, start = [], dummies
     for net, count in units:
+        if net == "b" and count != 1:
+            raise ValueError(f"{cell.name}: a dummy unit inside the row has one finger, not {count}")
         if count == 1:
             places = [kit.snap_down(row.gates[start].cx)]
             poly = Rect(places[0] - spread, bar.y0, places[0] + spread, bar.y1)
@@ -156,6 +161,10 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
             row.gate_contacts.append(cell.add("contact", x - contact // 2, contact_bottom, x + contact // 2,
                                               contact_top))
         cell.add_rect(first, strap)
+        if net == "b":
+            x = places[0]
+            row.dummy_straps.append(("bottom", Rect(x - contact // 2, contact_bottom, x + contact // 2, contact_top)))
+            continue
         cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
         row.gate_pads.append((net, landing))
     row.gate_bus = row.gate_pads[0][1] if len(row.gate_pads) == 1 else None
@@ -185,17 +194,28 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
                       kit.rule("cut0.size") + 2 * kit.rule("cut0.above_enclosure"))
     below = kit.rule("contact.active_enclosure")
     cover = kit.rule("cut1.above_enclosure")
-    # an end column serves one active finger where an inner one serves two, so it gets half the contacts
-    # to keep the source drop of the end fingers equal to the others'
+    # a column that serves one active finger, at an end or beside a dummy in the row, gets half the contacts
+    # of one between two, to keep the source drop of its finger equal to the others'
     full, _, space = cut_count(kit, "contact", width, below)
-    half_count = (full + 1) // 2
-    half_height = half_count * contact + (half_count - 1) * space + 2 * below
-    ends = (dummies, dummies + fingers) if fingers > 1 else ()
+    inner_count = full if column_contacts is None else column_contacts
+    if not 1 <= inner_count <= full:
+        raise ValueError(f"{cell.name}: {inner_count} contacts a column do not fit a finger width of {width} nm, "
+                         f"which holds 1 to {full} (rule {kit.cite('contact.space')})")
+    live = [net != "b" for net, count in units for _ in range(count)]
+    counts = {}
+    if sum(live) > 1:
+        for column in range(fingers + 1):
+            served = sum(live[finger] for finger in (column - 1, column) if 0 <= finger < fingers)
+            counts[dummies + column] = inner_count if served == 2 else (inner_count + 1) // 2
+
+    def height(count):
+        return count * contact + (count - 1) * space + 2 * below
+
     for index, (centre, net) in enumerate(zip(centres, nets)):
         column = Rect(centre - contact // 2, 0, centre + contact // 2, width)
-        if index in ends:
-            y0 = kit.snap_down((width - half_height) // 2)
-            column = Rect(column.x0, y0, column.x1, y0 + half_height)
+        if counts.get(index, full) < full:
+            y0 = kit.snap_down((width - height(counts[index])) // 2)
+            column = Rect(column.x0, y0, column.x1, y0 + height(counts[index]))
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
         li = cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
@@ -256,6 +276,8 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
     for side, strap in row.dummy_straps:
         if side == "left":
             cell.add(kit.conductors[0], inner.x0 - ring_width, strap.y0, strap.x1, strap.y1)
+        elif side == "bottom":
+            cell.add(kit.conductors[0], strap.x0, inner.y0 - ring_width, strap.x1, strap.y1)
         else:
             cell.add(kit.conductors[0], strap.x0, strap.y0, inner.x1 + ring_width, strap.y1)
     cell.port("b", "metal1", metals[0], draw=False)
@@ -285,17 +307,26 @@ def dummy_devices(subckt, kit, kind, ends, width, length, dummies):
             subckt.mos(kit, kind, "b", "b", "b", "b", width * (dummies - 1), length, dummies - 1)
 
 
+def row_parameters(name, width, length, fingers, dummies, ring_width, ring_size):
+    """sizes and counts of a row as ints, before anything else is read"""
+    width, length, ring_width = whole(name, NM, width=width, length=length, ring_width=ring_width)
+    fingers, dummies = whole(name, COUNT, fingers=fingers, dummies=dummies)
+    return width, length, fingers, dummies, ring_width, inside(name, ring_size)
+
+
 def parse_type(name, value):
-    if value not in TYPES:
+    if not isinstance(value, str) or value not in TYPES:
         raise ValueError(f"{name}: device type '{value}' is not one of n, p")
     return TYPES[value]
 
 
 def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=RING_WIDTH_NM, ring_size=None):
     """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+                                                                            ring_width, ring_size)
     kind = parse_type(name, type)
     check_device(kit, name, kind, width, length, fingers, dummies)
-    if top not in PAD_NM:
+    if not isinstance(top, str) or top not in PAD_NM:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(PAD_NM)}")
     cell = Cell(name, kit)
     columns = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]

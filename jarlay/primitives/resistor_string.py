@@ -1,7 +1,7 @@
 import math
 
 from ..circuit import Subckt
-from ..layout import Cell, Rect
+from ..layout import COUNT, NM, Cell, Rect, whole
 from .guard_ring import contact_bands, draw_ring
 from .mos import PAD_NM, RING_WIDTH_NM, port_stack
 from .via_stack import cut_array, enclosures
@@ -35,7 +35,7 @@ def check_string(kit, name, width, length, units, dummies):
     device = kit.device("resistor")
     widths = allowed_widths(kit)
     for value, what in ((width, "width"), (length, "length")):
-        if not isinstance(value, int) or value % kit.grid:
+        if value % kit.grid:
             raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
     listed = ", ".join(str(allowed) for allowed in widths)
     if width < min(widths):
@@ -54,7 +54,7 @@ def check_string(kit, name, width, length, units, dummies):
                          f"and {end} nm at each end that Magic reads as terminal (rules {device['width_rules']}, "
                          f"{kit.cite('contact.poly_enclosure_end')})")
     for value, what in ((units, "units"), (dummies, "dummies")):
-        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        if value < 1:
             raise ValueError(f"{name}: {what} {value} must be a whole number of at least 1")
     slots = slot_count(kit, width)
     if slots != widths[width]:
@@ -79,12 +79,12 @@ def smallest_pad(kit, top):
 
 def check_pad(kit, name, top, pad):
     tops = kit.routing[1:]
-    if top not in tops:
+    if not isinstance(top, str) or top not in tops:
         raise ValueError(f"{name}: port metal '{top}' is not one of {', '.join(tops)}")
     smallest, role = smallest_pad(kit, top)
     if pad is None:
         return max(PAD_NM.get(top, 0), smallest)
-    if not isinstance(pad, int) or pad % kit.grid:
+    if pad % kit.grid:
         raise ValueError(f"{name}: pad {pad} nm is off the {kit.grid} nm manufacturing grid")
     if pad < smallest:
         raise ValueError(f"{name}: pad {pad} nm is below {smallest} nm, the smallest {top} stack "
@@ -123,6 +123,10 @@ def tap_heads(units, dummies):
 
 def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=None, ring_width=RING_WIDTH_NM):
     """units strips of p+ poly in series between dummies, in a substrate ring; ports t0 ... tN b"""
+    width, length, ring_width = whole(name, NM, width=width, length=length, ring_width=ring_width)
+    units, dummies = whole(name, COUNT, units=units, dummies=dummies)
+    if pad is not None:
+        pad, = whole(name, NM, pad=pad)
     device = kit.device("resistor")
     slots = check_string(kit, name, width, length, units, dummies)
     pad = check_pad(kit, name, top, pad)

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import Cell, Rect
+from ..layout import NM, Cell, Rect, whole
 
 
 def cut_count(kit, cut, length, enclosure, spacing=None):
@@ -55,7 +55,7 @@ def check_metal(kit, layer, width, height, name):
 def draw_stack(cell, kit, bottom, top, rect):
     """metal on every level from bottom to top over rect, each cut level filled"""
     levels = kit.conductors
-    if bottom not in levels or top not in levels:
+    if not isinstance(bottom, str) or not isinstance(top, str) or bottom not in levels or top not in levels:
         raise ValueError(f"{cell.name}: via stack from {bottom} to {top}: both must be conductors of kit {kit.name}")
     low, high = levels.index(bottom), levels.index(top)
     if high <= low:
@@ -69,6 +69,7 @@ def draw_stack(cell, kit, bottom, top, rect):
 
 
 def via_stack(kit, bottom, top, width, height):
+    width, height = whole("via_stack", NM, width=width, height=height)
     name = f"via_stack_{bottom}_{top}_w{width}_h{height}"
     cell = Cell(name, kit)
     cell.check(width, height)

@@ -1,10 +1,10 @@
 # jarlay reference manual
 
-A primitive is a function of the kit table and its parameters that returns a cell and its subcircuit. Sizes are integer nanometres on the kit's 5 nm grid, and a shape off that grid is an error when it is made. Rules are asked for by role (for example `contact.gate_space`), and the kit table maps each role to the value of a rule named as in the kit's rule manual (`licon.11` on SKY130), so every error message names the rule it breaks.
+A primitive is a function of the kit table and its parameters that returns a cell and its subcircuit. Sizes are integer nanometres on the kit's 5 nm grid, and a shape off that grid is an error when it is made. Every size and count parameter is checked for its type before anything else is read. It must be a whole number (a Python or NumPy integer). A bool, string, float, NaN or infinity is refused with a `ValueError` that names the parameter and the value given, even where the float's value is whole (`420.0`). Rules are asked for by role (for example `contact.gate_space`), and the kit table maps each role to the value of a rule named as in the kit's rule manual (`licon.11` on SKY130), so every error message names the rule it breaks.
 
 ## MOS row
 
-One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. The diffusion column between the last dummy and the row belongs to the end finger. Every other dummy column is tied to the guard ring by a local-interconnect strap, so no dummy has both diffusions on a signal net. Magic extracts such a dummy with its two terminals merged into one node, and the end finger then gains a second source path through the dummy's far column. With both dummy columns on the source, the one-row pmos pair with 2 µm fingers (`diff_pair_p_w2_l0p5_f8_rows1_d2_m2`) read +0.77 mV of offset after extraction at commit 3e18533, and −0.055 mV with the columns on the ring (the datasheet's run). The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
+One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. The diffusion column between the last dummy and the row belongs to the end finger. Every other dummy column is tied to the guard ring by a local-interconnect strap, so no dummy has both diffusions on a signal net. Magic extracts such a dummy with its two terminals merged into one node, and the end finger then gains a second source path through the dummy's far column. With both dummy columns on the source, the one-row pmos pair with 2 µm fingers (`diff_pair_p_w2_l0p5_f8_rows1_d2_m2`) read +0.77 mV of offset after extraction at commit 3e18533, and −0.055 mV with the columns on the ring (the sign-off run of commit 1a9cc03, before the one-row pair had its middle dummy). The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
 
 | Parameter | Meaning |
 |---|---|
@@ -30,7 +30,9 @@ The two sides A and B share one source. On one row they sit as ABBA, and on two 
 
 The upper row of a two-row pair is the lower row turned by 180° with A and B swapped. Its buses face the lower row's buses across a gap. Three metal3 joins tie `da`, `s` and `db` of the two bus sets, with `s` in the middle, and two metal3 straps at the far ends tie the gate buses (`ga` at the left, `gb` at the right). The whole cell is its own image under that turn with the sides swapped, so this holds for the source resistance too. The source port sits on the `s` join halfway between the bus sets, and the drain ports on the joins, one the image of the other.
 
-Every end finger of one ABBA row belongs to side A. An end column serves one finger where an inner column serves two, so it carries half the contacts, and one row therefore needs an even number of contacts a column (finger widths of 0.59 to 0.925 µm, 1.27 to 1.605 µm and so on, on SKY130). At 0.42 µm the single contact of an end column gave a one-row nmos pair (L = 0.5 µm, 4 fingers a side) −0.50 mV of offset after extraction at tt, where widths of 1.5 and 2 µm gave +0.011 and −0.024 mV (a scratch scan through `signoff sim`, not committed). A unit of odd size ends on drain columns, which on one row would put `da` on both end columns and `db` on none, so one row also takes only even units (fingers per side a multiple of 4). Two rows take any width and any unit size, because the upper row puts side B at the ends. With odd units the lower row's end columns are `da` and the upper row's `db`.
+Every end finger of one ABBA row belongs to side A, so one row is drawn so that each half of it is its own image with the sides swapped. A dummy gate, tied to the body by a local-interconnect strap down to the guard ring, splits the middle source column into two. The end columns and the two columns beside that dummy each serve one finger, and they carry half the contacts of a column between two fingers. The source bus is the farthest of the three buses (`da`, `db`, `s`, nearest first). It is fed from a metal2 bar beyond it, which meets the bus only at the two A-B boundary columns and carries the source port in its middle, so no source current crosses the middle of the row. Each finger then sees the same contacts, strap and via to the bus, and the same bus length to its feed point. Before this, one row had one middle source column and a source port in the middle of the bus. The end fingers of side A then saw half the strap and via current of the others, and the inner fingers of side B the shorter bus. The two effects have opposite signs. At 10 µA/µm the 3.97 µm nmos pair with 12 fingers a side read +0.213 mV at tt and the 7.86 µm pmos pair with 4 fingers +0.167 mV, where the drawing above gives +0.0009 and −0.0003 mV (the datasheet's run).
+
+The column between two fingers carries the most contacts that its width holds, and on one row an odd count loses one contact, so the half columns carry exactly half. One row therefore takes every width that holds two contacts (0.59 µm on SKY130), and a width of a single contact is refused with a pointer to two rows. A unit of odd size ends on drain columns, which on one row would put `da` on both end columns and `db` on none, so one row also takes only even units (fingers per side a multiple of 4). Two rows take any width and any unit size, because the upper row puts side B at the ends. With odd units the lower row's end columns are `da` and the upper row's `db`.
 
 | Parameter | Meaning |
 |---|---|
@@ -45,7 +47,7 @@ Every end finger of one ABBA row belongs to side A. An end column serves one fin
 | `s` | common source |
 | `b` | guard ring |
 
-Adjacent units' gate bars, local-interconnect straps and metal1 pads must keep their spacings. With one-finger units this needs a length of at least 0.22 µm on SKY130 (the strap spacing, li.3), and a shorter length is refused with the rule's name. The subcircuit lists one device a side and the dummies of each row end as for the MOS row.
+Adjacent units' gate bars, local-interconnect straps and metal1 pads must keep their spacings. With one-finger units this needs a length of at least 0.22 µm on SKY130 (the strap spacing, li.3), and a shorter length is refused with the rule's name. The subcircuit lists one device a side and the dummies of each row end as for the MOS row, and on one row the middle dummy with both diffusions on `s` and its gate on `b`.
 
 ## Current mirror
 
@@ -138,4 +140,4 @@ Metal on every level from `bottom` to `top` over one rectangle, and on every cut
 | SPICE | `build/KIT/spice/CELL.spice` | one `.subckt`, written from the parameters |
 | LEF | `build/KIT/lef/CELL.lef` | `CLASS BLOCK`, `SIZE` equal to the bounding box, each port's metal as a PIN, all other metal under OBS |
 
-Every port is labelled in the top cell on its metal's label datatype over a shape of that metal, with the pin shape on the pin datatype. The views of a cell are written together or not at all: a bad parameter raises `ValueError` naming the parameter, the value and the rule, and `python -m jarlay.views` then exits non-zero without leaving a file.
+Every port is labelled in the top cell on its metal's label datatype over a shape of that metal, with the pin shape on the pin datatype. The views of a run are written together or not at all. A bad parameter raises `ValueError` naming the parameter, the value and the rule, and `python -m jarlay.views` then exits non-zero without leaving a file. Every view is first written beside its place and moved in once all are written. An output folder that can't be created or written gives one line on stderr naming the folder and the reason (`error: can't write build/sky130/gds: Not a directory`), exit status 1, and no view. Folders that the run made are removed again. A view file gets the mode that the umask gives a new file.
