@@ -28,6 +28,13 @@ def whole(name, unit, **values):
     return checked
 
 
+def check_grid(kit, name, sizes):
+    """each (value, what) of sizes in nm must be a whole number of grid steps"""
+    for value, what in sizes:
+        if value % kit.grid:
+            raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
+
+
 def inside(name, ring_size):
     """a ring's inside width and height in nm, or None for the default"""
     if ring_size is None:

@@ -2,7 +2,6 @@ import argparse
 import contextlib
 import os
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -13,10 +12,6 @@ from .layout import write_gds
 from .lef import write_lef
 
 WRITERS = (("gds", write_gds), ("spice", write_spice), ("lef", write_lef))
-
-# mkstemp makes private files, so every view gets the mode that the umask gives a new file
-UMASK = os.umask(0)
-os.umask(UMASK)
 
 
 def make_folders(folder, made):
@@ -46,12 +41,12 @@ def write_all(pairs, out):
             for view, writer in WRITERS:
                 folder = out / view
                 make_folders(folder, made)
+                # opened with mode 0o666 so that the umask sets a view's mode, as for any new file
+                temporary = folder / f".{cell.name}.{view}.{os.getpid()}.part"
                 try:
-                    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".part")
-                    os.close(handle)
-                    staged.append((Path(temporary), folder / f"{cell.name}.{view}"))
-                    writer(subckt if view == "spice" else cell, Path(temporary))
-                    os.chmod(temporary, 0o666 & ~UMASK)
+                    os.close(os.open(temporary, os.O_CREAT | os.O_EXCL | os.O_WRONLY, 0o666))
+                    staged.append((temporary, folder / f"{cell.name}.{view}"))
+                    writer(subckt if view == "spice" else cell, temporary)
                 except OSError as error:
                     raise OSError(error.errno, error.strerror or str(error), str(folder)) from error
 

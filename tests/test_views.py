@@ -1,4 +1,5 @@
 import errno
+import os
 
 import pytest
 
@@ -55,7 +56,9 @@ def test_fresh_nested_out_gets_every_view(tmp_path, small_sweep, capsys):
     assert capsys.readouterr().err == ""
     assert files(out) == sorted(f"sky130/{view}/{name}.{view}" for name in POINTS for view in VIEWS)
     assert all(path.stat().st_size > 0 for path in out.rglob("*") if path.is_file())
-    assert {path.stat().st_mode & 0o777 for path in out.rglob("*") if path.is_file()} == {0o666 & ~views.UMASK}
+    umask = os.umask(0)
+    os.umask(umask)
+    assert {path.stat().st_mode & 0o777 for path in out.rglob("*") if path.is_file()} == {0o666 & ~umask}
 
 
 # unwritable folders

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, whole
 from .via_stack import cut_array
 
 # active units row by row from the bottom; each pattern is its own image under a half turn, so both groups
@@ -17,8 +17,7 @@ def check_unit(kit, name, width, length, pattern, dummies):
     smallest = kit.rule("mim.width")
     via = kit.rule(f"{mim['via']}.size") + 2 * kit.rule("mim.via_enclosure")
     for value, what in ((width, "unit width"), (length, "unit length")):
-        if value % kit.grid:
-            raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
+        check_grid(kit, name, ((value, what),))
         if value < via:
             raise ValueError(f"{name}: {what} {value} nm is too small for one MiM via, which needs {via} nm "
                              f"(rule {kit.cite('mim.via_enclosure')})")

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, inside, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, inside, whole
 from .guard_ring import contact_centres, draw_ring
 from .via_stack import cut_array, cut_count, draw_stack
 
@@ -28,9 +28,7 @@ def check_device(kit, name, kind, width, length, fingers, dummies):
     w_min = max(round(device["w_min_um"] * 1000), kit.rule("mos.width"))
     l_min = round(device["l_min_um"] * 1000)
     w_max = round(device["finger_max_um"] * 1000)
-    for value, what in ((width, "finger width"), (length, "length")):
-        if value % kit.grid:
-            raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
+    check_grid(kit, name, ((width, "finger width"), (length, "length")))
     if width < w_min:
         raise ValueError(f"{name}: finger width {width} nm is below the {device['model']} minimum of {w_min} nm "
                          f"(rule {kit.cite('mos.width')})")

@@ -1,7 +1,7 @@
 import math
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, whole
 from .guard_ring import contact_bands, draw_ring
 from .mos import PAD_NM, RING_WIDTH_NM, port_stack
 from .via_stack import cut_array, enclosures
@@ -34,9 +34,7 @@ def slot_count(kit, width):
 def check_string(kit, name, width, length, units, dummies):
     device = kit.device("resistor")
     widths = allowed_widths(kit)
-    for value, what in ((width, "width"), (length, "length")):
-        if value % kit.grid:
-            raise ValueError(f"{name}: {what} {value} nm is off the {kit.grid} nm manufacturing grid")
+    check_grid(kit, name, ((width, "width"), (length, "length")))
     listed = ", ".join(str(allowed) for allowed in widths)
     if width < min(widths):
         raise ValueError(f"{name}: width {width} nm is below {min(widths)} nm, the narrowest {device['model']} "
@@ -84,8 +82,7 @@ def check_pad(kit, name, top, pad):
     smallest, role = smallest_pad(kit, top)
     if pad is None:
         return max(PAD_NM.get(top, 0), smallest)
-    if pad % kit.grid:
-        raise ValueError(f"{name}: pad {pad} nm is off the {kit.grid} nm manufacturing grid")
+    check_grid(kit, name, ((pad, "pad"),))
     if pad < smallest:
         raise ValueError(f"{name}: pad {pad} nm is below {smallest} nm, the smallest {top} stack "
                          f"(rule {kit.cite(role)})")
