@@ -1,4 +1,4 @@
-KITS ?= sky130
+KITS ?= sky130 sg13g2
 KIT ?= sky130
 SEED ?= 23
 COUNT ?= 80
@@ -49,3 +49,11 @@ clean:
 draw: venv
 	$(PY) -m jarlay.draw --kit $(KIT) --seed $(SEED) --count $(COUNT) --out build/draw/s$(SEED)
 	signoff run build/draw/s$(SEED)/draw.toml --only drc,lvs,lef
+
+# the crossings of the specification's ranges, outside CI, with the bench of every primitive that has one.
+# at tt on one core, mirror takes 15 s and pair 29 s on sky130 (6 s and 8 s on sg13g2), caps 3 s and
+# string 6 s (2 s and 5 s).
+CROSSING_BENCHES ?= devices=mirror devices=pair passives=caps passives=string
+.PHONY: crossings
+crossings: views
+	$(PY) -m jarlay.crossings --kit $(KIT) --commit "$$(git describe --always --dirty)" $(foreach pair,$(CROSSING_BENCHES),--bench $(pair))

@@ -38,6 +38,7 @@ class Subckt:
         device = kit.device("resistor")
         names, unit = device["params"], device["unit"]
         params = {names["width"]: um(width_nm) + unit, names["length"]: um(length_nm) + unit}
+        params.update(device["fixed_params"])
         self.devices.append(Device(f"XR{len(self.devices) + 1}", (a, b, bulk), device["model"], params))
 
     def text(self):

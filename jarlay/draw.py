@@ -6,15 +6,16 @@ from pathlib import Path
 
 from . import kit as kits
 from .library import FAMILIES, PRIMITIVES
+from .primitives.guard_ring import min_ring_width
 from .views import write_all
 
 TYPES = ("n", "p")
 TOPS = ("metal2", "metal3", "metal4")
 
-# ranges in nm
-WIDTH = (420, 20000)
-LENGTH = (150, 8000)
-RING_WIDTH = (250, 600)
+# largest sizes in nm; the smallest are the kit's own
+WIDEST = 20000
+LONGEST = 8000
+WIDEST_RING = 600
 RING_EXTRA = (0, 3000)
 
 MOS_FINGERS = 24
@@ -39,10 +40,22 @@ def on_grid(rng, grid, low, high):
     return grid * rng.randint(-(-low // grid), high // grid)
 
 
-def draw_point(rng, grid):
+def ranges(kit):
+    """finger width, length and ring width ranges in nm within the kit's own limits"""
+    devices = [kit.device(kind) for kind in ("nmos", "pmos")]
+    narrowest = max(max(round(device["w_min_um"] * 1000) for device in devices), kit.rule("mos.width"))
+    widest = min(round(device["finger_max_um"] * 1000) for device in devices)
+    shortest = max(round(device["l_min_um"] * 1000) for device in devices)
+    ring = min_ring_width(kit)[0]
+    return (narrowest, min(WIDEST, widest)), (shortest, LONGEST), (ring, WIDEST_RING)
+
+
+def draw_point(rng, kit):
     """primitive, parameters and the ring's growth over its default inside (None for the default)"""
+    grid = kit.grid
+    width, length, ring_width = ranges(kit)
     primitive = rng.choice(sorted(name for name in PRIMITIVES if FAMILIES[name] == "devices"))
-    params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *WIDTH), length=on_grid(rng, grid, *LENGTH))
+    params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *width), length=on_grid(rng, grid, *length))
     if primitive == "mos":
         params["fingers"] = rng.randint(1, MOS_FINGERS)
     elif primitive == "diff_pair":
@@ -58,7 +71,7 @@ def draw_point(rng, grid):
         params["ratio"] = ratio
     params["dummies"] = rng.randint(1, DUMMIES)
     params["top"] = rng.choice(TOPS)
-    params["ring_width"] = on_grid(rng, grid, *RING_WIDTH)
+    params["ring_width"] = on_grid(rng, grid, *ring_width)
     params["ring_size"] = None
     extra = [on_grid(rng, grid, *RING_EXTRA) for _ in range(2)] if rng.random() < 1 / 3 else None
     return primitive, params, extra
@@ -102,7 +115,7 @@ def main(argv=None):
     points, built = [], []
     for index in range(args.count):
         name = f"d{args.seed}_{index:03d}"
-        primitive, params, extra = draw_point(rng, kit.grid)
+        primitive, params, extra = draw_point(rng, kit)
         point = dict(name=name, primitive=primitive, params=params, ring_extra=extra, refused=None)
         try:
             built.append(build(kit, name, primitive, params, extra))

@@ -7,21 +7,22 @@ KITS = Path(__file__).parent / "kits"
 
 SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices")
 LAYERS = ("active", "tap", "poly", "contact", "nwell", "nplus", "pplus", "poly_contact_implant")
-KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models")
+KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models", "ring_width_nm")
 DEVICE_FIELDS = {
     "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
     "pmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
-    "mim": ("model", "params", "unit", "bottom", "top", "via", "marker", "area_ff_um2", "dw_um"),
+    "mim": ("model", "params", "unit", "bottom", "top", "via", "marker", "area_ff_um2", "dw_um", "perimeter_ff_um"),
     "resistor": ("model", "params", "unit", "widths_um", "contacts", "width_rules", "contact_rules", "l_min_um",
-                 "implant", "poly_contact_implant", "marker", "res_implant", "sheet_ohm", "head_ohm_um",
-                 "head_width_um", "length_add_um", "width_add_um", "narrow_width_um", "narrow_factor"),
+                 "implant", "poly_contact_implant", "marker", "res_implant", "silicide_block", "fixed_params",
+                 "sheet_ohm", "head_ohm_um", "head_width_um", "length_add_um", "width_add_um", "narrow_width_um",
+                 "narrow_factor"),
 }
 # device fields that name a layer of [layers] ("" for none)
 DEVICE_LAYERS = {
     "nmos": ("implant", "well", "tap_implant"),
     "pmos": ("implant", "well", "tap_implant"),
     "mim": ("bottom", "top", "via", "marker"),
-    "resistor": ("implant", "poly_contact_implant", "marker", "res_implant"),
+    "resistor": ("implant", "poly_contact_implant", "marker", "res_implant", "silicide_block"),
 }
 DEVICE_PARAMS = {"nmos": ("width", "length", "fingers"), "pmos": ("width", "length", "fingers"),
                  "mim": ("width", "length"), "resistor": ("width", "length")}
@@ -36,15 +37,25 @@ ROLES = (
     "contact.size", "contact.space", "contact.active_enclosure", "contact.active_enclosure_end",
     "contact.tap_enclosure_end", "contact.poly_enclosure", "contact.poly_enclosure_end", "contact.gate_space",
     "poly_contact.active_space", "poly_contact.pactive_space",
-    "poly_contact_implant.active_contact_space", "poly_contact_implant.width", "poly_contact_implant.space",
-    "poly_contact_implant.enclosure",
     "metal.wide", "tap.nactive_distance", "tap.pactive_distance",
     "mim.width", "mim.space", "mim.bottom_space", "mim.bottom_enclosure", "mim.via_enclosure", "mim.via_space",
     "mim.lower_via_space",
     "res.contact_width", "res.contact_length", "res.contact_space",
     "res.active_space", "res_implant.width", "res_implant.space",
-    "res_implant.enclosure", "res.implant_enclosure", "res.poly_contact_implant_enclosure", "res_implant.poly_space",
+    "res_implant.enclosure", "res.implant_enclosure", "res_implant.poly_space",
 )
+# roles needed only where a layer is drawn on the kit
+LAYER_ROLES = {
+    "poly_contact_implant": ("poly_contact_implant.active_contact_space", "poly_contact_implant.width",
+                             "poly_contact_implant.space", "poly_contact_implant.enclosure",
+                             "res.poly_contact_implant_enclosure"),
+    "silicide_block": ("res.silicide_contact_space", "silicide_block.poly_extension"),
+}
+# a kit with no local interconnect lands its contacts on metal1, so the cut from the local layer to metal1
+# takes the contact's own size and spacing and metal1's enclosure of it
+LOCAL_CUT = {"cut0.size": "contact.size", "cut0.space": "contact.space",
+             "cut0.above_enclosure": "metal1.contact_enclosure",
+             "cut0.above_enclosure_end": "metal1.contact_enclosure_end"}
 
 
 class KitError(ValueError):
@@ -58,6 +69,10 @@ class Layer:
     pin: tuple | None
     label: tuple | None
     lef: str | None
+
+    @property
+    def drawn(self):
+        return bool(self.gds)
 
 
 class Kit:
@@ -76,13 +91,18 @@ class Kit:
         self.vdd = float(info["vdd"])
         self.corners = list(info["corners"])
         self.models = info["models"]
+        self.ring_width = self._nm(info["ring_width_nm"] / 1000, "ring_width_nm")
 
         self.layers = {}
         for layer, entry in table["layers"].items():
             if "gds" not in entry:
                 raise KitError(f"kit {name}: layer '{layer}' has no gds pair")
-            self.layers[layer] = Layer(layer, tuple(entry["gds"]), _pair(entry.get("pin")),
-                                       _pair(entry.get("label")), entry.get("lef"))
+            gds = tuple(entry["gds"])
+            if len(gds) not in (0, 2):
+                raise KitError(f"kit {name}: layer '{layer}' needs a gds pair, or an empty one where the kit has "
+                               f"no such layer")
+            self.layers[layer] = Layer(layer, gds, _pair(entry.get("pin")), _pair(entry.get("label")),
+                                       entry.get("lef"))
 
         stack = table["stack"]
         for field in ("conductors", "cuts", "routing"):
@@ -101,17 +121,36 @@ class Kit:
             if layer not in self.layers:
                 raise KitError(f"kit {name}: layer '{layer}' is missing from [layers]")
 
-        self.rules, self.cites, self.notes = {}, {}, {}
+        self.local = self.conductors[0] != self.routing[0]
+        for layer in self.conductors + self.cuts:
+            if not self.layers[layer].drawn:
+                raise KitError(f"kit {name}: conductor or cut '{layer}' needs a gds pair")
+
+        self.rules, self.cites = {}, {}
         for rule, entry in table["rules"].items():
             if "um" not in entry or "role" not in entry:
                 raise KitError(f"kit {name}: rule '{rule}' needs 'um' and 'role'")
-            role = entry["role"]
-            if entry.get("area"):
-                self.rules[role] = round(entry["um"] * 1e6)
-            else:
-                self.rules[role] = self._nm(entry["um"], rule)
-            self.cites[role] = rule
+            roles = entry["role"] if isinstance(entry["role"], list) else [entry["role"]]
+            for role in roles:
+                if role in self.rules:
+                    raise KitError(f"kit {name}: the role '{role}' is given by both {self.cites[role]} and {rule}")
+                if entry.get("area"):
+                    self.rules[role] = round(entry["um"] * 1e6)
+                else:
+                    self.rules[role] = self._nm(entry["um"], rule)
+                self.cites[role] = rule
+        if not self.local:
+            for role, source in LOCAL_CUT.items():
+                if source not in self.rules:
+                    raise KitError(f"kit {name}: no rule has the role '{source}'")
+                self.rules[role] = self.rules[source]
+                self.cites[role] = self.cites.get(source, source)
+            for role in ("cut0.below_enclosure", "cut0.below_enclosure_end"):
+                self.rules[role] = 0
         needed = list(ROLES)
+        for layer, roles in LAYER_ROLES.items():
+            if self.layers.get(layer) is not None and self.layers[layer].drawn:
+                needed += roles
         for index, cut in enumerate(self.cuts):
             above = self.conductors[index + 1]
             needed += [f"{cut}.size", f"{cut}.space", f"{cut}.below_enclosure", f"{cut}.below_enclosure_end",
@@ -142,6 +181,15 @@ class Kit:
                     raise KitError(f"kit {name}: [devices.{device}] {field} = '{layer}' is not a layer of [layers]")
             if sorted(self.devices[device]["params"]) != sorted(DEVICE_PARAMS[device]):
                 raise KitError(f"kit {name}: [devices.{device}] params must name {', '.join(DEVICE_PARAMS[device])}")
+        # the MiM's via, which need not be a cut of the stack
+        for role in (f"{self.devices['mim']['via']}.size", f"{self.devices['mim']['via']}.space"):
+            if role not in self.rules:
+                raise KitError(f"kit {name}: no rule has the role '{role}'")
+        # a diffusion with no implant of its own is whatever the other implant leaves, so that implant keeps
+        # its own space from it
+        bare = [self.devices[kind][field] for kind in ("nmos", "pmos") for field in ("implant", "tap_implant")]
+        if "" in bare and "implant.gate_space" not in self.rules:
+            raise KitError(f"kit {name}: no rule has the role 'implant.gate_space'")
 
     def _nm(self, um, what):
         nm = round(um * 1000)

@@ -122,14 +122,16 @@ class Cell:
                 raise LayoutError(f"{self.name}: coordinate {value} nm is off the {grid} nm manufacturing grid")
 
     def add(self, layer, x0, y0, x1, y1):
-        self.kit.layer(layer)
+        """the rectangle, kept unless the kit has no such layer"""
+        drawn = self.kit.layer(layer).drawn
         x0, x1 = sorted((x0, x1))
         y0, y1 = sorted((y0, y1))
         self.check(x0, y0, x1, y1)
         if x0 == x1 or y0 == y1:
             raise LayoutError(f"{self.name}: empty {layer} rectangle at ({x0}, {y0})")
         rect = Rect(int(x0), int(y0), int(x1), int(y1))
-        self.shapes.setdefault(layer, []).append(rect)
+        if drawn:
+            self.shapes.setdefault(layer, []).append(rect)
         return rect
 
     def add_rect(self, layer, rect):

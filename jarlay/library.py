@@ -1,7 +1,7 @@
 from .primitives.cap_array import cap_array
 from .primitives.current_mirror import current_mirror
 from .primitives.diff_pair import diff_pair
-from .primitives.mos import RING_WIDTH_NM, mos
+from .primitives.mos import mos
 from .primitives.resistor_string import resistor_string
 
 PRIMITIVES = {"mos": mos, "current_mirror": current_mirror, "diff_pair": diff_pair, "cap_array": cap_array,
@@ -35,22 +35,22 @@ def cell_name(primitive, params):
     if "rows" in params:
         words.append(f"rows{params['rows']}")
     words += [f"d{params['dummies']}", f"m{params['top'][-1]}"]
-    if params.get("ring_width", RING_WIDTH_NM) != RING_WIDTH_NM:
+    if params.get("ring_width") is not None:
         words.append(f"rw{number(params['ring_width'])}")
     return "_".join(words)
 
 
-def _mos(type, width, length, fingers, dummies, top, ring_width=RING_WIDTH_NM):
+def _mos(type, width, length, fingers, dummies, top, ring_width=None):
     return "mos", dict(type=type, width=width, length=length, fingers=fingers, dummies=dummies, top=top,
                        ring_width=ring_width)
 
 
-def _mirror(type, width, length, fingers, ratio, dummies, top, ring_width=RING_WIDTH_NM):
+def _mirror(type, width, length, fingers, ratio, dummies, top, ring_width=None):
     return "current_mirror", dict(type=type, width=width, length=length, fingers=fingers, ratio=ratio,
                                   dummies=dummies, top=top, ring_width=ring_width)
 
 
-def _pair(type, width, length, fingers, rows, dummies, top, ring_width=RING_WIDTH_NM):
+def _pair(type, width, length, fingers, rows, dummies, top, ring_width=None):
     return "diff_pair", dict(type=type, width=width, length=length, fingers=fingers, rows=rows, dummies=dummies,
                              top=top, ring_width=ring_width)
 
@@ -127,6 +127,64 @@ _POINTS = {
         _string(1410, 8000, 1, 1, "metal3"),
         _string(690, 8000, 1, 1, "metal4", 2000),
         _string(1410, 8000, 1, 1, "metal5", 3000),
+    ],
+    "sg13g2": [
+        # the narrowest finger that holds a contact, a middle size, a large row, and the 10 um finger cap
+        _mos("n", 300, 130, 1, 1, "metal2"),
+        _mos("n", 2000, 500, 4, 2, "metal3"),
+        _mos("n", 10000, 1000, 8, 2, "metal4"),
+        _mos("p", 300, 130, 2, 1, "metal2"),
+        _mos("p", 2000, 500, 3, 2, "metal3"),
+        _mos("p", 5000, 1000, 16, 2, "metal4"),
+        _mirror("n", 1000, 1000, 2, 1, 1, "metal2"),
+        _mirror("n", 1000, 1000, 2, 2, 2, "metal3"),
+        _mirror("n", 2000, 500, 2, 4, 2, "metal4"),
+        _mirror("p", 1000, 1000, 2, 1, 1, "metal2"),
+        _mirror("p", 1000, 1000, 2, 2, 2, "metal3"),
+        _mirror("p", 2000, 500, 2, 4, 2, "metal4"),
+        # ring widths: the smallest legal, an odd grid count, four rows of contacts, and five and six rows, whose
+        # corner squares and runs take the wider spacing of large contact arrays (Cnt.b1)
+        _mos("n", 1000, 130, 2, 1, "metal2", ring_width=300),
+        _mirror("p", 1000, 500, 2, 2, 1, "metal3", ring_width=345),
+        _mos("p", 1500, 300, 6, 3, "metal2", ring_width=1500),
+        _mos("n", 3000, 500, 5, 1, "metal3", ring_width=1800),
+        _mirror("n", 2000, 1000, 4, 1, 2, "metal4", ring_width=2200),
+        # pairs: one and two rows, odd and even units, the smallest finger, 64 um a side and the finger cap
+        _pair("n", 300, 130, 8, 2, 1, "metal2"),
+        _pair("n", 1000, 500, 12, 2, 2, "metal3"),
+        _pair("n", 2000, 500, 8, 1, 2, "metal3"),
+        _pair("n", 4000, 1000, 16, 2, 2, "metal4"),
+        _pair("p", 300, 130, 8, 2, 1, "metal2"),
+        _pair("p", 1000, 300, 4, 2, 1, "metal3"),
+        _pair("p", 2000, 500, 8, 1, 2, "metal2"),
+        _pair("p", 4000, 1000, 16, 2, 2, "metal4"),
+        _pair("n", 10000, 1000, 4, 1, 1, "metal3"),
+        # a one-row pmos pair of an odd contact count (7), whose middle columns drop one
+        _pair("p", 2380, 500, 4, 1, 1, "metal3"),
+        # capacitor arrays: the mdac's 250 fF units, the cmfb's 75 fF units, the comparator divider's 50 fF units,
+        # the smallest unit that the TopMetal1 top plate allows, and a tall unit
+        _caps(12855, 12855, "1:1"),
+        _caps(7020, 7020, "1:1"),
+        _caps(1640, 1640, "1:1"),
+        _caps(5720, 5720, "1:3"),
+        _caps(1640, 1640, "1:3", 2),
+        _caps(4000, 8000, "1:3"),
+        # resistor strings of 2, 4 and 8 units at two widths; one-unit strings carry the via stack sweep, and
+        # the metal5 ones put 3 x 3, 4 x 4 (at the wider space of large arrays), 5 x 5 and 6 x 6 cuts on every
+        # via level
+        _string(500, 8000, 2, 1, "metal2"),
+        _string(500, 8000, 4, 1, "metal2"),
+        _string(500, 8000, 8, 2, "metal3"),
+        _string(1000, 8000, 2, 1, "metal3"),
+        _string(1000, 8000, 4, 2, "metal2"),
+        _string(1000, 8000, 8, 1, "metal3"),
+        _string(500, 8000, 1, 1, "metal2"),
+        _string(1000, 8000, 1, 1, "metal3"),
+        _string(500, 8000, 1, 1, "metal4", 2000),
+        _string(500, 8000, 1, 1, "metal5", 1200),
+        _string(1000, 8000, 1, 1, "metal5", 2000),
+        _string(500, 8000, 1, 1, "metal5", 2400),
+        _string(1000, 8000, 1, 1, "metal5", 3000),
     ],
 }
 

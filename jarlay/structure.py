@@ -56,10 +56,13 @@ def where(rect):
 
 
 class Layout:
-    """the top cell of one GDS, flattened, in integer nanometres"""
+    """the top cell of one GDS, flattened, in integer nanometres; where the kit draws the tap and the device
+    diffusion on one GDS layer, diffusion gives the implants that each of the two lies inside (True) or
+    outside (False)"""
 
-    def __init__(self, path, name, kit):
+    def __init__(self, path, name, kit, diffusion=None):
         self.kit = kit
+        self.diffusion = diffusion or {}
         try:
             gds = gdstk.read_gds(str(path))
         except (OSError, RuntimeError, ValueError) as error:
@@ -72,17 +75,103 @@ class Layout:
         self.scale = gds.unit / 1e-9
         self.cache = {}
 
-    def shapes(self, layer):
+    def polygons(self, layer):
+        """every shape of a layer, none where the cell has none"""
         if layer not in self.cache:
             try:
-                number, datatype = self.kit.layer(layer).gds
+                pair = self.kit.layer(layer).gds
             except kits.KitError as error:
                 raise Finding(str(error)) from None
-            found = self.top.get_polygons(layer=number, datatype=datatype)
-            if not found:
-                raise Finding(f"no {layer} shapes on GDS layer {number}/{datatype}")
+            found = self.top.get_polygons(layer=pair[0], datatype=pair[1]) if pair else []
             self.cache[layer] = [gdstk.Polygon(polygon.points * self.scale) for polygon in found]
         return self.cache[layer]
+
+    def shapes(self, layer):
+        found = self.told_apart(layer) if layer in self.diffusion else self.polygons(layer)
+        if not found:
+            pair = self.kit.layer(layer).gds
+            if not pair:
+                raise Finding(f"kit {self.kit.name} has no {layer} layer")
+            among = f" {implants(self.diffusion[layer])}" if self.diffusion.get(layer) else ""
+            raise Finding(f"no {layer} shapes on GDS layer {pair[0]}/{pair[1]}{among}")
+        return found
+
+    def cover(self, piece, implant):
+        """True inside the implant, False outside it, None partly inside"""
+        covered = sum(part.area() for part in gdstk.boolean(piece, self.polygons(implant), "and"))
+        if covered < 1:
+            return False
+        if piece.area() - covered < 1:
+            return True
+        return None
+
+    def told_apart(self, layer):
+        """the pieces of the diffusion layer that the tap and the rows share whose implants are this layer's; a
+        piece whose implants are neither's is a finding, because the check cannot place it"""
+        pieces = gdstk.boolean(self.polygons(layer), [], "or")
+        every = sorted({implant for uses in self.diffusion.values() for implant in uses})
+        found = []
+        for piece in sorted(pieces, key=box):
+            state = {implant: self.cover(piece, implant) for implant in every}
+            partly = [implant for implant, inside in state.items() if inside is None]
+            if partly:
+                raise Finding(f"diffusion at {where(box(piece))} lies partly inside {partly[0]}, so it is "
+                              f"{neither(USES[name] for name in self.diffusion)}")
+            uses = [name for name, wanted in self.diffusion.items()
+                    if all(state[implant] == inside for implant, inside in wanted.items())]
+            if not uses:
+                options = (f"{USES[name]} ({implants(wanted)})" for name, wanted in self.diffusion.items())
+                raise Finding(f"diffusion at {where(box(piece))} lies {implants(state)}, so it is {neither(options)}")
+            if layer in uses:
+                found.append(piece)
+        return found
+
+
+USES = {"tap": "the ring's tap", "active": "a row's diffusion"}
+
+
+def neither(options):
+    options = list(options)
+    if len(options) == 1:
+        return f"not {options[0]}"
+    return "neither " + " nor ".join(options)
+
+
+def implants(wanted):
+    """inside pplus and outside nplus"""
+    return " and ".join(f"{'inside' if inside else 'outside'} {implant}" for implant, inside in wanted.items())
+
+
+def row_kind(params):
+    if params["type"] not in ("n", "p"):
+        raise Finding(f"the sweep gives type '{params['type']}', which is neither n nor p")
+    return {"n": "nmos", "p": "pmos"}[params["type"]]
+
+
+def diffusion_uses(kit, primitive, params):
+    """where the kit's tap and active layers share one GDS pair, the implants that tell the ring's tap from the
+    rows' diffusion: a ring is a tie of the rows' own kind (a substrate tie around nmos and around a resistor
+    string, an NWell tie around pmos) under that kind's tap implant, and a row lies under the device's implant"""
+    if primitive not in ("mos", "current_mirror", "diff_pair", "resistor_string"):
+        return None
+    tap, active = kit.layer("tap").gds, kit.layer("active").gds
+    if tap != active:
+        return None
+    rows = None if primitive == "resistor_string" else row_kind(params)
+    ring = kit.device(rows or "nmos")["tap_implant"]
+    if rows is None:
+        return {"tap": {ring: True} if ring else {}}
+    own = kit.device(rows)["implant"]
+    if own == ring:
+        implant = f"implant {own}" if own else "no implant"
+        raise Finding(f"tap and active share GDS layer {tap[0]}/{tap[1]} and the kit gives the {rows} ring and "
+                      f"rows {implant} alike, so they cannot be told apart")
+    uses = {"tap": {}, "active": {}}
+    if ring:
+        uses["tap"][ring], uses["active"][ring] = True, False
+    if own:
+        uses["active"][own], uses["tap"][own] = True, False
+    return uses
 
 
 # guard ring
@@ -180,15 +269,21 @@ def ring_hole(layout):
     return box(max(inside, key=lambda polygon: polygon.area()))
 
 
+def opened(layout, hole):
+    """the sides where the inside of the ring reaches the tap's bounding box"""
+    outer = box(layout.shapes("tap"))
+    reached = {"bottom": hole.y0 <= outer.y0, "top": hole.y1 >= outer.y1,
+               "left": hole.x0 <= outer.x0, "right": hole.x1 >= outer.x1}
+    return [side for side in SIDES if reached[side]]
+
+
 def check_ring(layout, kit, primitive, params):
     outer = box(layout.shapes("tap"))
     try:
         hole = ring_hole(layout)
     except Finding as error:
         return [str(error)]
-    reached = {"bottom": hole.y0 <= outer.y0, "top": hole.y1 >= outer.y1,
-               "left": hole.x0 <= outer.x0, "right": hole.x1 >= outer.x1}
-    open_sides = [side for side in SIDES if reached[side]]
+    open_sides = opened(layout, hole)
     if open_sides:
         sides = " and ".join(open_sides) + (" sides" if len(open_sides) > 1 else " side")
         return [f"guard ring is open on the {sides} (no tap across it)"]
@@ -347,6 +442,9 @@ def check_strings(layout, kit, primitive, params):
 
     # a missing side strip shows as more room between the ring and the strips on that side
     hole = ring_hole(layout)
+    if opened(layout, hole):
+        findings.append("the dummy strips at the sides cannot be judged, because the guard ring is open")
+        return findings
     left, right = strips[0].x0 - hole.x0, hole.x1 - strips[-1].x1
     if left != right:
         side = "left" if left > right else "right"
@@ -365,17 +463,21 @@ def check_cell(path, name, kit, primitive, params):
     if primitive not in CHECKS:
         return [f"primitive '{primitive}' has no structure check"]
     try:
-        layout = Layout(path, name, kit)
-    except Finding as error:
+        layout = Layout(path, name, kit, diffusion_uses(kit, primitive, params))
+    except (Finding, kits.KitError) as error:
         return [str(error)]
+    except KeyError as error:
+        return [f"the sweep gives no parameter {error} for a {primitive}"]
     findings = []
     for check in CHECKS[primitive]:
         try:
-            findings += check(layout, kit, primitive, params)
+            found = check(layout, kit, primitive, params)
         except Finding as error:
-            findings.append(str(error))
+            found = [str(error)]
         except KeyError as error:
-            findings.append(f"the sweep gives no parameter {error} for a {primitive}")
+            found = [f"the sweep gives no parameter {error} for a {primitive}"]
+        # a diffusion that cannot be placed stops both the ring and the row check, so its finding is kept once
+        findings += [finding for finding in found if finding not in findings]
     return findings
 
 

@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
@@ -36,6 +37,39 @@ def tool(name):
     path = shutil.which(name)
     assert path, f"{name} is not on PATH"
     return path
+
+
+@dataclass(frozen=True)
+class BareNmos:
+    """what a deck of bare kit nmos at tt needs: model lines, the lines that open its .control block, a device
+    line from total width and length in um and fingers, and a device's drain current by instance name"""
+    models: str
+    control: str
+    device: str
+    drain: str
+
+
+def kit_file(relative):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    path = Path(os.environ["PDK_ROOT"], relative)
+    assert path.is_file(), f"no kit file at {path}"
+    return path
+
+
+def bare_nmos(kit):
+    if kit == "sky130":
+        return BareNmos(f".lib {kit_file('sky130A/libs.tech/combined/sky130.lib.spice')} tt", "",
+                        "sky130_fd_pr__nfet_01v8 W={width:g} L={length:g} nf={fingers}",
+                        "@m.{name}.msky130_fd_pr__nfet_01v8[id]")
+    if kit == "sg13g2":
+        # psp103.osdi holds the psp103va model of the kit's cards, psp103_nqs.osdi only the rf cards' pspnqs103va.
+        # the kit's own .spiceinit is not used, because it loads both from $PDK, which need not be this kit.
+        osdi = "".join(f"pre_osdi {kit_file(f'ihp-sg13g2/libs.tech/ngspice/osdi/{name}.osdi')}\n"
+                       for name in ("psp103", "psp103_nqs"))
+        return BareNmos(f".lib {kit_file('ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib')} mos_tt", osdi,
+                        "sg13_lv_nmos w={width:g}u l={length:g}u ng={fingers}",
+                        "@n.{name}.nsg13_lv_nmos[ide]")
+    raise KeyError(f"no bare nmos for kit '{kit}'")
 
 
 def ngspice_figures(folder, deck):

@@ -1,6 +1,6 @@
 import pytest
 
-from bench_reading import one_figure, read_figures
+from bench_reading import bare_nmos, one_figure, read_figures
 
 
 def test_reader_takes_numbers():
@@ -20,3 +20,15 @@ def test_reader_wants_one_value():
         one_figure(read_figures("vref_n2 = 0.88\n"), "error_n2")
     with pytest.raises(ValueError):
         one_figure(read_figures("error_n2 = 1\nerror_n2 = 2\n"), "error_n2")
+
+
+def test_bare_nmos_wants_a_known_kit():
+    with pytest.raises(KeyError):
+        bare_nmos("nokit")
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_bare_nmos_wants_the_kit_files(kit, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(AssertionError, match="no kit file"):
+        bare_nmos(kit)

@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -15,41 +16,59 @@ def configuration(name):
 
 
 FAMILIES = ("devices", "passives")
+KITS = ("sky130", "sg13g2")
+FAULTS = {"devices": {"ring_side", "mirror_dummy", "pair_dummy"}, "passives": {"cap_dummy", "string_dummy"}}
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("family", FAMILIES)
-def test_cells_are_the_family_sweep(family):
-    cells = configuration(f"{family}_sky130")["library"]["cells"]
+def test_cells_are_the_family_sweep(kit, family):
+    cells = configuration(f"{family}_{kit}")["library"]["cells"]
     assert len(cells) == len(set(cells))
-    assert sorted(cells) == sorted(library.family("sky130", family))
+    assert sorted(cells) == sorted(library.family(kit, family))
 
 
-def test_every_sweep_cell_is_in_one_family():
-    cells = [cell for family in FAMILIES for cell in configuration(f"{family}_sky130")["library"]["cells"]]
-    assert sorted(cells) == sorted(library.sweep("sky130"))
+@pytest.mark.parametrize("kit", KITS)
+def test_every_sweep_cell_is_in_one_family(kit):
+    cells = [cell for family in FAMILIES for cell in configuration(f"{family}_{kit}")["library"]["cells"]]
+    assert sorted(cells) == sorted(library.sweep(kit))
 
 
+@pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("family", FAMILIES)
-def test_configuration_includes_its_locked_limits(family):
-    assert configuration(f"{family}_sky130")["include"] == f"signoff/{family}_sky130.limits.toml"
+def test_configuration_includes_its_locked_limits(kit, family):
+    assert configuration(f"{family}_{kit}")["include"] == f"signoff/{family}_{kit}.limits.toml"
 
 
-@pytest.mark.parametrize("family, names", [("devices", {"ring_side", "mirror_dummy", "pair_dummy"}),
-                                           ("passives", {"cap_dummy", "string_dummy"})])
-def test_every_fault_patch_exists_and_says_it_is_deliberate(family, names):
-    faults = configuration(f"{family}_sky130")["fault"]
-    assert {fault["name"] for fault in faults} == names
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("family", FAMILIES)
+def test_configuration_reads_its_own_kit(kit, family):
+    config = configuration(f"{family}_{kit}")
+    assert config["library"]["layout"] == f"build/{kit}/gds/{{cell}}.gds"
+    assert config["library"]["schematic"] == f"build/{kit}/spice/{{cell}}.spice"
+    for bench in config["bench"]:
+        assert bench["deck"].startswith("benches/") and (ROOT / bench["deck"]).is_file()
+    for fault in config["fault"]:
+        assert f"KIT={kit}" in fault["build"] and f"KIT={kit}" in fault["command"]
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("family", FAMILIES)
+def test_every_fault_patch_exists_and_says_it_is_deliberate(kit, family):
+    faults = configuration(f"{family}_{kit}")["fault"]
+    assert {fault["name"] for fault in faults} == FAULTS[family]
     for fault in faults:
         head = (ROOT / fault["patch"]).read_text().splitlines()[:5]
         assert any("deliberate test bug" in line.lower() for line in head)
 
 
-def test_ring_size_too_small_for_the_content_fails():
-    kit = kits.load("sky130")
-    params = dict(type="n", width=420, length=150, fingers=1, dummies=1, top="metal2")
+@pytest.mark.parametrize("kit_name, width, length, rule", [("sky130", 420, 150, "difftap.3"), ("sg13g2", 300, 130, "pSD.j")])
+def test_ring_size_too_small_for_the_content_fails(kit_name, width, length, rule):
+    kit = kits.load(kit_name)
+    params = dict(type="n", width=width, length=length, fingers=1, dummies=1, top="metal2")
     library.build(kit, "fits", "mos", params)
     library.build(kit, "roomy", "mos", dict(params, ring_size=(5000, 5000)))
-    with pytest.raises(ValueError, match=r"smaller than the content and its clearance.*\(rule difftap\.3\)"):
+    with pytest.raises(ValueError, match=rf"smaller than the content and its clearance.*\(rule {re.escape(rule)}\)"):
         library.build(kit, "tight", "mos", dict(params, ring_size=(2000, 5000)))
     with pytest.raises(ValueError, match=r"smaller than the content and its clearance"):
         library.build(kit, "tight", "mos", dict(params, ring_size=(5000, 2000)))

@@ -7,23 +7,42 @@ from jarlay import library, views
 from jarlay.primitives.guard_ring import guard_ring
 from jarlay.primitives.via_stack import via_stack
 
+KITS = ("sky130", "sg13g2")
+# each kit's default ring width (ring_width_nm of the kit table)
+RING_WIDTH = {"sky130": 290, "sg13g2": 360}
 VALID = {
-    "mos": dict(type="n", width=420, length=150, fingers=2, dummies=1, top="metal2", ring_width=290),
-    "diff_pair": dict(type="n", width=590, length=150, fingers=4, rows=1, dummies=1, top="metal2", ring_width=290),
-    "current_mirror": dict(type="n", width=1000, length=1000, fingers=2, ratio=2, dummies=1, top="metal2",
-                           ring_width=290),
-    "cap_array": dict(width=5000, length=5000, pattern="1:1", dummies=1),
-    "resistor_string": dict(width=690, length=8000, units=2, dummies=1, top="metal2", pad=500, ring_width=290),
+    "sky130": {
+        "mos": dict(type="n", width=420, length=150, fingers=2, dummies=1, top="metal2", ring_width=290),
+        "diff_pair": dict(type="n", width=590, length=150, fingers=4, rows=1, dummies=1, top="metal2",
+                          ring_width=290),
+        "current_mirror": dict(type="n", width=1000, length=1000, fingers=2, ratio=2, dummies=1, top="metal2",
+                               ring_width=290),
+        "cap_array": dict(width=5000, length=5000, pattern="1:1", dummies=1),
+        "resistor_string": dict(width=690, length=8000, units=2, dummies=1, top="metal2", pad=500, ring_width=290),
+    },
+    "sg13g2": {
+        "mos": dict(type="n", width=300, length=130, fingers=2, dummies=1, top="metal2", ring_width=360),
+        "diff_pair": dict(type="n", width=640, length=130, fingers=4, rows=1, dummies=1, top="metal2",
+                          ring_width=360),
+        "current_mirror": dict(type="n", width=1000, length=1000, fingers=2, ratio=2, dummies=1, top="metal2",
+                               ring_width=360),
+        "cap_array": dict(width=5000, length=5000, pattern="1:1", dummies=1),
+        "resistor_string": dict(width=500, length=8000, units=2, dummies=1, top="metal2", pad=500, ring_width=360),
+    },
 }
+PRIMITIVES = list(VALID["sky130"])
+RINGED = [primitive for primitive in PRIMITIVES if "ring_width" in VALID["sky130"][primitive]]
 SIZES = {"width", "length", "ring_width", "pad", "inner_width", "inner_height", "height"}
 COUNTS = {"fingers", "dummies", "rows", "ratio", "units"}
 GARBLED = ["abc", True, 420.0, float("nan"), float("inf"), None]
 GARBLED_IDS = ["string", "bool", "float", "nan", "infinity", "none"]
 
-# a pad of None is the default size
-CASES = [(primitive, parameter, value) for primitive, params in VALID.items() for parameter in params
-         if parameter in SIZES | COUNTS for value in GARBLED if (parameter, value) != ("pad", None)]
-CASE_IDS = [f"{primitive} {parameter} {GARBLED_IDS[GARBLED.index(value)]}" for primitive, parameter, value in CASES]
+# a pad or a ring width of None is the default size
+DEFAULTS = {("pad", None), ("ring_width", None)}
+CASES = [pytest.param(kit, primitive, parameter, value,
+                      id=f"{kit} {primitive} {parameter} {GARBLED_IDS[GARBLED.index(value)]}")
+         for kit in KITS for primitive, params in VALID[kit].items() for parameter in params
+         if parameter in SIZES | COUNTS for value in GARBLED if (parameter, value) not in DEFAULTS]
 
 
 def files(folder):
@@ -35,27 +54,38 @@ def refusal(parameter, value):
     return rf"{re.escape(parameter)} must be a whole {unit}, not {re.escape(repr(value))}"
 
 
-@pytest.mark.parametrize("primitive, parameter, value", CASES, ids=CASE_IDS)
-def test_garbled_size_or_count_is_refused_by_name(tmp_path, monkeypatch, capsys, primitive, parameter, value):
-    point = (primitive, dict(VALID[primitive], **{parameter: value}))
-    monkeypatch.setattr(library, "sweep", lambda kit: {"garbled": point})
-    assert views.main(["--kit", "sky130", "--out", str(tmp_path)]) == 1
+@pytest.mark.parametrize("kit, primitive, parameter, value", CASES)
+def test_garbled_size_or_count_is_refused_by_name(tmp_path, monkeypatch, capsys, kit, primitive, parameter, value):
+    point = (primitive, dict(VALID[kit][primitive], **{parameter: value}))
+    monkeypatch.setattr(library, "sweep", lambda name: {"garbled": point})
+    assert views.main(["--kit", kit, "--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert re.search(rf"^error: garbled: {refusal(parameter, value)}$", error, re.M), error
     assert files(tmp_path) == []
 
 
-@pytest.mark.parametrize("primitive", VALID)
-def test_valid_points_draw(sky130, primitive):
-    library.build(sky130, "valid", primitive, VALID[primitive])
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_valid_points_draw(kit, primitive):
+    library.build(kit, "valid", primitive, VALID[kit.name][primitive])
+
+
+@pytest.mark.parametrize("primitive", RINGED)
+def test_no_ring_width_is_the_kits_own(kit, tmp_path, primitive):
+    given = VALID[kit.name][primitive]
+    assert given["ring_width"] == RING_WIDTH[kit.name]
+    views.write_views(*library.build(kit, "ring", primitive, given), tmp_path / "given")
+    views.write_views(*library.build(kit, "ring", primitive, dict(given, ring_width=None)), tmp_path / "none")
+    for view in ("gds", "spice", "lef"):
+        given_view = (tmp_path / "given" / view / f"ring.{view}").read_bytes()
+        assert (tmp_path / "none" / view / f"ring.{view}").read_bytes() == given_view
 
 
 @pytest.mark.parametrize("primitive", ["mos", "diff_pair", "current_mirror"])
-def test_numpy_integers_draw_as_ints(sky130, tmp_path, primitive):
-    numpy_params = {key: np.int64(value) if key in SIZES | COUNTS else value
-                    for key, value in VALID[primitive].items()}
-    views.write_views(*library.build(sky130, "plain", primitive, VALID[primitive]), tmp_path / "plain")
-    views.write_views(*library.build(sky130, "plain", primitive, numpy_params), tmp_path / "numpy")
+def test_numpy_integers_draw_as_ints(kit, tmp_path, primitive):
+    valid = VALID[kit.name][primitive]
+    numpy_params = {key: np.int64(value) if key in SIZES | COUNTS else value for key, value in valid.items()}
+    views.write_views(*library.build(kit, "plain", primitive, valid), tmp_path / "plain")
+    views.write_views(*library.build(kit, "plain", primitive, numpy_params), tmp_path / "numpy")
     for view in ("gds", "spice", "lef"):
         plain = (tmp_path / "plain" / view / f"plain.{view}").read_bytes()
         assert (tmp_path / "numpy" / view / f"plain.{view}").read_bytes() == plain
@@ -68,9 +98,9 @@ def test_numpy_integers_draw_as_ints(sky130, tmp_path, primitive):
     ((20000, 2.5e4), r"ring_size height must be a whole number of nanometres, not 25000\.0"),
     (("20000", 20000), r"ring_size width must be a whole number of nanometres, not '20000'"),
 ], ids=["string", "one value", "number", "float height", "string width"])
-def test_garbled_ring_size_is_refused(sky130, ring_size, message):
+def test_garbled_ring_size_is_refused(kit, ring_size, message):
     with pytest.raises(ValueError, match=message):
-        library.build(sky130, "ring", "mos", dict(VALID["mos"], ring_size=ring_size))
+        library.build(kit, "ring", "mos", dict(VALID[kit.name]["mos"], ring_size=ring_size))
 
 
 @pytest.mark.parametrize("primitive, parameter, value, message", [
@@ -79,27 +109,27 @@ def test_garbled_ring_size_is_refused(sky130, ring_size, message):
     ("cap_array", "pattern", ["1:1"], r"pattern '\['1:1'\]' is not one of 1:1, 1:3"),
     ("resistor_string", "top", ["metal2"], r"port metal '\['metal2'\]' is not one of metal2"),
 ], ids=["type list", "top set", "pattern list", "string top list"])
-def test_unhashable_choice_is_refused(sky130, primitive, parameter, value, message):
+def test_unhashable_choice_is_refused(kit, primitive, parameter, value, message):
     with pytest.raises(ValueError, match=message):
-        library.build(sky130, "choice", primitive, dict(VALID[primitive], **{parameter: value}))
+        library.build(kit, "choice", primitive, dict(VALID[kit.name][primitive], **{parameter: value}))
 
 
 @pytest.mark.parametrize("value", GARBLED, ids=GARBLED_IDS)
 @pytest.mark.parametrize("parameter", ["inner_width", "inner_height", "ring_width"])
-def test_garbled_guard_ring_size_is_refused(sky130, parameter, value):
-    sizes = dict(inner_width=2000, inner_height=2000, ring_width=290)
+def test_garbled_guard_ring_size_is_refused(kit, parameter, value):
+    sizes = dict(inner_width=2000, inner_height=2000, ring_width=RING_WIDTH[kit.name])
     with pytest.raises(ValueError, match=refusal(parameter, value)):
-        guard_ring(sky130, "substrate", **dict(sizes, **{parameter: value}))
+        guard_ring(kit, "substrate", **dict(sizes, **{parameter: value}))
 
 
 @pytest.mark.parametrize("value", GARBLED, ids=GARBLED_IDS)
 @pytest.mark.parametrize("parameter", ["width", "height"])
-def test_garbled_via_stack_size_is_refused(sky130, parameter, value):
+def test_garbled_via_stack_size_is_refused(kit, parameter, value):
     sizes = dict(width=1000, height=1000)
     with pytest.raises(ValueError, match=refusal(parameter, value)):
-        via_stack(sky130, "metal1", "metal2", **dict(sizes, **{parameter: value}))
+        via_stack(kit, "metal1", "metal2", **dict(sizes, **{parameter: value}))
 
 
-def test_ring_and_stack_draw_with_whole_sizes(sky130):
-    guard_ring(sky130, "substrate", 2000, 2000, 290)
-    via_stack(sky130, "metal1", "metal2", 1000, 1000)
+def test_ring_and_stack_draw_with_whole_sizes(kit):
+    guard_ring(kit, "substrate", 2000, 2000, RING_WIDTH[kit.name])
+    via_stack(kit, "metal1", "metal2", 1000, 1000)

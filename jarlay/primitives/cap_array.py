@@ -16,6 +16,7 @@ def check_unit(kit, name, width, length, pattern, dummies):
     mim = kit.device("mim")
     smallest = kit.rule("mim.width")
     via = kit.rule(f"{mim['via']}.size") + 2 * kit.rule("mim.via_enclosure")
+    plate = kit.rule(f"{mim['top']}.width")
     for value, what in ((width, "unit width"), (length, "unit length")):
         check_grid(kit, name, ((value, what),))
         if value < via:
@@ -24,6 +25,9 @@ def check_unit(kit, name, width, length, pattern, dummies):
         if value < smallest:
             raise ValueError(f"{name}: {what} {value} nm is below the MiM minimum of {smallest} nm "
                              f"(rule {kit.cite('mim.width')})")
+        if value < plate:
+            raise ValueError(f"{name}: {what} {value} nm is below {plate} nm, the narrowest {mim['top']} top plate "
+                             f"(rule {kit.cite(mim['top'] + '.width')})")
     if not isinstance(pattern, str) or pattern not in PATTERNS:
         raise ValueError(f"{name}: pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
     if dummies < 1:
@@ -31,9 +35,10 @@ def check_unit(kit, name, width, length, pattern, dummies):
 
 
 def unit_capacitance(kit, width, length):
-    """fF of one unit from the kit's area expression"""
+    """fF of one unit from the kit's area and perimeter expression"""
     mim = kit.device("mim")
-    return mim["area_ff_um2"] * (width / 1000 + mim["dw_um"]) * (length / 1000 + mim["dw_um"])
+    area = mim["area_ff_um2"] * (width / 1000 + mim["dw_um"]) * (length / 1000 + mim["dw_um"])
+    return area + mim["perimeter_ff_um"] * 2 * (width + length) / 1000
 
 
 def outer_side(row, column, dummies, active_rows, columns):
@@ -45,23 +50,23 @@ def outer_side(row, column, dummies, active_rows, columns):
     return "left" if column < dummies else "right"
 
 
-def dummy_tie(kit, rect, side, margin, via):
+def dummy_tie(kit, rect, side, margin, via, inset):
     """a dummy's bottom plate grown by margin on its outer side, and the room there for the vias that tie it
-    to its top plate"""
+    to its top plate, inset from the unit's ends by inset"""
     plate = rect.grow(kit.rule("mim.bottom_enclosure"))
     space = 2 * kit.rule("mim.via_space")
     size = kit.rule(f"{via}.size")
     if side == "bottom":
         return (Rect(plate.x0, plate.y0 - margin, plate.x1, plate.y1),
-                Rect(rect.x0, rect.y0 - space - size, rect.x1, rect.y0 - space))
+                Rect(rect.x0 + inset, rect.y0 - space - size, rect.x1 - inset, rect.y0 - space))
     if side == "top":
         return (Rect(plate.x0, plate.y0, plate.x1, plate.y1 + margin),
-                Rect(rect.x0, rect.y1 + space, rect.x1, rect.y1 + space + size))
+                Rect(rect.x0 + inset, rect.y1 + space, rect.x1 - inset, rect.y1 + space + size))
     if side == "left":
         return (Rect(plate.x0 - margin, plate.y0, plate.x1, plate.y1),
-                Rect(rect.x0 - space - size, rect.y0, rect.x0 - space, rect.y1))
+                Rect(rect.x0 - space - size, rect.y0 + inset, rect.x0 - space, rect.y1 - inset))
     return (Rect(plate.x0, plate.y0, plate.x1 + margin, plate.y1),
-            Rect(rect.x1 + space, rect.y0, rect.x1 + space + size, rect.y1))
+            Rect(rect.x1 + space, rect.y0 + inset, rect.x1 + space + size, rect.y1 - inset))
 
 
 def cap_array(kit, name, width, length, pattern, dummies=1):
@@ -71,6 +76,7 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
     check_unit(kit, name, width, length, pattern, dummies)
     mim = kit.device("mim")
     bottom, top, via = mim["bottom"], mim["top"], mim["via"]
+    tie_cut = kit.cut_between(bottom, top)
     level = kit.conductors.index(bottom)
     lower, lowest = kit.conductors[level - 1], kit.conductors[level - 2]
     lower_cut, lowest_cut = kit.cuts[level - 1], kit.cuts[level - 2]
@@ -89,8 +95,13 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
     bus_space = kit.rule(f"{lower}.space")
     exits = EXIT_SPACES * kit.rule("mim.bottom_space")
     band = clear + 2 * bus + bus_space + exits
-    tie = kit.snap_up(2 * kit.rule("mim.via_space") + kit.rule(f"{via}.size") + kit.rule(f"{via}.below_enclosure_end"))
+    tie = kit.snap_up(2 * kit.rule("mim.via_space") + kit.rule(f"{tie_cut}.size")
+                      + kit.rule(f"{tie_cut}.below_enclosure_end"))
     margin = tie - enclose
+    # the tie's top metal overhangs its unit only where the neighbouring dummies' ties keep the top metal's
+    # space; elsewhere it is drawn as wide as the unit and its vias keep their enclosure inside
+    overhang = kit.rule(f"{tie_cut}.above_enclosure_end")
+    inset = overhang if 2 * enclose + gap - 2 * overhang < kit.rule(f"{top}.space") else 0
 
     # unit places: the upper active row is the lower one turned over, so both bands face the dummy rows
     plate_y, y = [], 0
@@ -125,10 +136,11 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
         index = row - dummies
         plate = rect.grow(enclose)
         if net is None:
-            grown, spot = dummy_tie(kit, rect, outer_side(row, column, dummies, active_rows, columns), margin, via)
+            side = outer_side(row, column, dummies, active_rows, columns)
+            grown, spot = dummy_tie(kit, rect, side, margin, tie_cut, inset)
             cell.add_rect(bottom, grown)
-            cut_array(cell, kit, via, spot, 0, 0)
-            cell.add_rect(top, rect.union(spot.grow(kit.rule(f"{via}.above_enclosure_end"))))
+            cut_array(cell, kit, tie_cut, spot, 0, 0)
+            cell.add_rect(top, rect.union(spot.grow(overhang)))
             continue
 
         if index == 0:

@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import COUNT, Cell, Rect, whole
-from .mos import (PAD_NM, RING_WIDTH_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type,
+from .mos import (PAD_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type,
                   row_parameters)
 from .via_stack import cut_array
 
@@ -13,9 +13,9 @@ def unit_pattern(ratio):
 
 
 def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2",
-                   ring_width=RING_WIDTH_NM, ring_size=None):
+                   ring_width=None, ring_size=None):
     """reference and output units in one row, the reference diode-connected; ports ref out s b"""
-    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     ratio, = whole(name, COUNT, ratio=ratio)
     kind = parse_type(name, type)
@@ -45,7 +45,7 @@ def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top=
     cell.add_rect("metal2", strap)
     row.buses["ref"] = Rect(row.buses["ref"].x0, row.buses["ref"].y0, strap.x1, row.buses["ref"].y1)
     landing = Rect(strap.x0, row.gate_bus.y0, strap.x1, row.gate_bus.y1)
-    extra = kit.rule("cut1.below_enclosure_end") - kit.rule("cut1.below_enclosure")
+    extra = kit.rule("cut1.below_enclosure_end") - kit.rule("cut1.above_enclosure")
     row.gate_bus = Rect(row.gate_bus.x0, row.gate_bus.y0, strap.x1 + extra, row.gate_bus.y1)
     cut_array(cell, kit, "cut1", landing, kit.rule("cut1.above_enclosure"), kit.rule("cut1.below_enclosure"))
     finish(cell, kit, kind, row, ring_width, ring_size)

@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import COUNT, Cell, Rect, whole
-from .mos import (PAD_NM, RING_WIDTH_NM, Row, bus_size, check_device, column_centres, draw_row,
+from .mos import (PAD_NM, Row, bus_size, check_device, column_centres, draw_row,
                   dummy_devices, finish, gate_left, parse_type, port_stack, row_length, row_parameters)
 from .via_stack import cut_array, cut_count, enclosures
 
@@ -45,7 +45,7 @@ def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent,
     row = draw_row(cell, kit, kind, width, length, [names[net] for net in columns], dummies,
                    [names[net] for net in order], pad,
                    [(names[net] if net in names else net, count) for net, count in units],
-                   reach=("da", "db", "s"), column_contacts=column_contacts)
+                   reach=("da", "db", "s"), column_contacts=column_contacts, column_tie="bottom")
     for bus in row.buses.values():
         cell.add_rect("metal2", bus)
 
@@ -68,10 +68,10 @@ def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent,
     return row, buses
 
 
-def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal2", ring_width=RING_WIDTH_NM,
+def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal2", ring_width=None,
               ring_size=None):
     """common-centroid pair, ABBA on one row or ABBA over BAAB on two, shared source; ports da db ga gb s b"""
-    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     rows, = whole(name, COUNT, rows=rows)
     kind = parse_type(name, type)
@@ -151,7 +151,7 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
                 cell.add_rect(layer, rect.transformed("R180", right, dy))
         moved = {net: rect.transformed("R180", right, dy) for net, rect in upper.buses.items()}
         upper_gates = {net: rect.transformed("R180", right, dy) for net, rect in upper_gates.items()}
-        mirror = {"left": "right", "right": "left"}
+        mirror = {"left": "right", "right": "left", "bottom": "top", "top": "bottom"}
         straps = lower.dummy_straps + [(mirror[side], rect.transformed("R180", right, dy))
                                        for side, rect in upper.dummy_straps]
 

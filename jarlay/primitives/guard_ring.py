@@ -1,6 +1,6 @@
 from ..circuit import Subckt
 from ..layout import NM, Cell, Rect, whole
-from .via_stack import cut_array
+from .via_stack import cut_array, cut_count
 
 KINDS = ("substrate", "nwell")
 
@@ -45,23 +45,34 @@ def corner_end(kit):
     return max(kit.rule(role) for role in roles)
 
 
-def ring_runs(bands, contact, space, end):
-    """a cut at each end of the bottom and top bands, end inside the outer edge and so in the corner;
-    between them a run along every side that keeps one space from the corner cuts and bands"""
+def band_rows(kit, width):
+    """rows of contacts across a ring of this width, the band they fill and their spacing; a ring of more
+    rows than the kit's large-array threshold spaces every contact of it at the wider large-array spacing"""
+    enclosure = kit.rule("contact.active_enclosure")
+    rows, size, space = cut_count(kit, "contact", width, enclosure)
+    threshold, wide = kit.arrays.get("contact", (0, space))
+    if threshold and rows > threshold:
+        rows, size, space = cut_count(kit, "contact", width, enclosure, wide)
+    return rows, rows * size + (rows - 1) * space, space
+
+
+def ring_runs(bands, band, space, end):
+    """a square of cuts at each end of the bottom and top bands, end inside the outer edge and so in the
+    corner; between them a run along every side that keeps one space from the corner squares and bands"""
     bottom, top, left, right = bands
-    corners = [Rect(x, band.y0, x + contact, band.y1) for band in (bottom, top)
-               for x in (band.x0 + end, band.x1 - end - contact)]
-    runs = [Rect(band.x0 + end + contact + space, band.y0, band.x1 - end - contact - space, band.y1)
-            for band in (bottom, top)]
-    runs += [Rect(band.x0, bottom.y1 + space, band.x1, top.y0 - space) for band in (left, right)]
+    corners = [Rect(x, side.y0, x + band, side.y1) for side in (bottom, top)
+               for x in (side.x0 + end, side.x1 - end - band)]
+    runs = [Rect(side.x0 + end + band + space, side.y0, side.x1 - end - band - space, side.y1)
+            for side in (bottom, top)]
+    runs += [Rect(side.x0, bottom.y1 + space, side.x1, top.y0 - space) for side in (left, right)]
     return corners, runs
 
 
 def contact_bands(kit, inner, width):
     """the four sides of a ring and their contact bands, each band snapped down into the middle of its side"""
-    contact = kit.rule("contact.size")
+    band = band_rows(kit, width)[1]
     sides = ring_sides(inner, width)
-    return sides, ring_bands(sides, kit.snap_down((width - contact) // 2), contact)
+    return sides, ring_bands(sides, kit.snap_down((width - band) // 2), band)
 
 
 def contact_centres(kit, inner, width):
@@ -85,28 +96,30 @@ def draw_ring(cell, kit, kind, inner, width):
     cell.check(width)
     device = kit.device("nmos" if kind == "substrate" else "pmos")
     first = kit.conductors[0]
-    contact = kit.rule("contact.size")
     cover = kit.rule("cut0.above_enclosure")
     sides, bands = contact_bands(kit, inner, width)
+    rows, band, contact_space = band_rows(kit, width)
     end = corner_end(kit)
-    for cut in ("contact", "cut0"):
-        size, space = kit.rule(f"{cut}.size"), kit.rule(f"{cut}.space")
-        corners, runs = ring_runs(bands, contact, space, end)
+    for cut in ("contact", "cut0") if kit.local else ("contact",):
+        size = kit.rule(f"{cut}.size")
+        space = contact_space if cut == "contact" else kit.rule(f"{cut}.space")
+        corners, runs = ring_runs(bands, band, space, end)
         if corners[1].x0 - corners[0].x1 < space:
             raise ValueError(f"{cell.name}: the corner {cut}s of a ring {inner.width} nm inside and {width} nm wide "
                              f"lie closer than {space} nm (rule {kit.cite(f'{cut}.space')})")
         # a top or bottom run too short for a cut stays empty: its corner cuts leave no room for one between them
         for rect in corners + [run for run in runs[:2] if run.width >= size] + runs[2:]:
-            cut_array(cell, kit, cut, rect, 0, 0)
+            cut_array(cell, kit, cut, rect, 0, 0, spacing=space if cut == "contact" else None)
     metals = []
     for index, (side, band) in enumerate(zip(sides, bands)):
         cell.add_rect("tap", side)
         metal = band.grow(0, cover) if index < 2 else band.grow(cover, 0)
-        cell.add_rect(first, band)
+        if kit.local:
+            cell.add_rect(first, band)
         cell.add_rect("metal1", metal)
         metals.append(metal)
     grow = kit.rule("implant.active_enclosure")
-    for side in ring_sides(inner.grow(-grow), width + 2 * grow):
+    for side in ring_sides(inner.grow(-grow), width + 2 * grow) if device["tap_implant"] else ():
         cell.add_rect(device["tap_implant"], side)
     if device["well"]:
         cell.add_rect(device["well"], inner.grow(width + kit.rule("nwell.ntap_enclosure")))

@@ -3,12 +3,11 @@ from dataclasses import dataclass, field
 from ..circuit import Subckt
 from ..layout import COUNT, NM, Cell, Rect, check_grid, inside, whole
 from .guard_ring import contact_centres, draw_ring
-from .via_stack import cut_array, cut_count, draw_stack
+from .via_stack import cut_array, cut_count, draw_stack, local_cuts
 
 TYPES = {"n": "nmos", "p": "pmos"}
 RING = {"nmos": "substrate", "pmos": "nwell"}
 PAD_NM = {"metal2": 500, "metal3": 800, "metal4": 1200}
-RING_WIDTH_NM = 290
 
 
 @dataclass
@@ -18,7 +17,7 @@ class Row:
     gate_bus: Rect = None  # metal1
     gate_contacts: list = field(default_factory=list)
     gate_pads: list = field(default_factory=list)  # (net, metal1 rect) a gate strap
-    dummy_straps: list = field(default_factory=list)  # (side, first-conductor rect) to join to the ring
+    dummy_straps: list = field(default_factory=list)  # (side, first-conductor rect) to join to that ring side
     diffusion: Rect = None
     gates: list = field(default_factory=list)
 
@@ -88,12 +87,14 @@ def bus_size(kit, pad):
 
 
 def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units=None, reach=(),
-             column_contacts=None):
+             column_contacts=None, column_tie="top"):
     """one diffusion strip, active fingers between dummies; columns holds the net of every active
     source/drain column, buses the metal2 bus order above the row (nearest first), units the gate net
     and finger count of each unit from the left (a one-finger unit of net b is a dummy inside the row, tied down
     to the ring); the columns of a net in reach run up to the farthest bus; column_contacts, the count of a
-    column between two active fingers, defaults to as many as the width holds"""
+    column between two active fingers, defaults to as many as the width holds; on a kit with no local
+    interconnect the dummies are tied on metal1, their gates down to the ring and their outer columns to the
+    column_tie side, since a sideways strap would cross the gate and port metal"""
     fingers = len(columns) - 1
     gates = fingers + 2 * dummies
     device = kit.device(kind)
@@ -102,14 +103,23 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     row = Row()
     row.diffusion = cell.add("active", 0, 0, row_length(kit, length, gates), width)
     grow = kit.rule("implant.active_enclosure")
-    cell.add_rect(device["implant"], row.diffusion.grow(grow))
+    if device["implant"]:
+        cell.add_rect(device["implant"], row.diffusion.grow(grow))
 
     # nets of every column; the dummy columns beyond the row go to the ring
     nets = ["b"] * dummies + list(columns) + ["b"] * dummies
     centres = column_centres(kit, length, gates)
 
-    # gate contacts below the row
+    # gate contacts below the row; where the gate landing is metal1 like the columns, far enough down that
+    # the two keep the metal1 space
+    li_end = kit.rule(f"{first}.contact_enclosure_end")
+    bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
+                     kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
     to_active = max(kit.rule("poly_contact.active_space"), kit.rule("poly_contact.pactive_space"))
+    if not kit.local:
+        column_bottom = kit.rule("contact.active_enclosure") - li_end
+        landing_top = kit.snap_up((bus_height + 1) // 2) - contact // 2 + kit.grid
+        to_active = max(to_active, kit.snap_up(kit.rule("metal1.space") + landing_top - column_bottom))
     poly_end = kit.rule("contact.poly_enclosure_end")
     contact_top = -to_active
     contact_bottom = contact_top - contact
@@ -129,9 +139,6 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
     if sum(count for _, count in units) != fingers:
         raise ValueError(f"{cell.name}: units of {[count for _, count in units]} fingers do not make {fingers}")
     spread = contact // 2 + kit.rule("contact.poly_enclosure")
-    li_end = kit.rule(f"{first}.contact_enclosure_end")
-    bus_height = max(contact + 2 * kit.rule("cut0.above_enclosure"),
-                     kit.rule("cut1.size") + 2 * kit.rule("cut1.below_enclosure"))
     drawn, start = [], dummies
     for net, count in units:
         if net == "b" and count != 1:
@@ -143,9 +150,15 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
             places = [centres[index] for index in range(start + 1, start + count)]
             poly = Rect(row.gates[start].x0, bar.y0, row.gates[start + count - 1].x1, bar.y1)
         strap = Rect(places[0] - contact // 2 - li_end, contact_bottom, places[-1] + contact // 2 + li_end, contact_top)
-        strap = stretched(kit, first, strap, along_x=True)
         bottom = kit.snap_down(strap.cy) - kit.snap_down(bus_height // 2)
-        drawn.append((net, places, poly, strap, Rect(strap.x0, bottom, strap.x1, bottom + bus_height)))
+        if kit.local:
+            strap = stretched(kit, first, strap, along_x=True)
+            landing = Rect(strap.x0, bottom, strap.x1, bottom + bus_height)
+        else:
+            # strap and landing are one metal1 shape, so the taller landing carries the area
+            landing = stretched(kit, "metal1", Rect(strap.x0, bottom, strap.x1, bottom + bus_height), along_x=True)
+            strap = Rect(landing.x0, strap.y0, landing.x1, strap.y1)
+        drawn.append((net, places, poly, strap, landing))
         start += count
     for before, after in zip(drawn, drawn[1:]):
         for index, role in ((2, "poly.space"), (3, f"{first}.space"), (4, "metal1.space")):
@@ -163,7 +176,7 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
             x = places[0]
             row.dummy_straps.append(("bottom", Rect(x - contact // 2, contact_bottom, x + contact // 2, contact_top)))
             continue
-        cut_array(cell, kit, "cut0", strap, kit.rule("cut0.above_enclosure_end"), 0)
+        local_cuts(cell, kit, strap, kit.rule("cut0.above_enclosure_end"), 0)
         row.gate_pads.append((net, landing))
     row.gate_bus = row.gate_pads[0][1] if len(row.gate_pads) == 1 else None
 
@@ -175,12 +188,18 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
         cell.add("poly", xs[0] - spread, dummy_bar.y0, xs[-1] + spread, dummy_bar.y1)
         for x in xs:
             contacts.append(cell.add("contact", x - contact // 2, dummy_contact.y0, x + contact // 2, dummy_contact.y1))
-        row.dummy_straps.append((side, Rect(xs[0] - contact // 2 - li_end, dummy_contact.y0,
-                                            xs[-1] + contact // 2 + li_end, dummy_contact.y1)))
-    implant_grow = kit.rule("poly_contact_implant.enclosure")
-    every = contacts + row.gate_contacts
-    cell.add("poly_contact_implant", min(r.x0 for r in every) - implant_grow, dummy_contact.y0 - implant_grow,
-             max(r.x1 for r in every) + implant_grow, contact_top + implant_grow)
+        x0, x1 = xs[0] - contact // 2 - li_end, xs[-1] + contact // 2 + li_end
+        if not kit.local:
+            # over the outer column too, so that its tie meets this strap and leaves no notch
+            outer = centres[0] if side == "left" else centres[-1]
+            x0, x1 = min(x0, outer - contact // 2), max(x1, outer + contact // 2)
+            side = "bottom"
+        row.dummy_straps.append((side, Rect(x0, dummy_contact.y0, x1, dummy_contact.y1)))
+    if kit.layer("poly_contact_implant").drawn:
+        implant_grow = kit.rule("poly_contact_implant.enclosure")
+        every = contacts + row.gate_contacts
+        cell.add("poly_contact_implant", min(r.x0 for r in every) - implant_grow, dummy_contact.y0 - implant_grow,
+                 max(r.x1 for r in every) + implant_grow, contact_top + implant_grow)
 
     # source and drain columns up to their buses
     height, space2 = bus_size(kit, pad)
@@ -216,11 +235,17 @@ def draw_row(cell, kit, kind, width, length, columns, dummies, buses, pad, units
             column = Rect(column.x0, y0, column.x1, y0 + height(counts[index]))
         cuts = cut_array(cell, kit, "contact", column, 0, below)
         low, high = cuts[0].y0, cuts[-1].y1
-        li = cell.add_rect(first, stretched(kit, first, Rect(column.x0, low - li_end, column.x1, high + li_end)))
+        li = Rect(column.x0, low - li_end, column.x1, high + li_end)
+        if kit.local:
+            li = cell.add_rect(first, stretched(kit, first, li))
+        elif net == "b":
+            # a dummy column's strap carries its tie, which gives it the area
+            li = cell.add_rect(first, li)
         if net == "b":
-            row.dummy_straps.append(("left" if index < dummies else "right", li))
+            side = "left" if index < dummies else "right"
+            row.dummy_straps.append((side if kit.local else column_tie, li))
             continue
-        mcons = cut_array(cell, kit, "cut0", Rect(column.x0, low, column.x1, high), 0, 0)
+        mcons = local_cuts(cell, kit, Rect(column.x0, low, column.x1, high), 0, 0) or cuts
         bus = row.buses[net]
         end = max(row.buses.values(), key=lambda rect: rect.y1) if net in reach else bus
         half = kit.snap_down(strip_width // 2)
@@ -256,14 +281,17 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
     if row.gate_bus is not None:
         cell.add_rect("metal1", row.gate_bus)
     content = cell.bbox([layer for layer in cell.shapes if layer not in ("nplus", "pplus", "nwell")])
-    roles = ("active.space", f"{kit.conductors[0]}.space", "metal1.space")
-    clearance = max(kit.rule(role) for role in roles)
+    needs = [(kit.rule(role), role) for role in ("active.space", f"{kit.conductors[0]}.space", "metal1.space")]
+    device, ring = kit.device(kind), kit.device("nmos" if RING[kind] == "substrate" else "pmos")
+    if not device["implant"] or not ring["tap_implant"]:
+        # the ring's implant, or the row's, faces a diffusion that is defined by the absence of an implant
+        needs.append((kit.rule("implant.active_enclosure") + kit.rule("implant.gate_space"), "implant.gate_space"))
+    clearance, worst = max(needs)
     inner = content.grow(clearance)
     if ring_size is not None:
         width, height = ring_size
         cell.check(width, height)
         if width < inner.width or height < inner.height:
-            worst = max(roles, key=kit.rule)
             raise ValueError(f"{cell.name}: ring inside {width} x {height} nm is smaller than the content and its "
                              f"clearance, {inner.width} x {inner.height} nm (rule {kit.cite(worst)})")
         dx = kit.snap_down((width - inner.width) // 2)
@@ -276,6 +304,8 @@ def finish(cell, kit, kind, row, ring_width, ring_size=None):
             cell.add(kit.conductors[0], inner.x0 - ring_width, strap.y0, strap.x1, strap.y1)
         elif side == "bottom":
             cell.add(kit.conductors[0], strap.x0, inner.y0 - ring_width, strap.x1, strap.y1)
+        elif side == "top":
+            cell.add(kit.conductors[0], strap.x0, strap.y0, strap.x1, inner.y1 + ring_width)
         else:
             cell.add(kit.conductors[0], strap.x0, strap.y0, inner.x1 + ring_width, strap.y1)
     cell.port("b", "metal1", metals[0], draw=False)
@@ -305,8 +335,9 @@ def dummy_devices(subckt, kit, kind, ends, width, length, dummies):
             subckt.mos(kit, kind, "b", "b", "b", "b", width * (dummies - 1), length, dummies - 1)
 
 
-def row_parameters(name, width, length, fingers, dummies, ring_width, ring_size):
-    """sizes and counts of a row as ints, before anything else is read"""
+def row_parameters(kit, name, width, length, fingers, dummies, ring_width, ring_size):
+    """sizes and counts of a row as ints, before anything else is read; no ring width is the kit's own"""
+    ring_width = kit.ring_width if ring_width is None else ring_width
     width, length, ring_width = whole(name, NM, width=width, length=length, ring_width=ring_width)
     fingers, dummies = whole(name, COUNT, fingers=fingers, dummies=dummies)
     return width, length, fingers, dummies, ring_width, inside(name, ring_size)
@@ -318,9 +349,9 @@ def parse_type(name, value):
     return TYPES[value]
 
 
-def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=RING_WIDTH_NM, ring_size=None):
+def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=None, ring_size=None):
     """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
-    width, length, fingers, dummies, ring_width, ring_size = row_parameters(name, width, length, fingers, dummies,
+    width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     kind = parse_type(name, type)
     check_device(kit, name, kind, width, length, fingers, dummies)

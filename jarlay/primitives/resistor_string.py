@@ -3,7 +3,7 @@ import math
 from ..circuit import Subckt
 from ..layout import COUNT, NM, Cell, Rect, check_grid, whole
 from .guard_ring import contact_bands, draw_ring
-from .mos import PAD_NM, RING_WIDTH_NM, port_stack
+from .mos import PAD_NM, port_stack
 from .via_stack import cut_array, enclosures
 
 
@@ -40,14 +40,15 @@ def check_string(kit, name, width, length, units, dummies):
         raise ValueError(f"{name}: width {width} nm is below {min(widths)} nm, the narrowest {device['model']} "
                          f"(rules {device['width_rules']})")
     if width not in widths:
-        raise ValueError(f"{name}: width {width} nm is not one of the widths {listed} nm that {device['model']} "
-                         f"allows (rules {device['width_rules']})")
+        raise ValueError(f"{name}: width {width} nm is not one of the widths {listed} nm that the kit lists for "
+                         f"{device['model']} (rules {device['width_rules']})")
     minimum = round(device["l_min_um"] * 1000)
     if length < minimum:
         raise ValueError(f"{name}: length {length} nm is below the {device['model']} minimum of {minimum} nm")
-    # magic reads each terminal this far into the body and holds the rest to the narrowest width
+    # where the contacts start at the body's edge, magic reads each terminal this far into the body and holds
+    # the rest to the narrowest width
     end = kit.rule("contact.poly_enclosure_end")
-    if length < min(widths) + 2 * end:
+    if not device["silicide_block"] and length < min(widths) + 2 * end:
         raise ValueError(f"{name}: length {length} nm is below {min(widths) + 2 * end} nm, the narrowest width "
                          f"and {end} nm at each end that Magic reads as terminal (rules {device['width_rules']}, "
                          f"{kit.cite('contact.poly_enclosure_end')})")
@@ -96,13 +97,16 @@ def check_pad(kit, name, top, pad):
 def strip_pitch(kit, width, cover, pad, top, units):
     """strip to strip, on an even grid count so that a pad between two strips stays on the grid; with more
     than one unit a pad must clear the next strip's head and the nearest pad on its side, one pitch away
-    on two units and 1.5 pitches on more"""
+    on two units and 1.5 pitches on more; where the heads' covers are metal1, a pad clears the dummies'
+    heads too"""
     pitch = width + kit.rule("poly.space")
+    if units > 1 or not kit.local:
+        pitch = max(pitch, (cover + pad + 1) // 2 + kit.rule("metal1.space"))
     if units > 1:
         levels = kit.routing[:kit.routing.index(top) + 1]
         pad_space = max(kit.rule(f"{layer}.space") for layer in levels)
         apart = pad + pad_space if units == 2 else -(-2 * (pad + pad_space) // 3)
-        pitch = max(pitch, (cover + pad + 1) // 2 + kit.rule("metal1.space"), apart)
+        pitch = max(pitch, apart)
     step = 2 * kit.grid
     return -(-pitch // step) * step
 
@@ -118,8 +122,9 @@ def tap_heads(units, dummies):
     return taps
 
 
-def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=None, ring_width=RING_WIDTH_NM):
+def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=None, ring_width=None):
     """units strips of p+ poly in series between dummies, in a substrate ring; ports t0 ... tN b"""
+    ring_width = kit.ring_width if ring_width is None else ring_width
     width, length, ring_width = whole(name, NM, width=width, length=length, ring_width=ring_width)
     units, dummies = whole(name, COUNT, units=units, dummies=dummies)
     if pad is not None:
@@ -133,7 +138,8 @@ def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=
     slot_width, slot_length = kit.rule("res.contact_width"), kit.rule("res.contact_length")
     slot_space = kit.rule("res.contact_space")
     li_end = kit.rule(f"{first}.contact_enclosure_end")
-    head = slot_length + kit.rule("contact.poly_enclosure_end")
+    gap = kit.rule("res.silicide_contact_space") if device["silicide_block"] else 0
+    head = gap + slot_length + kit.rule("contact.poly_enclosure_end")
     span = slots * slot_width + (slots - 1) * slot_space
     inset = kit.snap_down((width - span) // 2)
     pitch = strip_pitch(kit, width, span + 2 * li_end, pad, top, units)
@@ -146,17 +152,18 @@ def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=
         x0 = index * pitch
         cell.add("poly", x0, -head, x0 + width, length + head)
         cell.add(device["marker"], x0, 0, x0 + width, length)
-        # slots start exactly at the marker's edge, so the extracted length equals the marker's
-        for end, y0 in (("bottom", -slot_length), ("top", length)):
+        # slots start at the marker's edge, or exactly the silicide block's space from it, so that the
+        # extracted length equals the marker's
+        for end, y0 in (("bottom", -gap - slot_length), ("top", length + gap)):
             for slot in range(slots):
                 left = x0 + inset + slot * (slot_width + slot_space)
                 cell.add("contact", left, y0, left + slot_width, y0 + slot_length)
             covers[index, end] = cell.add(first, x0 + inset - li_end, y0 - li_end, x0 + inset + span + li_end,
                                           y0 + slot_length + li_end)
 
-    # mcon and metal1 on the heads of the unit strips
+    # mcon and metal1 on the heads of the unit strips, unless the covers are metal1 already
     for (index, end), cover in covers.items():
-        if index in active:
+        if index in active and kit.local:
             cell.add_rect("metal1", cover)
             cut_array(cell, kit, "cut0", cover, *enclosures(kit, "cut0", cover.width, cover.height))
 
@@ -166,7 +173,11 @@ def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=
     short = max(kit.rule("res_implant.width") - min(implant.width, implant.height), 0)
     cell.add_rect(device["res_implant"], implant.grow(kit.snap_up((short + 1) // 2)))
     cell.add_rect(device["implant"], strings.grow(kit.rule("res.implant_enclosure")))
-    cell.add_rect(device["poly_contact_implant"], strings.grow(kit.rule("res.poly_contact_implant_enclosure")))
+    if device["poly_contact_implant"]:
+        cell.add_rect(device["poly_contact_implant"], strings.grow(kit.rule("res.poly_contact_implant_enclosure")))
+    if device["silicide_block"]:
+        grow = kit.rule("silicide_block.poly_extension")
+        cell.add(device["silicide_block"], strings.x0 - grow, 0, strings.x1 + grow, length)
 
     # joins and port pads beyond the heads
     for tap, heads in enumerate(tap_heads(units, dummies)):

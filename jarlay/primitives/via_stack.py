@@ -11,12 +11,13 @@ def cut_count(kit, cut, length, enclosure, spacing=None):
     return (room + space) // (size + space), size, space
 
 
-def cut_array(cell, kit, cut, rect, enclosure_x, enclosure_y, name=None):
-    """The largest legal, centred array of cuts in rect, kept enclosure_x and enclosure_y inside it."""
-    nx, size, space = cut_count(kit, cut, rect.width, enclosure_x)
-    ny, _, _ = cut_count(kit, cut, rect.height, enclosure_y)
+def cut_array(cell, kit, cut, rect, enclosure_x, enclosure_y, name=None, spacing=None):
+    """The largest legal, centred array of cuts in rect, kept enclosure_x and enclosure_y inside it; spacing,
+    when given, holds for the whole array"""
+    nx, size, space = cut_count(kit, cut, rect.width, enclosure_x, spacing)
+    ny, _, _ = cut_count(kit, cut, rect.height, enclosure_y, spacing)
     threshold, wide = kit.arrays.get(cut, (0, space))
-    if threshold and min(nx, ny) > threshold:
+    if spacing is None and threshold and min(nx, ny) > threshold:
         nx, size, space = cut_count(kit, cut, rect.width, enclosure_x, wide)
         ny, _, _ = cut_count(kit, cut, rect.height, enclosure_y, wide)
     if nx == 0 or ny == 0:
@@ -34,6 +35,13 @@ def cut_array(cell, kit, cut, rect, enclosure_x, enclosure_y, name=None):
             y = y0 + j * (size + space)
             cuts.append(cell.add(cut, x, y, x + size, y + size))
     return cuts
+
+
+def local_cuts(cell, kit, rect, enclosure_x, enclosure_y):
+    """cuts from the local interconnect up to metal1; none where the kit's contacts land on metal1"""
+    if not kit.local:
+        return []
+    return cut_array(cell, kit, "cut0", rect, enclosure_x, enclosure_y)
 
 
 def enclosures(kit, cut, width, height):

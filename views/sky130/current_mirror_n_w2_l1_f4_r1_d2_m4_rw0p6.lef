@@ -35,17 +35,17 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.125 0.310 28.415 0.540 ;
+        RECT 0.125 0.140 28.415 0.710 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.125 0.340 28.415 0.510 ;
+      RECT 0.125 0.170 28.415 0.680 ;
       RECT 0.125 1.095 3.340 1.265 ;
       RECT 0.125 2.025 1.340 4.055 ;
       RECT 0.125 2.025 2.620 4.055 ;
-      RECT 0.125 9.025 28.415 9.195 ;
-      RECT 0.340 0.340 0.510 9.195 ;
+      RECT 0.125 8.855 28.415 9.365 ;
+      RECT 0.170 0.170 0.680 9.365 ;
       RECT 1.170 2.025 1.340 4.055 ;
       RECT 2.450 2.025 2.620 4.055 ;
       RECT 3.730 2.535 3.900 3.545 ;
@@ -71,10 +71,10 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
       RECT 25.490 2.025 28.415 4.055 ;
       RECT 26.770 2.025 26.940 4.055 ;
       RECT 26.770 2.025 28.415 4.055 ;
-      RECT 28.030 0.340 28.200 9.195 ;
+      RECT 27.860 0.170 28.370 9.365 ;
     LAYER met1 ;
-      RECT 0.125 8.995 28.415 9.225 ;
-      RECT 0.310 0.340 0.540 9.195 ;
+      RECT 0.125 8.825 28.415 9.395 ;
+      RECT 0.140 0.170 0.710 9.365 ;
       RECT 3.685 2.715 3.945 8.540 ;
       RECT 4.930 1.590 27.545 1.850 ;
       RECT 4.965 2.175 5.225 7.040 ;
@@ -93,7 +93,7 @@ MACRO current_mirror_n_w2_l1_f4_r1_d2_m4_rw0p6
       RECT 21.605 2.175 21.865 8.540 ;
       RECT 22.885 2.175 23.145 7.040 ;
       RECT 24.165 2.715 24.425 8.540 ;
-      RECT 28.000 0.340 28.230 9.195 ;
+      RECT 27.830 0.170 28.400 9.365 ;
     LAYER met2 ;
       RECT 0.995 4.310 27.515 5.510 ;
       RECT 0.995 5.810 27.115 7.010 ;

@@ -35,18 +35,18 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 0.180 0.365 9.925 0.595 ;
+        RECT 0.180 0.195 9.925 0.765 ;
     END
   END b
   OBS
     LAYER li1 ;
-      RECT 0.180 0.395 9.925 0.565 ;
+      RECT 0.180 0.225 9.925 0.735 ;
       RECT 0.180 1.150 3.450 1.320 ;
       RECT 0.180 2.170 1.920 3.520 ;
       RECT 0.180 2.170 2.500 3.520 ;
       RECT 0.180 2.170 3.080 3.520 ;
-      RECT 0.180 5.520 9.925 5.690 ;
-      RECT 0.395 0.395 0.565 5.690 ;
+      RECT 0.180 5.350 9.925 5.860 ;
+      RECT 0.225 0.225 0.735 5.860 ;
       RECT 1.750 2.170 1.920 3.520 ;
       RECT 2.330 2.170 2.500 3.520 ;
       RECT 2.910 2.170 3.080 3.520 ;
@@ -65,10 +65,10 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
       RECT 8.130 2.170 9.925 3.520 ;
       RECT 8.710 2.170 8.880 3.520 ;
       RECT 8.710 2.170 9.925 3.520 ;
-      RECT 9.540 0.395 9.710 5.690 ;
+      RECT 9.370 0.225 9.880 5.860 ;
     LAYER met1 ;
-      RECT 0.180 5.490 9.925 5.720 ;
-      RECT 0.365 0.395 0.595 5.690 ;
+      RECT 0.180 5.320 9.925 5.890 ;
+      RECT 0.195 0.225 0.765 5.860 ;
       RECT 1.050 1.405 1.550 1.905 ;
       RECT 1.050 1.645 6.640 1.905 ;
       RECT 3.445 2.700 3.705 5.035 ;
@@ -78,7 +78,7 @@ MACRO mos_p_w1p5_l0p3_f6_d3_m2_rw0p6
       RECT 5.765 2.340 6.025 5.035 ;
       RECT 6.345 2.340 6.605 4.395 ;
       RECT 6.925 2.700 7.185 5.035 ;
-      RECT 9.510 0.395 9.740 5.690 ;
+      RECT 9.340 0.225 9.910 5.860 ;
     LAYER met2 ;
       RECT 1.575 3.865 9.055 4.365 ;
       RECT 1.575 4.505 9.055 5.005 ;

@@ -1,0 +1,5 @@
+include = "signoff/devices_nokit.limits.toml"
+
+[[bench]]
+name = "mirror"
+deck = "benches/mirror.sp"

@@ -2,7 +2,7 @@
 
 jarlay draws analog layout primitives, and the blocks made of them, for the SKY130 and IHP SG13G2 process kits. Every shape comes from one table of layers and rules per kit (`jarlay/kits/KIT.toml`), so a primitive is written once. Each cell is emitted as GDS, a SPICE subcircuit written from its parameters, and a LEF abstract.
 
-The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on SKY130: the kit table, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. They are signed off in two configurations, `signoff/devices_sky130.toml` (MOS row, pair and mirror) and `signoff/passives_sky130.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads).
+The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on both kits: the kit tables, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. Each kit signs them off in two configurations, `signoff/devices_KIT.toml` (MOS row, pair and mirror) and `signoff/passives_KIT.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads). No module under `jarlay/primitives/` names a kit: what differs between the kits (SG13G2 has no local interconnect, no nmos implant layer and wider spacing for large cut arrays, for example) is data in the kit table.
 
 ## Commands
 
@@ -10,11 +10,11 @@ The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a ca
 |---|---|
 | `make` | makes the virtual environment `.venv` and writes every view of every kit into `build/KIT/{gds,spice,lef}/` |
 | `make test` | the test command: pytest, the views, the structure check, `signoff run` on every configuration, then prints `signoff/pending` |
-| `make views KIT=sky130` | the views of one kit |
-| `make structure KIT=sky130` | the structure check (rings and dummies) on the built GDS of one kit |
-| `make lefs KIT=sky130` | copies the built LEFs to `views/KIT/`, where they are committed |
+| `make views KIT=sg13g2` | the views of one kit (`sky130` or `sg13g2`) |
+| `make structure KIT=sg13g2` | the structure check (rings and dummies) on the built GDS of one kit |
+| `make lefs KIT=sg13g2` | copies the built LEFs to `views/KIT/`, where they are committed |
 | `make benchmark` | times drawing and writing the three views of every sweep cell |
-| `make draw SEED=23 COUNT=80` | draws random mos, pair and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
+| `make draw KIT=sg13g2 SEED=23 COUNT=80` | draws random mos, pair and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
 
 `.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
 
@@ -22,7 +22,16 @@ The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a ca
 
 Python 3.11 with `venv`, GNU make, and the following tools on PATH, which come with the machine and are not installed by the project: `signoff` (the project's sign-off), ngspice, Magic, Netgen and KLayout, with the kits under `$PDK_ROOT` (`sky130A`, and `ihp-sg13g2` for the second kit). The Python packages (gdstk, numpy, scipy, sympy, spicelib and pytest) are installed into `.venv` from `pyproject.toml`.
 
-`signoff run signoff/NAME.toml` judges a configuration: DRC (on SKY130 the kit's KLayout deck and Magic's full rules), LVS after Magic extraction, parasitic extraction, the LEF, the committed views, the benches over the locked corners and mismatch, and the planted faults. Its last line is the verdict. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
+`signoff run signoff/NAME.toml` judges a configuration: DRC, LVS after Magic extraction, parasitic extraction, the LEF, the committed views, the benches over the locked corners and mismatch, and the planted faults. Its last line is the verdict.
+
+How DRC and LVS are run differs between the kits:
+
+| Kit | DRC | LVS |
+|---|---|---|
+| sky130 | the kit's KLayout deck and Magic's full rules | Magic extracts the flattened layout and Netgen matches it |
+| sg13g2 | the kit's KLayout decks only (the main deck and `sg13g2_maximal.drc`, which holds the large-array rules Cnt.b1 and V1.b1 to V4.b1) | Magic extracts the flattened layout and Netgen matches it; the sign-off uses the kit's KLayout LVS deck only where Magic's match fails for a device other than a MOS, and the project does not run that deck itself |
+
+On SG13G2 the sign-off's LVS does not compare a MOS's finger count, so the library's own tests hold `ng` to the drawn fingers. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the open-items list `signoff/pending`, which CI prints.
 
 The sign-off's LVS compares a MiM's area and not its W and L, and it does not compare resistor bodies. The library's own tests hold every emitted MiM and resistor to its drawn plate or strip, and a `tool:` row on `signoff/pending` says so.
 
@@ -31,6 +40,7 @@ The sign-off's LVS compares a MiM's area and not its W and L, and it does not co
 | Kit | Supply | nmos | pmos | MiM | Poly resistor | Ports of a cell on |
 |---|---|---|---|---|---|---|
 | sky130 | 1.8 V | sky130_fd_pr__nfet_01v8 | sky130_fd_pr__pfet_01v8 | sky130_fd_pr__cap_mim_m3_1 | sky130_fd_pr__res_high_po | metal1 to metal5, labelled on x/5 with pins on x/16 |
+| sg13g2 | 1.2 V | sg13_lv_nmos | sg13_lv_pmos | cap_cmim | rppd | Metal1 to Metal5, labelled on x/25 with pins on x/2 |
 
 ## Layout
 

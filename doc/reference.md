@@ -6,10 +6,12 @@ A primitive is a function of the kit table and its parameters that returns a cel
 
 One diffusion strip carries the active fingers with `dummies` gates at each end, on one gate pitch of L plus a contacted source/drain column (contact and twice the contact-to-gate space). Every column is contacted and strapped on metal1, and each metal1 strap rises to its net's metal2 bus above the row. The active gates join on a poly bar below the row with contacts between the gates, a local-interconnect strap and a metal1 gate bus. The dummy gates of each end share a second poly bar further down, whose strap runs to the guard ring, so a dummy's gate is tied to the body. The diffusion column between the last dummy and the row belongs to the end finger. Every other dummy column is tied to the guard ring by a local-interconnect strap, so no dummy has both diffusions on a signal net. Magic extracts such a dummy with its two terminals merged into one node, and the end finger then gains a second source path through the dummy's far column. With both dummy columns on the source, the one-row pmos pair with 2 µm fingers (`diff_pair_p_w2_l0p5_f8_rows1_d2_m2`) read +0.77 mV of offset after extraction at commit 3e18533, and −0.055 mV with the columns on the ring (the sign-off run of commit 1a9cc03, before the one-row pair had its middle dummy). The row sits in a guard ring: a substrate ring (p tap) for nmos and an n-well ring (n tap, with the well over the whole cell) for pmos.
 
+SG13G2 has no local interconnect, so its contacts land on metal1, and a strap that crosses another net's metal1 on SKY130 can't be drawn there. On such a kit the dummies are tied on metal1 by straps that leave the row vertically. The dummy gates' strap runs down to the bottom side of the ring, where nothing else lies. The outer dummy columns run up to the top side in the MOS row and the mirror, whose gate bus reaches past a row end to its port, and down in the pair, whose rows face each other across the bus sets. The gate contact row also sits lower, so that the gate landing and the column metal keep the metal1 space (0.22 µm). A nmos on SG13G2 has no implant of its own (it is Activ outside pSD), so the ring's pSD keeps 0.3 µm from every nmos gate (pSD.j). A ring around either device type therefore keeps 0.6 µm of clearance on SG13G2.
+
 | Parameter | Meaning |
 |---|---|
 | `type` | `n` or `p` |
-| `width` | finger width, from the device's minimum (0.42 µm on SKY130) to the kit's finger cap |
+| `width` | finger width, from the device's minimum (0.42 µm on SKY130, 0.30 µm on SG13G2, where a narrower finger holds no contact) to the kit's finger cap (20 µm on SKY130, 10 µm on SG13G2) |
 | `length` | gate length, from the device's minimum |
 | `fingers` | active fingers, odd or even |
 | `dummies` | dummy gates at each end, at least 1 |
@@ -22,7 +24,7 @@ One diffusion strip carries the active fingers with `dummies` gates at each end,
 | `s` | source bus, pad in the middle of the row |
 | `b` | guard ring (metal1) |
 
-The subcircuit lists the active device (total width, finger count in `nf`) and, at each end, the dummy beside the row (from the neighbouring terminal to `b`, gate on `b`) and one device for the other dummies of that end, with every terminal on `b`.
+The subcircuit lists the active device (total width, finger count in `nf` on SKY130 and `ng` on SG13G2) and, at each end, the dummy beside the row (from the neighbouring terminal to `b`, gate on `b`) and one device for the other dummies of that end, with every terminal on `b`.
 
 ## Differential pair
 
@@ -68,15 +70,15 @@ Two reference units sit in the middle of the row with `ratio` output units on ea
 
 ## Guard ring
 
-A closed ring of tap with one band of contacts, local interconnect, contacts to metal1 and metal1 on each side. The cuts of each band lie in its middle, placed from the band's lower or left edge and snapped down to the grid, so for a ring width of an odd grid count they sit half a grid step below or left of the middle. The left and right runs are measured from the drawn bottom and top bands, which keeps them a full cut space from both ends in that case too. The bottom and top bands span the corners. Each of them has a cut at both ends, 0.12 µm inside the outer edge on SKY130 (the largest end enclosure of tap, local interconnect and metal1, licon.7), so every corner carries a contact and an mcon. The rest of each side is one centred run that keeps a cut space from the corner cuts, or from the bottom and top bands on the left and right sides. A bottom or top run too short for one cut stays empty, because its two corner cuts then leave no room for a cut between them.
+A closed ring of tap with a band of contacts, local interconnect (where the kit has it), contacts to metal1 and metal1 on each side. The band holds as many rows of contacts as the ring width allows. Where a kit widens the space of large contact arrays and the rows exceed its threshold (SG13G2: more than 4 × 4 contacts, Cnt.b1), every contact of the ring takes the wider space, since the corner squares and the runs beside them form one large array. The cuts of each band lie in its middle, placed from the band's lower or left edge and snapped down to the grid, so for a ring width of an odd grid count they sit half a grid step below or left of the middle. The left and right runs are measured from the drawn bottom and top bands, which keeps them a full cut space from both ends in that case too. The bottom and top bands span the corners. Each of them has a square of cuts at both ends, 0.12 µm inside the outer edge on SKY130 (the largest end enclosure of tap, local interconnect and metal1, licon.7), so every corner carries a contact and an mcon. The rest of each side is one centred run that keeps a cut space from the corner cuts, or from the bottom and top bands on the left and right sides. A bottom or top run too short for one cut stays empty, because its two corner cuts then leave no room for a cut between them.
 
-| Limit | SKY130 | Set by |
-|---|---|---|
-| ring width | at least 0.25 µm (the cells use 0.29 µm by default) | one contact and its tap enclosure on both sides (licon.5a) |
-| inside of the ring | at least 0.63 µm on a side | the tap implant, 0.125 µm into the hole on each side (nsd.5a), keeps its own spacing of 0.38 µm across it (nsdm.1) |
-| diffusion inside a cell's ring | every point less than 15 µm from the centre of a ring contact, along x or y | latch-up (LU.2 for n diffusion, LU.3 for p), which Magic checks by growing the tap contacts |
+| Limit | SKY130 | SG13G2 | Set by |
+|---|---|---|---|
+| ring width | at least 0.25 µm (0.29 µm by default) | at least 0.30 µm (0.36 µm by default) | one contact and its tap enclosure on both sides (licon.5a; Cnt.c) |
+| inside of the ring | at least 0.63 µm on a side | at least 0.91 µm on a side | the tap implant, 0.125 µm (nsd.5a) or 0.3 µm (pSD.i) into the hole on each side, keeps its own spacing of 0.38 µm (nsdm.1) or 0.31 µm (pSD.b) across it |
+| diffusion inside a cell's ring | every point less than 15 µm from the centre of a ring contact, along x or y | less than 20 µm | latch-up (LU.2 and LU.3; LU.a and LU.b), which Magic checks on SKY130 by growing the tap contacts |
 
-A smaller width or inside is refused with the rule's name, and so is a cell whose diffusion lies too far from the ring. The first cells to reach that distance are two-row pairs of wide fingers, whose rows sit on either side of the bus sets. A random draw found four such pairs failing Magic's check (fingers of 13 to 19 µm), and Magic passed the widths just below the refusal (a pair of 20 fingers a side at L = 1.455 µm: 11.9 µm clean, 11.91 µm failing). The refusal comes one grid step earlier than Magic, which still passes a distance of exactly 15 µm. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings. A cell whose ring width differs from 0.29 µm carries it at the end of its name (`rw0p395` for 0.395 µm).
+A smaller width or inside is refused with the rule's name, and so is a cell whose diffusion lies too far from the ring. The first cells to reach that distance are two-row pairs of wide fingers, whose rows sit on either side of the bus sets. A random draw found four such pairs failing Magic's check (fingers of 13 to 19 µm), and Magic passed the widths just below the refusal (a pair of 20 fingers a side at L = 1.455 µm: 11.9 µm clean, 11.91 µm failing). The refusal comes one grid step earlier than Magic, which still passes a distance of exactly 15 µm. A ring drawn around a cell keeps its inner edge clear of the content by the larger of the diffusion-to-tap, local-interconnect and metal1 spacings. A cell whose ring width is given, rather than the kit's default, carries it at the end of its name (`rw0p395` for 0.395 µm).
 
 | Port | Net |
 |---|---|
