@@ -4,6 +4,7 @@ import io
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -13,6 +14,8 @@ from pathlib import Path
 PASSIVE_KEYS = ("res", "cap", "hbt")
 CORNER_KEYS = ("name", "process", "vdd", "temp") + PASSIVE_KEYS + ("params",)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# the sign-off's line for a row it missed, for example "row midpoint_error, missed: 0.2 % (at most 0.1) at ss"
+MISSED = re.compile(r"(?m)^row (\S+), missed:")
 POINTS = ("slow and cold", "fast and hot at the low supply", "slow devices with the fast corner's passives",
           "fast devices with the slow corner's passives")
 
@@ -115,6 +118,24 @@ def limit_text(row):
     return ", ".join(part for part in parts if part)
 
 
+def explained(exit_code, output, rows, found):
+    """a non-zero exit that the rows the sign-off names as missed account for, each of them held at fewer
+    corners than this one or outside its limits by its own values; anything else is a failed run"""
+    missed = set(MISSED.findall(output))
+    if exit_code == 0 or not missed:
+        return False
+    by_name = {row["name"]: row for row in rows}
+    for name in missed:
+        row = by_name.get(name)
+        if row is None:
+            return False
+        values = [value for value, _, _ in found.get(name, [])]
+        if row.get("corners") or any(margin(value, row.get("min"), row.get("max")) < 0 for value in values):
+            continue
+        return False
+    return True
+
+
 def judge(row, found, exit_code):
     """figure, result and note of one spec row from the values of one run"""
     low, high = row.get("min"), row.get("max")
@@ -191,7 +212,7 @@ def run_point(root, config, bench, point, out, runner):
         found, trouble = read_values((root / out / "spec" / "values.csv").read_text(), point["name"]), ""
     except (OSError, ValueError) as error:
         found, trouble = {}, str(error)
-    return " ".join(command), done.returncode, seconds, log.as_posix(), found, trouble
+    return " ".join(command), done.returncode, seconds, log.as_posix(), found, trouble, done.stdout
 
 
 def main(argv=None, runner=subprocess.run):
@@ -235,13 +256,14 @@ def main(argv=None, runner=subprocess.run):
         own = build / f"{family}.toml"
         (root / own).write_text(configuration(config, f"crossings_{family}_{args.kit}", points))
         for point in points:
-            command, exit_code, seconds, log, found, trouble = run_point(root, own.as_posix(), bench, point,
-                                                                         build / f"{family}_{point['name']}", runner)
+            command, exit_code, seconds, log, found, trouble, output = run_point(
+                root, own.as_posix(), bench, point, build / f"{family}_{point['name']}", runner)
+            judged_exit = 0 if explained(exit_code, output, judged, found) else exit_code
             name = Path(config).stem
             runs.append(dict(config=name, point=point["name"], exit=exit_code, seconds=seconds, log=log))
             print(f"{name} {bench} {point['name']}: exit {exit_code} in {seconds:.0f} s")
             for row in judged:
-                figure, result, note = judge(row, found.get(row["name"], []), exit_code)
+                figure, result, note = judge(row, found.get(row["name"], []), judged_exit)
                 if trouble:
                     result, note = "miss", trouble
                 results.append(dict(config=name, bench=bench, point=point["name"], row=row["name"], figure=figure,

@@ -79,6 +79,26 @@ def test_wrong_netlist_or_unit_is_a_miss(values):
     assert crossings.judge(ROW, values, 0)[1] == "miss"
 
 
+HELD_AT_TT = {"name": "string_resistance_error", "figure": "string.resistance_error_pct", "min": -2, "max": 2,
+              "unit": "%", "corners": ["tt"]}
+MIDPOINT = {"name": "midpoint_error", "figure": "string.midpoint_error_pct", "min": -0.1, "max": 0.1, "unit": "%"}
+
+
+@pytest.mark.parametrize("output, found_values, expected", [
+    ("row midpoint_error, met: 0.0 %\nrow string_resistance_error, missed: 9.8 % (at least -2, at most 2)\n",
+     {"midpoint_error": found(1e-10), "string_resistance_error": found(9.8)}, True),
+    ("row midpoint_error, missed: 0.15 %\nrow string_resistance_error, missed: 9.8 %\n",
+     {"midpoint_error": found(0.15), "string_resistance_error": found(9.8)}, True),
+    ("row midpoint_error, missed: 0.05 %\n", {"midpoint_error": found(0.05)}, False),
+    ("row other_row, missed: 1 %\n", {"midpoint_error": found(0.05)}, False),
+    ("Error: the run was voided\n", {"midpoint_error": found(0.05)}, False),
+    ("", {}, False),
+], ids=["not held", "outside by its values", "within its limits", "unknown row", "no row line", "nothing"])
+def test_exit_explained_only_by_rows_that_miss_or_are_not_held(output, found_values, expected):
+    assert crossings.explained(1, output, [HELD_AT_TT, MIDPOINT], found_values) is expected
+    assert crossings.explained(0, output, [HELD_AT_TT, MIDPOINT], found_values) is False
+
+
 def test_row_held_at_fewer_corners_is_not_judged():
     row = ROW | {"corners": ["tt"]}
     assert crossings.judge(row, found(5.0), 0)[1] == "not held"
