@@ -86,38 +86,38 @@ A smaller width or inside is refused with the rule's name, and so is a cell whos
 
 ## Capacitor array
 
-Unit MiM capacitors of one size stand on a grid in a common-centroid pattern, inside `dummies` rings of dummy units. The 1:1 pattern is AB over BA and the 1:3 pattern is BABB over BBAB (C1 on `a`, C2 on `b`). Both patterns are their own image under a half turn, so the two groups share one centroid, which a test reads from the GDS. The common node is the top plate of every unit (metal4 over the MiM layer on SKY130, joined to it by via3 inside the MiM), and top plates are joined by straps across every gap.
+Unit MiM capacitors of one size stand on a grid in a common-centroid pattern, inside `dummies` rings of dummy units. The 1:1 pattern is AB over BA and the 1:3 pattern is BABB over BBAB (C1 on `a`, C2 on `b`). Both patterns are their own image under a half turn, so the two groups share one centroid, which a test reads from the GDS. The common node is the top plate of every unit (metal4 over the MiM layer on SKY130, joined to it by via3 inside the MiM; TopMetal1 on SG13G2, joined by Vmim), and top plates are joined by straps across every gap.
 
 The bottom plate of each active unit grows a band on the side away from the other active row, and the upper active row is the lower one turned over, so both bands face the dummy rows. Each band holds the two buses of its row, `b` next to the MiM and `a` outside it, on the metal below the bottom plate, and a via array over the unit's own bus. The bottom plate shields both buses from the top plates. Every active unit is drawn alike. It has the same band, the same two buses under it, one strap across its band to the dummy row and straps to its neighbours, so the wiring that each group sees grows with its unit count.
 
 Wiring that both groups share does not cancel in a 1:3 ratio. Bus `a` leaves its row to the left and bus `b` to the right, each dropping to an exit one metal lower in the outer part of the band, at one height for both, and running to a trunk beyond the dummy columns. Exits keep two bottom-plate spaces (2.4 µm) from the dummy row and trunks four (4.8 µm) from the dummy columns. In a scratch run of Magic's extraction at one space each, the comparator's 50 fF units read −0.26 % for C2 over three C1. At the spacings drawn they read −0.04 %. Neither run is committed. The 1:1 arrays are not affected, because both of their groups have the same shared wiring.
 
-A dummy's two plates are tied together through a via outside its MiM, on a plate grown outwards, and its top plate joins the common straps, so a dummy is a shorted device on `common`. The dummy plates next to the row ends still couple to the end units' bottom plates. In the 1:3 pattern every end unit is in C2, and that coupling offsets part of the shared wiring's error, so the error depends on the unit's shape (the tall 3 × 6 µm units read +0.13 % in the same scratch run).
+A dummy's two plates are tied together through the stack's own via between the two plate metals outside its MiM (via3 on SKY130, TopVia1 on SG13G2, never a MiM via), on a plate grown outwards, and its top plate joins the common straps, so a dummy is a shorted device on `common`. The dummy plates next to the row ends still couple to the end units' bottom plates. In the 1:3 pattern every end unit is in C2, and that coupling offsets part of the shared wiring's error, so the error depends on the unit's shape (the tall 3 × 6 µm units read +0.13 % in the same scratch run).
 
 | Parameter | Meaning |
 |---|---|
-| `width`, `length` | unit MiM size, at least 1 µm (capm.1) and room for one via inside its enclosure (0.48 µm, capm.4) |
+| `width`, `length` | unit MiM size, at least 1 µm on SKY130 (capm.1) and room for one via inside its enclosure (0.48 µm, capm.4); at least 1.64 µm on SG13G2, since the top plate is drawn the size of the MiM and TopMetal1 is at least that wide (TM1.a) |
 | `pattern` | `1:1` or `1:3` |
 | `dummies` | rings of dummy units, at least 1 |
 
 | Port | Net |
 |---|---|
-| `common` | top plates (metal4, on the lower left dummy) |
-| `a` | bottom plates of group A (Cs, or C1), metal1 at the foot of the left trunk |
-| `b` | bottom plates of group B (Cf, or C2), metal1 at the foot of the right trunk |
+| `common` | top plates (metal4 on SKY130, TopMetal1 on SG13G2, on the lower left dummy) |
+| `a` | bottom plates of group A (Cs, or C1), two metals below the bottom plate (metal1 on SKY130, Metal3 on SG13G2) at the foot of the left trunk |
+| `b` | bottom plates of group B (Cf, or C2), on the same metal at the foot of the right trunk |
 
-A unit's capacitance is the kit model's own expression, 2 fF/µm² × (W + 0.15 µm)(L + 0.15 µm) on SKY130, so the MDAC's 0.5 pF Cs and Cf are two units of 11.03 µm. Magic also extracts the metal4-to-metal3 overlap over every MiM as wiring (84 aF/µm²), about 5 % of each unit, which scales with the unit count and so cancels in both ratios. The subcircuit lists every unit as its own device, top plate first, and every dummy with both terminals on `common`. The sign-off's LVS compares a MiM's area only, so a test holds each emitted W and L to its drawn MiM.
+A unit's capacitance is the kit model's own expression, 2 fF/µm² × (W + 0.15 µm)(L + 0.15 µm) on SKY130, so the MDAC's 0.5 pF Cs and Cf are two units of 11.03 µm. Magic also extracts the metal4-to-metal3 overlap over every MiM as wiring (84 aF/µm²), about 5 % of each unit, which scales with the unit count and so cancels in both ratios. On SG13G2 the expression is 1.5 fF/µm² × W × L + 0.04 fF/µm × 2(W + L) (cap_cmim), so the MDAC's units are 12.855 µm. The far bus of each band always carries `a`, and on SG13G2, whose bottom-plate space (0.6 µm, M5.f) is half of SKY130's, it couples about 0.18 fF more to the common node than the near bus: the 75 fF array reads +0.13 % for Cs over Cf at ff against the specification's ±0.2 % (the sign-off run of commit 71c6396). The subcircuit lists every unit as its own device, top plate first, and every dummy with both terminals on `common`. The sign-off's LVS compares a MiM's area only, so a test holds each emitted W and L to its drawn MiM.
 
 ## Resistor string
 
-`units` strips of p+ poly (sky130_fd_pr__res_high_po) stand side by side at one pitch and are joined in series at their heads: `t0` at the bottom head of the first strip, `tk` joining strips k−1 and k at the top for odd k and at the bottom for even k, and `tN` at the free head of the last. `dummies` strips of the same geometry stand at each side, with both heads tied to the guard ring by local interconnect. Every head has the same contact slots, local interconnect, mcon array and metal1, and a two-unit string is its own mirror image about the middle tap. The slots start exactly at the resistor marker's edge, so Magic's extracted length equals the drawn marker length.
+`units` strips of p+ poly (sky130_fd_pr__res_high_po on SKY130, rppd on SG13G2) stand side by side at one pitch and are joined in series at their heads: `t0` at the bottom head of the first strip, `tk` joining strips k−1 and k at the top for odd k and at the bottom for even k, and `tN` at the free head of the last. `dummies` strips of the same geometry stand at each side, with both heads tied to the guard ring by local interconnect, or by metal1 where the kit has none. Every head has the same contact slots, local interconnect, mcon array and metal1, and a two-unit string is its own mirror image about the middle tap. On SKY130 the slots start exactly at the resistor marker's edge, so Magic's extracted length equals the drawn marker length. On SG13G2 each head carries one row of square contacts, exactly 0.2 µm from the body (Rppd.c), and the body is covered by SalBlock 0.2 µm beyond the poly on both sides (Sal.c), by PolyRes as the marker, and by pSD and EXTBlock 0.18 µm beyond the poly (Rppd.b, Rppd.d). The SPICE line carries the kit's fixed bend count (`b=0`).
 
 Each tap is a port on a square via stack just beyond its heads, centred on its strip or on the middle of a join, from metal1 up to `top`. The one-unit strings of the sweep carry the via stack sweep, each with a different top metal and cut array. A substrate guard ring surrounds the string, 0.615 µm clear of the poly, so the resistor's implant keeps its spacing to the ring's tap implant (0.38 µm plus both enclosures). The strip pitch is the width plus the poly space, widened where pads of neighbouring taps would meet.
 
 | Parameter | Meaning |
 |---|---|
-| `width` | strip width, one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm on SKY130, rpm.1b to rpm.1f), each with its own contact slot count (rpm.1g to rpm.1k) |
-| `length` | body length between the heads, at least 0.51 µm (Magic reads 80 nm of each end as terminal and holds the rest to the narrowest width) |
+| `width` | strip width, one of the kit's widths (0.35, 0.69, 1.41, 2.85 and 5.73 µm on SKY130, rpm.1b to rpm.1f, each with its own contact slot count, rpm.1g to rpm.1k; 0.5, 1 and 2 µm on SG13G2, which allows any width from 0.5 µm, Rppd.a) |
+| `length` | body length between the heads, at least 0.51 µm on SKY130 (Magic reads 80 nm of each end as terminal and holds the rest to the narrowest width) and 0.5 µm on SG13G2 |
 | `units` | strips in series, at least 1 |
 | `dummies` | dummy strips at each side, at least 1 |
 | `top` | metal of the ports, `metal2` to `metal5` |
@@ -128,11 +128,11 @@ Each tap is a port on a square via stack just beyond its heads, centred on its s
 | `t0` ... `tN` | ends and joins of the string |
 | `b` | guard ring, and the resistors' substrate terminal |
 
-The designed resistance of a unit is the kit model's own expression at tt, R = 325 Ω/sq × (L + 0.247 µm)/W_eff + 345.83 Ω·µm/(W_eff + 0.1558 µm), with W_eff = W − 0.001 µm (less 0.0672 × (0.69 µm − W) below 0.69 µm). The model refers its temperature coefficient to 30 °C, so at 27 °C a string reads 0.12 to 0.15 % below the designed value. The subcircuit lists one device a unit and one a dummy, with every terminal of a dummy on `b`.
+The designed resistance of a unit is the kit model's own expression at tt, R = 325 Ω/sq × (L + 0.247 µm)/W_eff + 345.83 Ω·µm/(W_eff + 0.1558 µm), with W_eff = W − 0.001 µm (less 0.0672 × (0.69 µm − W) below 0.69 µm). The model refers its temperature coefficient to 30 °C, so at 27 °C a string reads 0.12 to 0.15 % below the designed value. On SG13G2 the expression is 260 Ω/sq × L/(W + 0.012 µm) + 70 Ω·µm/W (rppd, both heads). The subcircuit lists one device a unit and one a dummy, with every terminal of a dummy on `b`.
 
 ## Via stack
 
-Metal on every level from `bottom` to `top` over one rectangle, and on every cut level between them the largest centred array of cuts that keeps both metals' enclosures. The larger one-direction enclosure goes on the rectangle's longer side. Every metal must meet its minimum width and area. Where a kit widens the cut space of large arrays, the kit table's `[arrays]` entry gives the threshold and the wider space, and the array code applies it. The MOS row, the pair and the mirror use stacks for their ports: 0.5 µm pads for metal2, 0.8 µm (2 × 2 cuts) for metal3 and 1.2 µm (3 × 3 cuts) for metal4. A via stack holds no device and can't pass LVS as its own cell, so the sweep signs its stacks off on the heads of one-unit resistor strings (a 0.32 µm pad with one via to metal2, metal3, a 2 µm pad to metal4 and a 3 µm pad to metal5).
+Metal on every level from `bottom` to `top` over one rectangle, and on every cut level between them the largest centred array of cuts that keeps both metals' enclosures. The larger one-direction enclosure goes on the rectangle's longer side. Every metal must meet its minimum width and area. Where a kit widens the cut space of large arrays, the kit table's `[arrays]` entry gives the threshold and the wider space, and the array code applies it. The MOS row, the pair and the mirror use stacks for their ports: 0.5 µm pads for metal2, 0.8 µm (2 × 2 cuts) for metal3 and 1.2 µm (3 × 3 cuts) for metal4. A via stack holds no device and can't pass LVS as its own cell, so the sweep signs its stacks off on the heads of one-unit resistor strings (on SKY130 a 0.32 µm pad with one via to metal2, metal3, a 2 µm pad to metal4 and a 3 µm pad to metal5). On SG13G2 the stacks to metal5 take pads of 1.2, 2, 2.4 and 3 µm, which carry 3 × 3 vias at V1.b and 4 × 4, 5 × 5 and 6 × 6 vias at the wider space of arrays beyond 3 × 3 (V1.b1 to V4.b1, 0.29 µm) on every via level.
 
 ## Views
 
