@@ -106,7 +106,7 @@ A dummy's two plates are tied together through the stack's own via between the t
 | `a` | bottom plates of group A (Cs, or C1), two metals below the bottom plate (metal1 on SKY130, Metal3 on SG13G2) at the foot of the left trunk |
 | `b` | bottom plates of group B (Cf, or C2), on the same metal at the foot of the right trunk |
 
-A unit's capacitance is the kit model's own expression, 2 fF/µm² × (W + 0.15 µm)(L + 0.15 µm) on SKY130, so the MDAC's 0.5 pF Cs and Cf are two units of 11.03 µm. Magic also extracts the metal4-to-metal3 overlap over every MiM as wiring (84 aF/µm²), about 5 % of each unit, which scales with the unit count and so cancels in both ratios. On SG13G2 the expression is 1.5 fF/µm² × W × L + 0.04 fF/µm × 2(W + L) (cap_cmim), so the MDAC's units are 12.855 µm. The far bus of each band always carries `a`, and on SG13G2, whose bottom-plate space (0.6 µm, M5.f) is half of SKY130's, it couples about 0.18 fF more to the common node than the near bus: the 75 fF array reads +0.13 % for Cs over Cf at ff against the specification's ±0.2 % (the sign-off run of commit 71c6396). The subcircuit lists every unit as its own device, top plate first, and every dummy with both terminals on `common`. The sign-off's LVS compares a MiM's area only, so a test holds each emitted W and L to its drawn MiM.
+A unit's capacitance is the kit model's own expression, 2 fF/µm² × (W + 0.15 µm)(L + 0.15 µm) on SKY130, so the MDAC's 0.5 pF Cs and Cf are two units of 11.03 µm. Magic also extracts the metal4-to-metal3 overlap over every MiM as wiring (84 aF/µm²), about 5 % of each unit, which scales with the unit count and so cancels in both ratios. On SG13G2 the expression is 1.5 fF/µm² × W × L + 0.04 fF/µm × 2(W + L) (cap_cmim), so the MDAC's units are 12.855 µm. The far bus of each band always carries `a`, and on SG13G2, whose bottom-plate space (0.6 µm, M5.f) is half of SKY130's, it couples about 0.18 fF more to the common node than the near bus: the 75 fF array reads +0.13 % for Cs over Cf at ff against the specification's ±0.2 % (the sign-off run in `.ci/run` at commit de84077). The subcircuit lists every unit as its own device, top plate first, and every dummy with both terminals on `common`. The sign-off's LVS compares a MiM's area only, so a test holds each emitted W and L to its drawn MiM.
 
 ## Resistor string
 
