@@ -8,6 +8,7 @@ import gdstk
 from . import kit as kits
 from . import library
 from .primitives.cap_array import PATTERNS
+from .primitives.mos import TYPES
 
 SIDES = ("bottom", "top", "left", "right")
 
@@ -143,9 +144,9 @@ def implants(wanted):
 
 
 def row_kind(params):
-    if params["type"] not in ("n", "p"):
+    if params["type"] not in TYPES:
         raise Finding(f"the sweep gives type '{params['type']}', which is neither n nor p")
-    return {"n": "nmos", "p": "pmos"}[params["type"]]
+    return TYPES[params["type"]]
 
 
 def diffusion_uses(kit, primitive, params):

@@ -6,6 +6,14 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from jarlay.library import sweep
+
+# how each kit's deck tells a mismatch sample; sg13g2's mismatch sections have no switch parameter, so its decks
+# read a bare nmos's threshold shift
+MISMATCH_SWITCH = {
+    "sky130": r"(?m)^\.csparam mismatch = \{MC_MM_SWITCH\}$",
+    "sg13g2": r"(?m)^let mismatch = abs\(@n\.xprobe\.nsg13_lv_nmos\[delvto\]\) gt 0$",
+}
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
 
@@ -22,6 +30,13 @@ def read_figures(text):
             raise ValueError(f"figure {match[1]} has no number: {line!r}")
         figures.setdefault(match[1].lower(), []).append(float(value))
     return figures
+
+
+def sweep_cells(kit, primitive):
+    """the cells of one primitive in a kit's sweep, of which there must be some"""
+    cells = [name for name, (each, _) in sweep(kit).items() if each == primitive]
+    assert cells, f"the {kit} sweep has no {primitive} cells"
+    return cells
 
 
 def one_figure(figures, name):

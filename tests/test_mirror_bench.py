@@ -3,18 +3,13 @@ from pathlib import Path
 
 import pytest
 
-from bench_reading import bare_nmos, bench_figures, ngspice_figures, one_figure
+from bench_reading import MISMATCH_SWITCH, bare_nmos, bench_figures, ngspice_figures, one_figure, sweep_cells
 from jarlay.library import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = {
     "sky130": ("signoff/devices_sky130.toml", ROOT / "benches" / "mirror.sp"),
     "sg13g2": ("signoff/devices_sg13g2.toml", ROOT / "benches" / "mirror_sg13g2.sp"),
-}
-# the sg13g2 mismatch sections have no switch parameter, so its deck reads a bare nmos's threshold shift
-SWITCH = {
-    "sky130": r"(?m)^\.csparam mismatch = \{MC_MM_SWITCH\}$",
-    "sg13g2": r"(?m)^let mismatch = abs\(@n\.xprobe\.nsg13_lv_nmos\[delvto\]\) gt 0$",
 }
 CELL = "current_mirror_n_w1_l1_f2_r2_d2_m3"
 FIGURE = "error_n2"
@@ -23,9 +18,7 @@ STEP = 0.3
 
 
 def mirror_cells(kit):
-    cells = [name for name, (primitive, _) in sweep(kit).items() if primitive == "current_mirror"]
-    assert cells, f"the {kit} sweep has no current_mirror cells"
-    return cells
+    return sweep_cells(kit, "current_mirror")
 
 
 def mirror_sizes(kit, cell):
@@ -83,7 +76,7 @@ def test_deck_holds_every_mirror(kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_mismatch_sample_judges_one_mirror(kit):
     deck = KITS[kit][1].read_text()
-    assert re.search(SWITCH[kit], deck), "the deck must set mismatch from the kit's own mismatch models"
+    assert re.search(MISMATCH_SWITCH[kit], deck), "the deck must set mismatch from the kit's own mismatch models"
     branch = re.search(r"(?m)^if mismatch > 0\.5\n\s*let ratio_error_pct = error_(\w+)\n\s*print ratio_error_pct\nelse$",
                        deck)
     assert branch, "the mismatch branch must print ratio_error_pct once"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_reading import bare_nmos, bench_figures, ngspice_figures, one_figure
+from bench_reading import MISMATCH_SWITCH, bare_nmos, bench_figures, ngspice_figures, one_figure, sweep_cells
 from jarlay.library import sweep
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,20 +26,16 @@ class Bench:
 
 KITS = {
     "sky130": Bench("signoff/devices_sky130.toml", ROOT / "benches" / "pair.sp", "diff_pair_n_w2_l0p5_f4_rows2_d1_m2",
-                    1.8, 0.3, {"n": 1.0, "p": 0.1}, r"(?m)^\.csparam mismatch = \{MC_MM_SWITCH\}$"),
-    # the kit's mismatch sections have no switch parameter, so the deck reads a bare nmos's threshold shift
+                    1.8, 0.3, {"n": 1.0, "p": 0.1}, MISMATCH_SWITCH["sky130"]),
     "sg13g2": Bench("signoff/devices_sg13g2.toml", ROOT / "benches" / "pair_sg13g2.sp",
-                    "diff_pair_n_w1_l0p5_f12_rows2_d2_m3", 1.2, 0.2, {"n": 0.8, "p": 0.0},
-                    r"(?m)^let mismatch = abs\(@n\.xprobe\.nsg13_lv_nmos\[delvto\]\) gt 0$"),
+                    "diff_pair_n_w1_l0p5_f12_rows2_d2_m3", 1.2, 0.2, {"n": 0.8, "p": 0.0}, MISMATCH_SWITCH["sg13g2"]),
 }
 
 INSTANCE = re.compile(r"(?m)^X(\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (diff_pair_\w+)$")
 
 
 def pair_cells(kit):
-    cells = [name for name, (primitive, _) in sweep(kit).items() if primitive == "diff_pair"]
-    assert cells, f"the {kit} sweep has no diff_pair cells"
-    return cells
+    return sweep_cells(kit, "diff_pair")
 
 
 def pair_sizes(kit, cell):

@@ -203,24 +203,16 @@ def test_ring_hole_too_small(kit, hole, rule, along, kind):
     guard_ring(kit, kind, hole, hole, kit.ring_width)
 
 
-# sky130: with nsdm.1 lowered, an mcon run of 190 + 170 + 190 nm (ct.2) sets the hole.
-# sg13g2: with Cnt.b raised to 0.4 um, a contact run of 400 + 160 + 400 nm sets it above pSD's 910 nm.
+# a cut run: sky130 with nsdm.1 lowered, an mcon run of 190 + 170 + 190 nm (ct.2) sets the hole; sg13g2 with
+# Cnt.b raised to 0.4 um, a contact run of 400 + 160 + 400 nm sets it above pSD's 910 nm.
+# the tap space: difftap.3 raised to 0.7 um, Act.b to 1 um.
 @pytest.mark.parametrize("kit, edit, hole, rule", [
     ("sky130", ('"nsdm.1" = { um = 0.38,', '"nsdm.1" = { um = 0.2,'), 550, "ct.2"),
     ("sg13g2", ('"Cnt.b" = { um = 0.18,', '"Cnt.b" = { um = 0.4,'), 960, "Cnt.b"),
-], indirect=["kit"], ids=KITS)
-def test_ring_hole_cut_run_sets_it(edited_kit, kit, edit, hole, rule):
-    edited = edited_kit(kit.name, edit)
-    with pytest.raises(ValueError, match=rf"below {hole} nm on a side \(rule {re.escape(rule)}\)"):
-        guard_ring(edited, "substrate", hole - 5, 2000, edited.ring_width)
-    guard_ring(edited, "substrate", hole, hole, edited.ring_width)
-
-
-@pytest.mark.parametrize("kit, edit, hole, rule", [
     ("sky130", ('"difftap.3" = { um = 0.27,', '"difftap.3" = { um = 0.7,'), 700, "difftap.3"),
     ("sg13g2", ('"Act.b" = { um = 0.21,', '"Act.b" = { um = 1.0,'), 1000, "Act.b"),
-], indirect=["kit"], ids=KITS)
-def test_ring_hole_tap_space_sets_it(edited_kit, kit, edit, hole, rule):
+], indirect=["kit"], ids=["sky130 cut run", "sg13g2 cut run", "sky130 tap space", "sg13g2 tap space"])
+def test_ring_hole_set_by_an_edited_rule(edited_kit, kit, edit, hole, rule):
     edited = edited_kit(kit.name, edit)
     with pytest.raises(ValueError, match=rf"below {hole} nm on a side \(rule {re.escape(rule)}\)"):
         guard_ring(edited, "substrate", hole - 5, 2000, edited.ring_width)

@@ -98,7 +98,7 @@ def draw_ring(cell, kit, kind, inner, width):
     first = kit.conductors[0]
     cover = kit.rule("cut0.above_enclosure")
     sides, bands = contact_bands(kit, inner, width)
-    rows, band, contact_space = band_rows(kit, width)
+    _, band, contact_space = band_rows(kit, width)
     end = corner_end(kit)
     for cut in ("contact", "cut0") if kit.local else ("contact",):
         size = kit.rule(f"{cut}.size")
