@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml signoff/passives_$(kit).toml)
 
-.PHONY: all venv views structure lefs signoff test benchmark clean draw
+.PHONY: all venv views structure lefs signoff test benchmark clean draw gmid gmid-plots gain-study
 
 all: venv
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -32,7 +32,21 @@ lefs: views
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: venv
+# gm/ID tables of every kit, rebuilt when the sweep or a kit table changes
+GMID_STAMP := build/gmid/tables.json
+gmid: $(GMID_STAMP)
+
+$(GMID_STAMP): $(VENV)/.installed jarlay/sizing/gmid.py $(wildcard jarlay/kits/*.toml)
+	$(PY) -m jarlay.sizing.gmid $(foreach kit,$(KITS),--kit $(kit)) --out build/gmid
+
+# plots and datasheet of the tables, committed
+gmid-plots: $(GMID_STAMP)
+	$(PY) -m jarlay.sizing.plots --tables build/gmid --out doc/datasheets
+
+gain-study: $(GMID_STAMP)
+	$(PY) -m jarlay.sizing.gain_study $(foreach kit,$(KITS),--kit $(kit)) --tables build/gmid --out doc/sizing/gain_study.md
+
+test: venv $(GMID_STAMP)
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
 	$(PY) -m pytest -q
 	@for kit in $(KITS); do $(MAKE) --no-print-directory structure KIT=$$kit || exit 1; done

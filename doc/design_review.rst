@@ -139,9 +139,12 @@ not written yet is marked with the part it comes with.
        ``test_review.py`` draws a pair at the cap, checks that both sides'
        devices have the same width and finger count, and fails one 5 nm past
        it. The mirror likewise takes one finger width for all its units. The
-       gm/ID sweep and a test that re-simulates each device of a sizing
-       record against the tables' prediction come with the amplifier's
-       sizing (release 2).
+       gm/ID tables are swept at each kit's ``sizing_finger_um`` (5 µm),
+       which each table stores, and ``test_gmid.py`` checks that a lookup at
+       another finger width fails and that two 10 µm fingers on SG13G2 carry
+       more than 5 % more current than the tables' four of 5 µm. The test
+       that re-simulates each device of a sizing record against the tables'
+       prediction comes with the amplifier's sizing record (release 2).
    * - R9
      - SG13G2 gain budget has no margin
      - The nmos gm/gds is 15 to 20 at L of 0.5 to 1 µm and 125 °C. Lengths
@@ -153,8 +156,15 @@ not written yet is marked with the part it comes with.
        output resistance. The first-stage loads are cascoded if two simple
        stages can't close the budget. (The plan, section Topology and
        budget.)
-     - Comes with the amplifier (release 2): ``ac`` and ``range`` on the
-       schematic at those points during sizing.
+     - The gain study (release 2, first step) sizes both stages from the
+       gm/ID tables at ss, ff, sf and fs, −40 and 125 °C and low supply,
+       and confirms each corner with an ngspice operating point of the two
+       stages built from kit devices. On SG13G2 simple loads reach 60.2 dB at
+       the worst corner, with the first stage 0.3 dB above its 27 dB, held
+       by the input pair's own output conductance (91 % of the stage's), so
+       cascoded loads would add under 1 dB. ``test_gain_study.py`` holds the
+       operating point to the tables and the gains to an ac run. ``ac`` and
+       ``range`` on the schematic come with the amplifier's sizing record.
    * - R10
      - The step bench as first written gave 0.5 V, not 1 V
      - An input step through Cs with Cs = Cf sees a gain of −1.

@@ -5,12 +5,14 @@ from pathlib import Path
 
 KITS = Path(__file__).parent / "kits"
 
-SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices")
+SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices", "sizing")
 LAYERS = ("active", "tap", "poly", "contact", "nwell", "nplus", "pplus", "poly_contact_implant")
 KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models", "ring_width_nm")
 DEVICE_FIELDS = {
-    "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
-    "pmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "implant", "well", "tap_implant"),
+    "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "sizing_finger_um", "op_device",
+             "op_vars", "implant", "well", "tap_implant"),
+    "pmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "sizing_finger_um", "op_device",
+             "op_vars", "implant", "well", "tap_implant"),
     "mim": ("model", "params", "unit", "bottom", "top", "via", "marker", "area_ff_um2", "dw_um", "perimeter_ff_um"),
     "resistor": ("model", "params", "unit", "widths_um", "contacts", "width_rules", "contact_rules", "l_min_um",
                  "implant", "poly_contact_implant", "marker", "res_implant", "silicide_block", "fixed_params",
@@ -24,6 +26,8 @@ DEVICE_LAYERS = {
     "mim": ("bottom", "top", "via", "marker"),
     "resistor": ("implant", "poly_contact_implant", "marker", "res_implant", "silicide_block"),
 }
+SIZING_FIELDS = ("section", "osdi", "fingers", "lengths_um", "vsb_v", "vgs_step_v", "vds_step_v")
+OP_VARS = ("id", "gm", "gds", "vdsat", "cgg", "vth")
 DEVICE_PARAMS = {"nmos": ("width", "length", "fingers"), "pmos": ("width", "length", "fingers"),
                  "mim": ("width", "length"), "resistor": ("width", "length")}
 
@@ -181,6 +185,39 @@ class Kit:
                     raise KitError(f"kit {name}: [devices.{device}] {field} = '{layer}' is not a layer of [layers]")
             if sorted(self.devices[device]["params"]) != sorted(DEVICE_PARAMS[device]):
                 raise KitError(f"kit {name}: [devices.{device}] params must name {', '.join(DEVICE_PARAMS[device])}")
+        for kind in ("nmos", "pmos"):
+            device = self.devices[kind]
+            finger = device["sizing_finger_um"]
+            if not device["w_min_um"] <= finger <= device["finger_max_um"]:
+                raise KitError(f"kit {name}: [devices.{kind}] sizing_finger_um = {finger} must lie within w_min_um "
+                               f"and finger_max_um ({device['w_min_um']} to {device['finger_max_um']})")
+            self._nm(finger, f"devices.{kind}.sizing_finger_um")
+            if "{}" not in device["op_device"]:
+                raise KitError(f"kit {name}: [devices.{kind}] op_device needs '{{}}' where the instance name goes")
+            if sorted(device["op_vars"]) != sorted(OP_VARS):
+                raise KitError(f"kit {name}: [devices.{kind}] op_vars must name {', '.join(OP_VARS)}")
+
+        self.sizing = table["sizing"]
+        for field in SIZING_FIELDS:
+            if field not in self.sizing:
+                raise KitError(f"kit {name}: [sizing] has no field '{field}'")
+        if not isinstance(self.sizing["fingers"], int) or self.sizing["fingers"] < 1:
+            raise KitError(f"kit {name}: [sizing] fingers must be a whole number of at least 1")
+        if not isinstance(self.sizing["osdi"], list):
+            raise KitError(f"kit {name}: [sizing] osdi must be a list of compiled models")
+        lengths = self.sizing["lengths_um"]
+        l_min = max(self.devices[kind]["l_min_um"] for kind in ("nmos", "pmos"))
+        if len(lengths) < 5 or lengths != sorted(set(lengths)) or lengths[0] < l_min:
+            raise KitError(f"kit {name}: [sizing] lengths_um needs five or more rising lengths from {l_min} um")
+        vsb = self.sizing["vsb_v"]
+        if len(vsb) < 2 or vsb != sorted(set(vsb)) or vsb[0] != 0:
+            raise KitError(f"kit {name}: [sizing] vsb_v needs two or more rising values from 0")
+        for field in ("vgs_step_v", "vds_step_v"):
+            if not 0 < self.sizing[field] <= self.vdd / 10:
+                raise KitError(f"kit {name}: [sizing] {field} must lie above 0 and at most a tenth of vdd")
+        if "{corner}" not in self.sizing["section"]:
+            raise KitError(f"kit {name}: [sizing] section needs '{{corner}}' where the corner's name goes")
+
         # the MiM's via, which need not be a cut of the stack
         for role in (f"{self.devices['mim']['via']}.size", f"{self.devices['mim']['via']}.space"):
             if role not in self.rules:

@@ -2,25 +2,28 @@
 
 jarlay draws analog layout primitives, and the blocks made of them, for the SKY130 and IHP SG13G2 process kits. Every shape comes from one table of layers and rules per kit (`jarlay/kits/KIT.toml`), so a primitive is written once. Each cell is emitted as GDS, a SPICE subcircuit written from its parameters, and a LEF abstract.
 
-The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on both kits: the kit tables, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. Each kit signs them off in two configurations, `signoff/devices_KIT.toml` (MOS row, pair and mirror) and `signoff/passives_KIT.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads). No module under `jarlay/primitives/` names a kit: what differs between the kits (SG13G2 has no local interconnect, no nmos implant layer and wider spacing for large cut arrays, for example) is data in the kit table.
+The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on both kits: the kit tables, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. Each kit signs them off in two configurations, `signoff/devices_KIT.toml` (MOS row, pair and mirror) and `signoff/passives_KIT.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads). Release 2 has begun with the amplifier's sizing foundations: the bounds of its MDAC in sympy, gm/ID tables of each kit's core devices swept in ngspice, and a gain study of the two gain stages. No module under `jarlay/primitives/` names a kit: what differs between the kits (SG13G2 has no local interconnect, no nmos implant layer and wider spacing for large cut arrays, for example) is data in the kit table.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make` | makes the virtual environment `.venv` and writes every view of every kit into `build/KIT/{gds,spice,lef}/` |
-| `make test` | the test command: pytest, the views, the structure check, `signoff run` on every configuration, then prints `signoff/pending` |
+| `make test` | the test command: the gm/ID tables and the views, pytest, the structure check, `signoff run` on every configuration, then prints `signoff/pending` |
 | `make views KIT=sg13g2` | the views of one kit (`sky130` or `sg13g2`) |
 | `make structure KIT=sg13g2` | the structure check (rings and dummies) on the built GDS of one kit |
 | `make lefs KIT=sg13g2` | copies the built LEFs to `views/KIT/`, where they are committed |
 | `make benchmark` | times drawing and writing the three views of every sweep cell |
+| `make gmid` | sweeps each kit's core nmos and pmos in ngspice into the gm/ID tables `build/gmid/KIT/*.npz` (about 30 s on 8 cores) |
+| `make gmid-plots` | draws the gm/ID plots and writes the gm/ID datasheet `doc/datasheets/gmid.md` from the tables |
+| `make gain-study` | writes the gain study `doc/sizing/gain_study.md` from the tables, with one ngspice operating point a corner |
 | `make draw KIT=sg13g2 SEED=23 COUNT=80` | draws random mos, pair and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
 
 `.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
 
 ## Tools the project needs
 
-Python 3.11 with `venv`, GNU make, and the following tools on PATH, which come with the machine and are not installed by the project: `signoff` (the project's sign-off), ngspice, Magic, Netgen and KLayout, with the kits under `$PDK_ROOT` (`sky130A`, and `ihp-sg13g2` for the second kit). The Python packages (gdstk, numpy, scipy, sympy, spicelib and pytest) are installed into `.venv` from `pyproject.toml`.
+Python 3.11 with `venv`, GNU make, and the following tools on PATH, which come with the machine and are not installed by the project: `signoff` (the project's sign-off), ngspice, Magic, Netgen and KLayout, with the kits under `$PDK_ROOT` (`sky130A`, and `ihp-sg13g2` for the second kit). The Python packages (gdstk, numpy, scipy, sympy, spicelib, matplotlib, Pillow and pytest) are installed into `.venv` from `pyproject.toml`.
 
 `signoff run signoff/NAME.toml` judges a configuration: DRC, LVS after Magic extraction, parasitic extraction, the LEF, the committed views, the benches over the locked corners and mismatch, and the planted faults. Its last line is the verdict.
 
@@ -52,8 +55,9 @@ The sign-off's LVS compares a MiM's area and not its W and L, and it does not co
 | `jarlay/primitives/` | one module a primitive |
 | `jarlay/library.py` | the sweep of each kit: cell name to primitive and parameters |
 | `jarlay/structure.py` | the structure check |
+| `jarlay/sizing/` | the MDAC's bounds, the gm/ID sweeps and their lookup, their plots, and the gain study |
 | `benches/` | ngspice decks of the sign-off's benches |
 | `signoff/` | sign-off configurations, the locked limits and the open-items list `pending` |
 | `views/KIT/` | committed LEF abstracts |
-| `doc/` | reference manual and the design review table |
+| `doc/` | reference manual, the design review table, datasheets (`datasheets/`) and sizing studies (`sizing/`) |
 | `tests/` | pytest; `cases/` for inputs written here, `fixtures/` for files from elsewhere, `faults/` for planted patches |

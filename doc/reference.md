@@ -143,3 +143,42 @@ Metal on every level from `bottom` to `top` over one rectangle, and on every cut
 | LEF | `build/KIT/lef/CELL.lef` | `CLASS BLOCK`, `SIZE` equal to the bounding box, each port's metal as a PIN, all other metal under OBS |
 
 Every port is labelled in the top cell on its metal's label datatype over a shape of that metal, with the pin shape on the pin datatype. The views of a run are written together or not at all. A bad parameter raises `ValueError` naming the parameter, the value and the rule, and `python -m jarlay.views` then exits non-zero without leaving a file. Every view is first written beside its place and moved in once all are written. An output folder that can't be created or written gives one line on stderr naming the folder and the reason (`error: can't write build/sky130/gds: Not a directory`), exit status 1, and no view. Folders that the run made are removed again. A view file gets the mode that the umask gives a new file.
+
+## Sizing
+
+The residue amplifier is sized by code from the bounds of its MDAC and from gm/ID tables of each kit's core devices. Every pair, mirror and row of a block is drawn with fingers of the kit's `sizing_finger_um` (5 µm for both devices on both kits), and the tables are swept at that finger width, so they hold for every device of a block.
+
+### Bounds
+
+`jarlay/sizing/bounds.py` derives in sympy the closed-loop gain error of the MDAC against its loop gain A·β and solves it for the gain bound, and solves the settling of a single-pole loop within half a sampling period for the unity-gain frequency bound, as the reference thesis does ("Design of a low power analog to digital converter in a 130nm CMOS technology", section 5.3.2). The first-order settling estimate is the slewing time, ΔV/SR − τ where the loop would ask for a slope above the slew rate, plus ln(1/ε) time constants of τ = 1/(2π·β·f_u). `python -m jarlay.sizing.bounds` prints, for β = 0.5, N = 8, n = 1.5 and 10 MS/s:
+
+| Figure | Expression | Value |
+|---|---|---|
+| `gain_bound` | 2^(N−n)/β | 181.02 |
+| `gain_bound_db` | | 45.15 dB |
+| `ugf_bound_mhz` | (N−n+1)·ln2·fs/(π·β) | 33.10 MHz |
+| `tau_ns_at_60mhz` | 1/(2π·β·f_u) at 60 MHz | 5.31 ns |
+| `settle_ns_at_60mhz` | ln(200)·τ, the linear part for ε = 0.5 % | 28.11 ns |
+
+A β outside (0, 1], N not above n, or a sampling rate, unity-gain frequency, step or slew rate that is not positive raises `ValueError` naming the argument, and the command exits with status 2.
+
+### gm/ID tables
+
+`make gmid` runs `python -m jarlay.sizing.gmid`, which sweeps the nmos and pmos of each kit (`sky130_fd_pr__nfet_01v8` and `pfet_01v8`, `sg13_lv_nmos` and `sg13_lv_pmos`) in ngspice through spicelib. One sweep is one device at one corner and temperature (tt at 27 °C, and ss, ff, sf and fs at −40 and 125 °C). It holds a device of `fingers` × `sizing_finger_um` for every length and source-bulk voltage of the kit table's `[sizing]` grids on a shared gate and drain, and sweeps the gate at every drain step. Each sweep runs in its own folder under `build/gmid/KIT/run/` with one ngspice thread, and the sweeps are spread over the cores. The SKY130 combined library needs spicelib's compatibility mode unset, and SG13G2 decks load the PSP model with `pre_osdi` in a `.control` block. A table is written to `build/gmid/KIT/DEVICE_CORNER_TEMP.npz` (for example `nmos_ss_m40.npz`) with its kit, device, model, corner, temperature, finger width and finger count, and `build/gmid/tables.json` records the build and its time. The tables are not committed, and `make test` builds them first.
+
+| Kit table field | Meaning |
+|---|---|
+| `devices.nmos.sizing_finger_um`, `devices.pmos.sizing_finger_um` | finger width of every device of a block, within the device's minimum width and finger cap |
+| `devices.*.op_device`, `op_vars` | the model's instance path and the names of its ID, gm, gds, VDSAT, Cgg and VTH |
+| `sizing.section` | the model library's section of a corner |
+| `sizing.osdi` | compiled models loaded before the netlist |
+| `sizing.fingers`, `lengths_um`, `vsb_v`, `vgs_step_v`, `vds_step_v` | the sweep's device and grids |
+
+`gmid.load(kit, device, corner, temp)` returns a `Table`. `Table.at(length_um, gm_id, vds, vsb, finger_um=...)` and `Table.at_density(length_um, id_w, vds, vsb, finger_um=...)` give ID/W, gm/ID, gm/gds, fT, VGS, VDSAT and VTH (magnitudes, in A/µm, 1/V, Hz and V). At each grid node the lookup runs along the falling branch of the gate sweep, from the last rise of gm/ID to the top of the sweep, with PCHIP interpolation (scipy), and it blends the nodes linearly in the logarithm of length and in VSB and VDS. A finger width other than the swept one, a length, VDS or VSB outside the grid, and a gm/ID or ID/W outside the falling branch raise `GmidError` naming the quantity. A missing, unreadable or incomplete table, or one swept for another kit, device, corner or temperature, fails the same way. The plots and reference figures are in the gm/ID datasheet, drawn by `make gmid-plots`.
+
+Two properties of the models limit the lookup. The SKY130 pmos has a subthreshold hump, so its lookup serves only the falling branch above the hump, which at 0.15 µm leaves only moderate and strong inversion, and at 0.15 µm and a high VDS it already conducts at VGS = 0. The SG13G2 model's current density depends on the finger width (two fingers of 10 µm carry more than 5 % more current than the tables' four of 5 µm at the same bias), so the tables hold only at `sizing_finger_um`.
+
+### Gain study
+
+`make gain-study` writes the gain study (`doc/sizing/gain_study.md`). For each kit it chooses the lengths and finger counts of the input pair, the first-stage loads, the second-stage pmos and its current source at the plan's currents, keeping the design whose least stage margin over the eight corners at the low supply (ss, ff, sf and fs at −40 and 125 °C) is greatest. The non-dominant pole must stay above twice 70 MHz with 1 pF at ss and 125 °C, the pair must keep its headroom and its gate capacitance must stay at or below 0.11 pF. Each corner is then run once in ngspice as an operating point of one side of both stages built from kit devices, and the study gives both figures.
+
