@@ -50,7 +50,7 @@ def db(gain):
 
 
 def point_name(point):
-    return f"{point[0]} {point[1]} °C"
+    return f"{point[0]} {point[1]:g} °C".replace("-", "−")
 
 
 @dataclass(frozen=True)
