@@ -160,7 +160,8 @@ not written yet is marked with the part it comes with.
        gm/ID tables at ss, ff, sf and fs, −40 and 125 °C and low supply,
        and confirms each corner with an ngspice operating point of the two
        stages built from kit devices. On SG13G2 simple loads reach 60.2 dB at
-       the worst corner, with the first stage 0.3 dB above its 27 dB, held
+       the worst corner (the gain study, ``make gain-study`` at commit
+       3115cbc), with the first stage 0.3 dB above its 27 dB, held
        by the input pair's own output conductance (91 % of the stage's), so
        cascoded loads would add under 1 dB. ``test_gain_study.py`` holds the
        operating point to the tables and the gains to an ac run. ``ac`` and
