@@ -49,6 +49,11 @@ def db(gain):
     return 20 * math.log10(gain) if gain > 0 else -math.inf
 
 
+def pole(second, cc):
+    """the second stage's non-dominant pole in Hz, C1 being its own gate capacitance"""
+    return second["gm"] / (2 * math.pi * (LOAD_F + second["cgg"] + second["cgg"] * LOAD_F / cc))
+
+
 def point_name(point):
     return f"{point[0]} {point[1]:g} °C".replace("-", "−")
 
@@ -184,9 +189,8 @@ class Study:
         if not second["swing"]:
             result.fails.append("a second-stage device leaves less than 1 Vpp of output range")
         if point == SPEED_POINT:
-            gm6, c1 = second["second"]["gm"], second["second"]["cgg"]
             result.cc_f = pair["gm"] / (2 * math.pi * UGF_HZ)
-            result.pole_hz = gm6 / (2 * math.pi * (LOAD_F + c1 + c1 * LOAD_F / result.cc_f))
+            result.pole_hz = pole(second["second"], result.cc_f)
             if result.pole_hz < POLE_FACTOR * UGF_HZ:
                 result.fails.append("the non-dominant pole is below twice the unity-gain frequency")
         return result
@@ -209,10 +213,8 @@ class Study:
                         if any(stage is None or not stage["swing"] for stage in stages):
                             continue
                         # the pole with the largest Miller capacitor that any pair can ask for
-                        speed = stages[POINTS.index(SPEED_POINT)]["second"]
                         cc = PAIR_A * max(CHOICES["pair"]) / (2 * math.pi * UGF_HZ)
-                        if speed["gm"] / (2 * math.pi * (LOAD_F + speed["cgg"] + speed["cgg"] * LOAD_F / cc)) \
-                                < POLE_FACTOR * UGF_HZ:
+                        if pole(stages[POINTS.index(SPEED_POINT)]["second"], cc) < POLE_FACTOR * UGF_HZ:
                             continue
                         seconds.append((min(stage["gain"] for stage in stages), second, source))
         seconds = sorted(set(seconds), key=lambda entry: (-entry[0], entry[1].length_um, entry[2].length_um))
@@ -255,10 +257,9 @@ class Study:
         best = None
         speed = POINTS.index(SPEED_POINT)
         second_margin = min(db(stages[point]["gain"]) - STAGE_DB["stage2"] for point in POINTS)
-        pole_gm, pole_c = stages[SPEED_POINT]["second"]["gm"], stages[SPEED_POINT]["second"]["cgg"]
         for pair, pair_ops in pairs.items():
             cc = pair_ops[speed]["gm"] / (2 * math.pi * UGF_HZ)
-            if pole_gm / (2 * math.pi * (LOAD_F + pole_c + pole_c * LOAD_F / cc)) < POLE_FACTOR * UGF_HZ:
+            if pole(stages[SPEED_POINT]["second"], cc) < POLE_FACTOR * UGF_HZ:
                 continue
             for load, load_gds in loads.items():
                 first_margin = min(db(op["gm"] / (op["gds"] + gds)) for op, gds in zip(pair_ops, load_gds)) \

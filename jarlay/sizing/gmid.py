@@ -27,6 +27,7 @@ AXES = ("length_um", "vsb", "vds", "vgs")
 META = ("kit", "device", "model", "corner", "temp", "finger_um", "fingers")
 ROOT = Path("build/gmid")
 
+
 class GmidError(ValueError):
     pass
 
@@ -78,7 +79,7 @@ def deck(kit, device, corner, temp):
                          f"{names['width']}={um(finger * fingers)}{unit} "
                          f"{names['length']}={um(round(length * 1000))}{unit} {names['fingers']}={fingers}")
             saves += [f"{entry['op_device'].format(name)}[{entry['op_vars'][q]}]"
-                      for q in ("id", "gm", "gds", "vdsat", "cgg", "vth")]
+                      for q in kits.OP_VARS]
     for start in range(0, len(saves), 6):
         lines.append(".save " + " ".join(saves[start:start + 6]))
     vgs, vds = grid["vgs"], grid["vds"]
@@ -163,7 +164,7 @@ def sweep(kit, device, corner, temp, root):
     for i in range(size[0]):
         for j in range(size[1]):
             prefix = entry["op_device"].format(instance(i, j))
-            op = {q: read(f"{prefix}[{entry['op_vars'][q]}]") for q in ("id", "gm", "gds", "vdsat", "cgg", "vth")}
+            op = {q: read(f"{prefix}[{entry['op_vars'][q]}]") for q in kits.OP_VARS}
             current = np.abs(op["id"])
             with np.errstate(divide="ignore", invalid="ignore"):
                 data["id_w"][i, j] = current / width
