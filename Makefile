@@ -41,10 +41,11 @@ $(GMID_STAMP): $(VENV)/.installed jarlay/sizing/gmid.py $(wildcard jarlay/kits/*
 
 # plots and datasheet of the tables, committed
 gmid-plots: $(GMID_STAMP)
-	$(PY) -m jarlay.sizing.plots --tables build/gmid --out doc/datasheets
+	$(PY) -m jarlay.sizing.plots --tables build/gmid --out doc/datasheets --commit "$$(git describe --always --dirty)"
 
 gain-study: $(GMID_STAMP)
-	$(PY) -m jarlay.sizing.gain_study $(foreach kit,$(KITS),--kit $(kit)) --tables build/gmid --out doc/sizing/gain_study.md
+	$(PY) -m jarlay.sizing.gain_study $(foreach kit,$(KITS),--kit $(kit)) --tables build/gmid --out doc/sizing/gain_study.md \
+		--commit "$$(git describe --always --dirty)"
 
 test: venv $(GMID_STAMP)
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done

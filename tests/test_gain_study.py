@@ -107,14 +107,14 @@ def test_gains_from_gm_and_gds_agree_with_an_ac_run(study, tmp_path):
 # inputs
 
 def test_missing_tables_fail(tmp_path, capsys):
-    assert gain_study.main(["--kit", "sg13g2", "--tables", str(tmp_path), "--out", str(tmp_path / "g.md")]) == 1
+    assert gain_study.main(["--kit", "sg13g2", "--tables", str(tmp_path), "--out", str(tmp_path / "g.md"), "--commit", "abc1234"]) == 1
     assert "tables.json" in capsys.readouterr().err
     assert not (tmp_path / "g.md").exists()
 
 
 def test_unknown_kit_fails(tmp_path, capsys):
     (tmp_path / "tables.json").write_text('{"cores": 1, "wall_s": 1}')
-    assert gain_study.main(["--kit", "nokit", "--tables", str(tmp_path), "--out", str(tmp_path / "g.md")]) == 1
+    assert gain_study.main(["--kit", "nokit", "--tables", str(tmp_path), "--out", str(tmp_path / "g.md"), "--commit", "abc1234"]) == 1
     assert "nokit" in capsys.readouterr().err
     assert not (tmp_path / "g.md").exists()
 

@@ -1,5 +1,6 @@
 import argparse
 import functools
+import io
 import json
 import math
 import os
@@ -182,12 +183,19 @@ def sweep(kit, device, corner, temp, root):
     return path
 
 
-def write_table(path, meta, grid, data):
+def write_whole(path, content):
+    """writes beside the file and moves it in, so a failed run never leaves half a file"""
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(path.name + ".part")
-    with open(partial, "wb") as handle:
-        np.savez_compressed(handle, meta=np.array(json.dumps(meta)), **grid, **data)
+    partial.write_bytes(content)
     os.replace(partial, path)
+
+
+def write_table(path, meta, grid, data):
+    buffer = io.BytesIO()
+    np.savez_compressed(buffer, meta=np.array(json.dumps(meta)), **grid, **data)
+    write_whole(path, buffer.getvalue())
 
 
 def load(kit_name, device, corner, temp, root=ROOT):
@@ -347,10 +355,7 @@ def main(argv=None):
     record = {"kits": args.kit, "points": [list(point) for point in POINTS], "devices": list(DEVICES),
               "tables": [str(path.relative_to(args.out)) for path in paths], "wall_s": round(wall, 1),
               "ngspice_cpu_s": round(cpu, 1), "cores": jobs}
-    stamp = args.out / "tables.json"
-    partial = stamp.with_name(stamp.name + ".part")
-    partial.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(partial, stamp)
+    write_whole(args.out / "tables.json", (json.dumps(record, indent=1) + "\n").encode())
     print(f"gmid: {len(paths)} tables of {', '.join(args.kit)} in {wall:.1f} s on {jobs} cores, "
           f"{cpu:.1f} s of ngspice CPU")
     return 0

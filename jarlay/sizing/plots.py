@@ -1,8 +1,6 @@
 import argparse
 import io
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -94,19 +92,6 @@ def load_tables(root, record):
                                     f"{point_name(corner, temp)}")
                 tables[kit_name, device, corner, temp] = gmid.load(kit_name, device, corner, temp, root)
     return tables
-
-
-def commit():
-    folder = Path(__file__).resolve().parents[2]
-    try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=folder, capture_output=True,
-                                text=True)
-    except FileNotFoundError:
-        raise GmidError("git is not installed, so the datasheet can't name its commit") from None
-    if result.returncode != 0 or not result.stdout.strip():
-        raise GmidError(f"git describe failed in {folder}, so the datasheet can't name its commit: "
-                        f"{result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 # readings
@@ -336,19 +321,11 @@ def datasheet(record, tables, vdds, revision):
 
 # output
 
-def write_file(path, content):
-    partial = path.with_name(path.name + ".part")
-    with open(partial, "wb") as handle:
-        handle.write(content)
-    os.replace(partial, path)
-
-
-def generate(root, out):
+def generate(root, out, revision):
     root, out = Path(root), Path(out)
     record = read_record(root)
     tables = load_tables(root, record)
     vdds = {kit_name: kits.load(kit_name).vdd for kit_name in record["kits"]}
-    revision = commit()
 
     # render everything before writing, so that a failure leaves the old files whole
     files = {}
@@ -361,7 +338,7 @@ def generate(root, out):
 
     (out / "gmid").mkdir(parents=True, exist_ok=True)
     for path, content in files.items():
-        write_file(path, content)
+        gmid.write_whole(path, content)
     return list(files)
 
 
@@ -370,9 +347,10 @@ def main(argv=None):
                                      description="plots and datasheet of the gm/ID tables")
     parser.add_argument("--tables", type=Path, default=gmid.ROOT)
     parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--commit", required=True)
     args = parser.parse_args(argv)
     try:
-        paths = generate(args.tables, args.out)
+        paths = generate(args.tables, args.out, args.commit)
     except (GmidError, kits.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
