@@ -6,7 +6,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml signoff/passives_$(kit).toml)
 
-.PHONY: all venv views structure lefs signoff test benchmark clean draw gmid gmid-plots gain-study
+.PHONY: all venv views structure lefs signoff test benchmark clean draw case gmid gmid-plots gain-study
 
 all: venv
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -64,6 +64,12 @@ clean:
 draw: venv
 	$(PY) -m jarlay.draw --kit $(KIT) --seed $(SEED) --count $(COUNT) --out build/draw/s$(SEED)
 	signoff run build/draw/s$(SEED)/draw.toml --only drc,lvs,lef
+
+# the points of a case file through the same checks, outside CI
+CASE ?= tests/cases/cap_rings_sg13g2.json
+case: venv
+	$(PY) -m jarlay.draw --kit $(KIT) --case $(CASE) --out build/case/$(basename $(notdir $(CASE)))
+	signoff run build/case/$(basename $(notdir $(CASE)))/draw.toml --only drc,lvs,lef
 
 # the crossings of the specification's ranges, outside CI, with the bench of every primitive that has one.
 # at tt on one core, mirror takes 15 s and pair 29 s on sky130 (6 s and 8 s on sg13g2), caps 3 s and

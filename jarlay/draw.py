@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
-from .library import FAMILIES, PRIMITIVES
+from .library import FAMILIES, TYPES
+from .primitives import PRIMITIVES
 from .primitives.guard_ring import min_ring_width
 from .views import write_all
 
-TYPES = ("n", "p")
 TOPS = ("metal2", "metal3", "metal4")
 
 # largest sizes in nm; the smallest are the kit's own
@@ -25,8 +25,8 @@ RATIOS = 8
 PAIR_UNIT = 6
 DUMMIES = 3
 
-CONFIG = """include = "signoff/devices_{kit}.limits.toml"
-name = "draw_s{seed}"
+CONFIG = """include = "signoff/{family}_{kit}.limits.toml"
+name = "{name}"
 [library]
 cells = [{cells}]
 layout = "{out}/{kit}/gds/{{cell}}.gds"
@@ -55,7 +55,7 @@ def draw_point(rng, kit):
     grid = kit.grid
     width, length, ring_width = ranges(kit)
     primitive = rng.choice(sorted(name for name in PRIMITIVES if FAMILIES[name] == "devices"))
-    params = dict(type=rng.choice(TYPES), width=on_grid(rng, grid, *width), length=on_grid(rng, grid, *length))
+    params = dict(type=rng.choice(sorted(TYPES)), width=on_grid(rng, grid, *width), length=on_grid(rng, grid, *length))
     if primitive == "mos":
         params["fingers"] = rng.randint(1, MOS_FINGERS)
     elif primitive == "diff_pair":
@@ -91,38 +91,69 @@ def build(kit, name, primitive, params, extra):
     return PRIMITIVES[primitive](kit, name, **params)
 
 
+def read_case(path):
+    """name, primitive and parameters of every point of a case file, all of one sign-off family"""
+    try:
+        points = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ValueError(f"can't read the case {path}: {error}") from error
+    keys = {"name", "primitive", "params"}
+    if not isinstance(points, list) or not points:
+        raise ValueError(f"case {path}: a list of points is expected")
+    for index, point in enumerate(points):
+        if not isinstance(point, dict) or set(point) != keys or point["primitive"] not in PRIMITIVES:
+            raise ValueError(f"case {path}: point {index} must have exactly {', '.join(sorted(keys))} and a known "
+                             f"primitive, not {point!r}")
+    families = {FAMILIES[point["primitive"]] for point in points}
+    if len(families) != 1:
+        raise ValueError(f"case {path}: points of one family only, not {', '.join(sorted(families))}")
+    return points, families.pop()
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jarlay.draw",
-                                     description="draw random mos, pair and mirror points for DRC, LVS and the LEF "
-                                                 "check")
+                                     description="draw random mos, pair and mirror points, or the points of a case "
+                                                 "file, for DRC, LVS and the LEF check")
     parser.add_argument("--kit", required=True)
-    parser.add_argument("--seed", type=int, required=True)
-    parser.add_argument("--count", type=int, required=True)
+    given = parser.add_mutually_exclusive_group(required=True)
+    given.add_argument("--seed", type=int)
+    given.add_argument("--case", help="a JSON list of points, each with name, primitive and params")
+    parser.add_argument("--count", type=int)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    if args.seed < 0 or args.count < 1:
+    if args.seed is not None and (args.seed < 0 or args.count is None or args.count < 1):
         print(f"error: the seed must be at least 0 and the count at least 1, not seed {args.seed} and "
               f"count {args.count}", file=sys.stderr)
         return 2
+    if args.case is not None and args.count is not None:
+        print("error: a case draws its own points, so --count goes with --seed only", file=sys.stderr)
+        return 2
     try:
         kit = kits.load(args.kit)
-    except kits.KitError as error:
+        case = read_case(args.case) if args.case is not None else None
+    except (kits.KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     # draw every point before writing anything
-    rng = random.Random(args.seed)
-    points, built = [], []
-    for index in range(args.count):
-        name = f"d{args.seed}_{index:03d}"
-        primitive, params, extra = draw_point(rng, kit)
-        point = dict(name=name, primitive=primitive, params=params, ring_extra=extra, refused=None)
+    if case is None:
+        rng = random.Random(args.seed)
+        points, family, run = [], "devices", f"draw_s{args.seed}"
+        for index in range(args.count):
+            primitive, params, extra = draw_point(rng, kit)
+            points.append(dict(name=f"d{args.seed}_{index:03d}", primitive=primitive, params=params,
+                               ring_extra=extra, refused=None))
+    else:
+        cases, family = case
+        points = [dict(point, ring_extra=None, refused=None) for point in cases]
+        run = f"case_{Path(args.case).stem}"
+    built = []
+    for point in points:
         try:
-            built.append(build(kit, name, primitive, params, extra))
+            built.append(build(kit, point["name"], point["primitive"], point["params"], point["ring_extra"]))
         except ValueError as error:
             point["refused"] = str(error)
-            print(f"refused {name}: {error}")
-        points.append(point)
+            print(f"refused {point['name']}: {error}")
 
     # views, points and the sign-off configuration
     out = Path(args.out)
@@ -131,7 +162,8 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         write_all(built, out / args.kit)
         (out / "points.json").write_text(json.dumps(points, indent=1) + "\n")
-        (out / "draw.toml").write_text(CONFIG.format(kit=args.kit, seed=args.seed, cells=cells, out=out.as_posix()))
+        (out / "draw.toml").write_text(CONFIG.format(kit=args.kit, family=family, name=run, cells=cells,
+                                                     out=out.as_posix()))
     except OSError as error:
         print(f"error: can't write {error.filename or out}: {error.strerror or error}", file=sys.stderr)
         return 1

@@ -1,5 +1,6 @@
 import datetime
 import numbers
+import string
 from dataclasses import dataclass, field
 
 import gdstk
@@ -16,6 +17,21 @@ class LayoutError(ValueError):
 
 NM = "number of nanometres"
 COUNT = "count"
+
+NAME_CHARACTERS = string.ascii_letters + string.digits + "_"
+NAME_RULE = "a SPICE, LEF and GDS name holds ASCII letters, digits and underscores only and starts with a letter"
+
+
+def check_name(name):
+    """the cell name, refused unless SPICE, LEF and GDS all take it as it is"""
+    if not isinstance(name, str):
+        raise ValueError(f"cell name {name!r} is not a string, and {NAME_RULE}")
+    if not name:
+        raise ValueError(f"the cell name is empty, and {NAME_RULE}")
+    for index, character in enumerate(name):
+        if character not in (string.ascii_letters if index == 0 else NAME_CHARACTERS):
+            raise ValueError(f"cell {name!r}: {character!r} at position {index + 1} is refused, because {NAME_RULE}")
+    return name
 
 
 def whole(name, unit, **values):

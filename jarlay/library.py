@@ -1,14 +1,13 @@
-from .primitives.cap_array import cap_array
-from .primitives.current_mirror import current_mirror
-from .primitives.diff_pair import diff_pair
-from .primitives.mos import mos
-from .primitives.resistor_string import resistor_string
-
-PRIMITIVES = {"mos": mos, "current_mirror": current_mirror, "diff_pair": diff_pair, "cap_array": cap_array,
-              "resistor_string": resistor_string}
 # the sign-off configuration (devices_KIT or passives_KIT) that holds each primitive's cells
 FAMILIES = {"mos": "devices", "current_mirror": "devices", "diff_pair": "devices", "cap_array": "passives",
             "resistor_string": "passives"}
+
+# the kit device of each row type
+TYPES = {"n": "nmos", "p": "pmos"}
+
+# active units of a capacitor array row by row from the bottom; each pattern is its own image under a half
+# turn, so both groups share one centroid
+PATTERNS = {"1:1": ["ab", "ba"], "1:3": ["babb", "bbab"]}
 
 
 def number(nm):
@@ -115,6 +114,10 @@ _POINTS = {
         _caps(4850, 4850, "1:3"),
         _caps(1000, 1000, "1:3", 2),
         _caps(3000, 6000, "1:3"),
+        # two and three dummy rings at ordinary units, whose inner rings' tie metal faces the next ring out
+        _caps(4850, 4850, "1:3", 2),
+        _caps(5975, 5975, "1:1", 2),
+        _caps(3000, 1550, "1:3", 3),
         # resistor strings of 2, 4 and 8 units at two widths; one-unit strings carry the via stack sweep, each
         # head brought up to another metal with another cut array
         _string(690, 8000, 2, 1, "metal2"),
@@ -169,6 +172,11 @@ _POINTS = {
         _caps(5720, 5720, "1:3"),
         _caps(1640, 1640, "1:3", 2),
         _caps(4000, 8000, "1:3"),
+        # two and three dummy rings at ordinary units; before the inner rings' tie metal reached the next ring
+        # out, units from 1.7 um up left a 0.88 um TopMetal1 notch there (TM1.b)
+        _caps(5000, 5000, "1:3", 2),
+        _caps(7095, 7980, "1:1", 2),
+        _caps(5065, 2620, "1:3", 3),
         # resistor strings of 2, 4 and 8 units at two widths; one-unit strings carry the via stack sweep, and
         # the metal5 ones put 3 x 3, 4 x 4 (at the wider space of large arrays), 5 x 5 and 6 x 6 cuts on every
         # via level
@@ -200,6 +208,3 @@ def family(kit_name, name):
     """the cells of one sign-off family of a kit"""
     return {cell: point for cell, point in sweep(kit_name).items() if FAMILIES[point[0]] == name}
 
-
-def build(kit, name, primitive, params):
-    return PRIMITIVES[primitive](kit, name, **params)

@@ -7,8 +7,7 @@ import gdstk
 
 from . import kit as kits
 from . import library
-from .primitives.cap_array import PATTERNS
-from .primitives.mos import TYPES
+from .library import PATTERNS, TYPES
 
 SIDES = ("bottom", "top", "left", "right")
 

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import kit as kits
-from . import library
+from . import library, primitives
 from .circuit import write_spice
 from .layout import write_gds
 from .lef import write_lef
@@ -35,6 +35,7 @@ def write_all(pairs, out):
     """every view of every (cell, subckt) or none, staged beside their places and moved in at the end; an
     OSError is raised again with the view folder as its filename, and a failed move leaves the views moved
     before it in place, because a replaced file can't be brought back"""
+    out = Path(out)
     staged, made = [], []
     try:
         for cell, subckt in pairs:
@@ -95,7 +96,7 @@ def main(argv=None):
     for name in names:
         start = time.perf_counter()
         try:
-            built.append(library.build(kit, name, *points[name]))
+            built.append(primitives.build(kit, name, *points[name]))
         except ValueError as error:
             print(f"error: {error}", file=sys.stderr)
             return 1

@@ -7,8 +7,8 @@ import pytest
 
 from bench_reading import bench_figures, one_figure
 from jarlay import kit as kits
-from jarlay import library, views
-from jarlay.primitives.cap_array import unit_capacitance
+from jarlay import library, primitives, views
+from jarlay.primitives.cap_array import cap_array, unit_capacitance
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
@@ -117,10 +117,9 @@ def test_groups_share_one_centroid(built, kit_name, name):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_centroid_reader_sees_a_split_pattern(kit_name, tmp_path, monkeypatch):
     # the same array with one row's groups swapped puts the two centroids a column apart
-    from jarlay.primitives import cap_array as module
-    monkeypatch.setitem(module.PATTERNS, "1:1", ["ab", "ab"])
+    monkeypatch.setitem(library.PATTERNS, "1:1", ["ab", "ab"])
     kit, name = kits.load(kit_name), CMFB[kit_name]
-    cell, subckt = library.build(kit, name, *library.sweep(kit_name)[name])
+    cell, subckt = primitives.build(kit, name, *library.sweep(kit_name)[name])
     views.write_views(cell, subckt, tmp_path)
     groups = defaultdict(list)
     for rect, net in unit_nets(kit, tmp_path / "gds" / f"{name}.gds", name):
@@ -166,16 +165,20 @@ def test_dummy_ties_use_the_cut_between_the_plates(built, kit_name, name):
     assert len(outside[tie]) >= dummies > 0
 
 
+# the largest least size is the one reported: on sky130 the MiM's own 1000 nm over the 480 nm of one via, on
+# sg13g2 the 1640 nm TopMetal1 plate over the 1260 nm of one via and the MiM's 1140 nm
 BAD = {
     "sky130": [
-        (dict(width=400, length=5000, pattern="1:1"), r"unit width 400 nm is too small for one MiM via, which needs "
-                                                      r"480 nm \(rule capm\.4\)"),
+        (dict(width=400, length=5000, pattern="1:1"), r"unit width 400 nm is below the MiM minimum of 1000 nm "
+                                                      r"\(rule capm\.1\)"),
+        (dict(width=-1000, length=5000, pattern="1:1"), r"unit width -1000 nm is below the MiM minimum of 1000 nm "
+                                                        r"\(rule capm\.1\)"),
         (dict(width=5000, length=995, pattern="1:1"), r"unit length 995 nm is below the MiM minimum of 1000 nm "
                                                       r"\(rule capm\.1\)"),
     ],
     "sg13g2": [
-        (dict(width=1200, length=5000, pattern="1:1"), r"unit width 1200 nm is too small for one MiM via, which "
-                                                       r"needs 1260 nm \(rule TV1\.d\)"),
+        (dict(width=1200, length=5000, pattern="1:1"), r"unit width 1200 nm is below 1640 nm, the narrowest metal6 "
+                                                       r"top plate \(rule TM1\.a\)"),
         (dict(width=5000, length=1635, pattern="1:1"), r"unit length 1635 nm is below 1640 nm, the narrowest metal6 "
                                                        r"top plate \(rule TM1\.a\)"),
     ],
@@ -185,7 +188,7 @@ SHARED = [
     (dict(width=5000, length=5000, pattern="1:2"), r"pattern '1:2' is not one of 1:1, 1:3"),
     (dict(width=5000, length=5000, pattern="1:1", dummies=0), r"dummy rings must be a whole number of at least 1"),
 ]
-IDS = {"sky130": ["no via", "short"], "sg13g2": ["no via", "narrow top plate"]}
+IDS = {"sky130": ["below one via", "negative", "short"], "sg13g2": ["below one via", "narrow top plate"]}
 
 
 @pytest.mark.parametrize("kit_name, params, message", [
@@ -197,6 +200,13 @@ def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, kit_name, p
     assert views.main(["--kit", kit_name, "--out", str(tmp_path)]) == 1
     assert re.search(message, capsys.readouterr().err)
     assert not any(path.is_file() for path in tmp_path.rglob("*"))
+
+
+@pytest.mark.parametrize("kit_name, side", [("sky130", 1000), ("sg13g2", 1640)])
+def test_the_reported_least_unit_is_drawn(tmp_path, kit_name, side):
+    kit = kits.load(kit_name)
+    views.write_views(*cap_array(kit, "least", side, side, "1:1"), tmp_path)
+    assert (tmp_path / "gds" / "least.gds").is_file()
 
 
 @pytest.mark.parametrize("kit_name", KITS)

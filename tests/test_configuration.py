@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from jarlay import kit as kits
-from jarlay import library
+from jarlay import library, primitives
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,9 +66,9 @@ def test_every_fault_patch_exists_and_says_it_is_deliberate(kit, family):
 def test_ring_size_too_small_for_the_content_fails(kit_name, width, length, rule):
     kit = kits.load(kit_name)
     params = dict(type="n", width=width, length=length, fingers=1, dummies=1, top="metal2")
-    library.build(kit, "fits", "mos", params)
-    library.build(kit, "roomy", "mos", dict(params, ring_size=(5000, 5000)))
+    primitives.build(kit, "fits", "mos", params)
+    primitives.build(kit, "roomy", "mos", dict(params, ring_size=(5000, 5000)))
     with pytest.raises(ValueError, match=rf"smaller than the content and its clearance.*\(rule {re.escape(rule)}\)"):
-        library.build(kit, "tight", "mos", dict(params, ring_size=(2000, 5000)))
+        primitives.build(kit, "tight", "mos", dict(params, ring_size=(2000, 5000)))
     with pytest.raises(ValueError, match=r"smaller than the content and its clearance"):
-        library.build(kit, "tight", "mos", dict(params, ring_size=(5000, 2000)))
+        primitives.build(kit, "tight", "mos", dict(params, ring_size=(5000, 2000)))

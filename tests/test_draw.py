@@ -4,6 +4,7 @@ import random
 import pytest
 
 from jarlay import draw
+from jarlay.layout import check_name
 
 
 def run(out, kit="sky130", seed=3, count=24):
@@ -23,6 +24,11 @@ def test_same_seed_same_points(drawn, kit, tmp_path):
         first = (drawn / name).read_text().replace(str(drawn), "OUT")
         again = (tmp_path / name).read_text().replace(str(tmp_path), "OUT")
         assert first == again
+
+
+def test_drawn_names_are_legal(drawn):
+    for point in json.loads((drawn / "points.json").read_text()):
+        assert check_name(point["name"]) == point["name"]
 
 
 # finger width from the narrowest that the model and the rules allow to the smaller of 20 um and the kit's finger

@@ -4,7 +4,7 @@ import tomllib
 import pytest
 
 from jarlay import kit as kits
-from jarlay import library
+from jarlay import library, primitives
 from jarlay.layout import write_gds
 from jarlay.lef import lef_text
 from jarlay.primitives.guard_ring import guard_ring
@@ -167,7 +167,7 @@ def reads(tmp_path_factory, table):
         patch.setattr(kits.Kit, "rule", read_rule)
         patch.setattr(kits.Kit, "layer", read_layer)
         patch.setattr(kits.Kit, "device", read_device)
-        cells = [library.build(kit, cell, *point)[0] for cell, point in library.sweep(name).items()]
+        cells = [primitives.build(kit, cell, *point)[0] for cell, point in library.sweep(name).items()]
         cells.append(via_stack(kit, kit.conductors[0], kit.routing[-1], 4000, 4000)[0])
         cells += [guard_ring(kit, kind, 2000, 1000, kit.ring_width)[0] for kind in ("substrate", "nwell")]
         for index, cell in enumerate(cells):

@@ -3,7 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from jarlay import library, views
+from jarlay import library, primitives, views
+from jarlay.layout import check_name
 from jarlay.primitives.guard_ring import guard_ring
 from jarlay.primitives.via_stack import via_stack
 
@@ -66,15 +67,15 @@ def test_garbled_size_or_count_is_refused_by_name(tmp_path, monkeypatch, capsys,
 
 @pytest.mark.parametrize("primitive", PRIMITIVES)
 def test_valid_points_draw(kit, primitive):
-    library.build(kit, "valid", primitive, VALID[kit.name][primitive])
+    primitives.build(kit, "valid", primitive, VALID[kit.name][primitive])
 
 
 @pytest.mark.parametrize("primitive", RINGED)
 def test_no_ring_width_is_the_kits_own(kit, tmp_path, primitive):
     given = VALID[kit.name][primitive]
     assert given["ring_width"] == RING_WIDTH[kit.name]
-    views.write_views(*library.build(kit, "ring", primitive, given), tmp_path / "given")
-    views.write_views(*library.build(kit, "ring", primitive, dict(given, ring_width=None)), tmp_path / "none")
+    views.write_views(*primitives.build(kit, "ring", primitive, given), tmp_path / "given")
+    views.write_views(*primitives.build(kit, "ring", primitive, dict(given, ring_width=None)), tmp_path / "none")
     for view in ("gds", "spice", "lef"):
         given_view = (tmp_path / "given" / view / f"ring.{view}").read_bytes()
         assert (tmp_path / "none" / view / f"ring.{view}").read_bytes() == given_view
@@ -84,8 +85,8 @@ def test_no_ring_width_is_the_kits_own(kit, tmp_path, primitive):
 def test_numpy_integers_draw_as_ints(kit, tmp_path, primitive):
     valid = VALID[kit.name][primitive]
     numpy_params = {key: np.int64(value) if key in SIZES | COUNTS else value for key, value in valid.items()}
-    views.write_views(*library.build(kit, "plain", primitive, valid), tmp_path / "plain")
-    views.write_views(*library.build(kit, "plain", primitive, numpy_params), tmp_path / "numpy")
+    views.write_views(*primitives.build(kit, "plain", primitive, valid), tmp_path / "plain")
+    views.write_views(*primitives.build(kit, "plain", primitive, numpy_params), tmp_path / "numpy")
     for view in ("gds", "spice", "lef"):
         plain = (tmp_path / "plain" / view / f"plain.{view}").read_bytes()
         assert (tmp_path / "numpy" / view / f"plain.{view}").read_bytes() == plain
@@ -100,7 +101,7 @@ def test_numpy_integers_draw_as_ints(kit, tmp_path, primitive):
 ], ids=["string", "one value", "number", "float height", "string width"])
 def test_garbled_ring_size_is_refused(kit, ring_size, message):
     with pytest.raises(ValueError, match=message):
-        library.build(kit, "ring", "mos", dict(VALID[kit.name]["mos"], ring_size=ring_size))
+        primitives.build(kit, "ring", "mos", dict(VALID[kit.name]["mos"], ring_size=ring_size))
 
 
 @pytest.mark.parametrize("primitive, parameter, value, message", [
@@ -111,7 +112,7 @@ def test_garbled_ring_size_is_refused(kit, ring_size, message):
 ], ids=["type list", "top set", "pattern list", "string top list"])
 def test_unhashable_choice_is_refused(kit, primitive, parameter, value, message):
     with pytest.raises(ValueError, match=message):
-        library.build(kit, "choice", primitive, dict(VALID[kit.name][primitive], **{parameter: value}))
+        primitives.build(kit, "choice", primitive, dict(VALID[kit.name][primitive], **{parameter: value}))
 
 
 @pytest.mark.parametrize("value", GARBLED, ids=GARBLED_IDS)
@@ -133,3 +134,49 @@ def test_garbled_via_stack_size_is_refused(kit, parameter, value):
 def test_ring_and_stack_draw_with_whole_sizes(kit):
     guard_ring(kit, "substrate", 2000, 2000, RING_WIDTH[kit.name])
     via_stack(kit, "metal1", "metal2", 1000, 1000)
+
+
+# cell names: a SPICE, LEF and GDS name is ASCII letters, digits and underscores and starts with a letter
+BAD_NAMES = [("my caps", " ", 3), ("my/row", "/", 3), ("1cap", "1", 1), ("cäp", "ä", 2), ("_cap", "_", 1),
+             ("cap-1", "-", 4), ("cap.1", ".", 4)]
+BAD_NAME_IDS = ["space", "slash", "leading digit", "non-ascii letter", "leading underscore", "dash", "dot"]
+
+
+@pytest.mark.parametrize("name, character, position", BAD_NAMES, ids=BAD_NAME_IDS)
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_bad_cell_name_is_refused_first(kit, primitive, name, character, position):
+    # the width is garbled too, so that only a name checked first is reported
+    params = dict(VALID[kit.name][primitive], width="abc")
+    message = rf"^cell {re.escape(repr(name))}: {re.escape(repr(character))} at position {position} is refused"
+    with pytest.raises(ValueError, match=message):
+        primitives.build(kit, name, primitive, params)
+
+
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_empty_or_unnamed_cell_is_refused(kit, primitive):
+    params = VALID[kit.name][primitive]
+    with pytest.raises(ValueError, match=r"^the cell name is empty"):
+        primitives.build(kit, "", primitive, params)
+    for name in (None, 7, b"cap"):
+        with pytest.raises(ValueError, match=rf"^cell name {re.escape(repr(name))} is not a string"):
+            primitives.build(kit, name, primitive, params)
+
+
+@pytest.mark.parametrize("name, primitive", [("my caps", "cap_array"), ("my/row", "mos")])
+def test_bad_cell_name_writes_nothing(tmp_path, monkeypatch, capsys, kit, name, primitive):
+    monkeypatch.setattr(library, "sweep", lambda kit_name: {name: (primitive, VALID[kit.name][primitive])})
+    assert views.main(["--kit", kit.name, "--out", str(tmp_path)]) == 1
+    assert f"error: cell {name!r}: " in capsys.readouterr().err
+    assert files(tmp_path) == []
+
+
+@pytest.mark.parametrize("name", ["a", "a_1", "A9_"])
+def test_names_just_inside_the_rule_draw(kit, tmp_path, name):
+    assert check_name(name) == name
+    views.write_views(*primitives.build(kit, name, "mos", VALID[kit.name]["mos"]), tmp_path)
+    assert sorted(path.name for path in files(tmp_path)) == [f"{name}.{view}" for view in ("gds", "lef", "spice")]
+
+
+def test_sweep_names_are_legal(kit):
+    for name in library.sweep(kit.name):
+        assert check_name(name) == name

@@ -9,7 +9,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 
 from jarlay import kit as kits
-from jarlay import library, views
+from jarlay import library, primitives, views
 from jarlay.layout import Cell
 from jarlay.primitives import diff_pair as diff_pair_module
 from jarlay.primitives.guard_ring import guard_ring
@@ -113,19 +113,25 @@ REFUSALS = refusals("sky130", [
     # sky130 only: the poly pads of sg13g2 keep Gat.b at every legal length (below)
     ("pair unit 1 poly", "diff_pair", pair_params("sky130", fingers=4, rows=2, length=150),
      r"lie 160 nm apart at length 150 nm \(rule poly\.2\)"),
+    # one row needs two contacts a column, 590 nm, above the device's 420 nm, and below both the larger is reported
     ("narrow pair", "diff_pair", pair_params("sky130", width=415),
-     r"finger width 415 nm is below .* \(rule difftap\.2\)"),
+     r"finger width 415 nm is below 590 nm, the narrowest finger with two contacts a column, .* \(rule licon\.2\)"),
+    ("negative pair", "diff_pair", pair_params("sky130", width=-590),
+     r"finger width -590 nm is below 590 nm, .* \(rule licon\.2\)"),
     ("one row, one contact", "diff_pair", pair_params("sky130", width=585),
-     r"finger width 585 nm holds a single contact a column, .* use two rows or a finger width of at least 590 nm "
+     r"finger width 585 nm is below 590 nm, .* use two rows or a finger width of at least 590 nm "
      r"\(rule licon\.2\)"),
     ("one row, smallest finger", "diff_pair", pair_params("sky130", width=420),
-     r"finger width 420 nm holds a single contact a column"),
+     r"finger width 420 nm is below 590 nm, the narrowest finger with two contacts a column"),
+    ("narrow pair on two rows", "diff_pair", pair_params("sky130", width=415, rows=2),
+     r"finger width 415 nm is below .* 420 nm \(rule difftap\.2\)"),
 ]) + counted("sky130") + refusals("sg13g2", [
     ("short", "mos", mos_params("sg13g2", length=125), r"length 125 nm is below .* 130 nm \(rule Gat\.a\)"),
     ("length off grid", "mos", mos_params("sg13g2", length=132), r"length 132 nm is off the 5 nm manufacturing grid"),
     ("width off grid", "mos", mos_params("sg13g2", width=303),
      r"finger width 303 nm is off the 5 nm manufacturing grid"),
-    ("narrow", "mos", mos_params("sg13g2", width=295), r"finger width 295 nm is below .* 300 nm \(rule Act\.a\)"),
+    ("narrow", "mos", mos_params("sg13g2", width=295),
+     r"finger width 295 nm is below the sg13_lv_nmos model's minimum of 300 nm$"),
     ("thin ring", "mos", mos_params("sg13g2", ring_width=295), r"ring width 295 nm is below 300 nm.*\(rule Cnt\.c\)"),
     ("short mirror", "current_mirror", mirror_params("sg13g2", length=125),
      r"length 125 nm is below .* 130 nm \(rule Gat\.a\)"),
@@ -137,12 +143,17 @@ REFUSALS = refusals("sky130", [
     # below a length of 280. The poly pads, 160 + 2 * 70 wide (Cnt.d), keep length + 80, above Gat.b (180).
     ("pair unit 1 metal1", "diff_pair", pair_params("sg13g2", fingers=4, rows=2, length=275),
      r"gate straps of ga and gb lie 215 nm apart at length 275 nm \(rule M1\.e\)"),
-    ("narrow pair", "diff_pair", pair_params("sg13g2", width=295), r"finger width 295 nm is below .* \(rule Act\.a\)"),
+    ("narrow pair", "diff_pair", pair_params("sg13g2", width=295),
+     r"finger width 295 nm is below 640 nm, the narrowest finger with two contacts a column, .* \(rule Cnt\.b\)"),
+    ("negative pair", "diff_pair", pair_params("sg13g2", width=-640),
+     r"finger width -640 nm is below 640 nm, .* \(rule Cnt\.b\)"),
     ("one row, one contact", "diff_pair", pair_params("sg13g2", width=635),
-     r"finger width 635 nm holds a single contact a column, .* use two rows or a finger width of at least 640 nm "
+     r"finger width 635 nm is below 640 nm, .* use two rows or a finger width of at least 640 nm "
      r"\(rule Cnt\.b\)"),
     ("one row, smallest finger", "diff_pair", pair_params("sg13g2", width=300),
-     r"finger width 300 nm holds a single contact a column"),
+     r"finger width 300 nm is below 640 nm, the narrowest finger with two contacts a column"),
+    ("narrow pair on two rows", "diff_pair", pair_params("sg13g2", width=295, rows=2),
+     r"finger width 295 nm is below the sg13_lv_nmos model's minimum of 300 nm$"),
 ]) + counted("sg13g2")
 
 
@@ -164,10 +175,10 @@ def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, kit, primit
 def test_greater_width_minimum_holds(edited_kit, tmp_path, kit, edit):
     edited = edited_kit(kit.name, edit)
     with pytest.raises(ValueError, match="finger width 495 nm is below"):
-        views.write_views(*library.build(edited, "narrow", "mos", mos_params(kit.name, width=495)),
+        views.write_views(*primitives.build(edited, "narrow", "mos", mos_params(kit.name, width=495)),
                           tmp_path / "narrow")
     assert files(tmp_path / "narrow") == []
-    views.write_views(*library.build(edited, "wide", "mos", mos_params(kit.name, width=500)), tmp_path / "wide")
+    views.write_views(*primitives.build(edited, "wide", "mos", mos_params(kit.name, width=500)), tmp_path / "wide")
     assert len(files(tmp_path / "wide")) == 3
 
 
@@ -286,7 +297,7 @@ HAND_RINGS = {
 @pytest.mark.parametrize("kit, name", sorted(HAND_RINGS), indirect=["kit"])
 def test_ring_runs_equal_the_hand_calculation(kit, name):
     hand = HAND_RINGS[(kit.name, name)]
-    cell, _ = library.build(kit, name, *SWEEPS[kit.name][name])
+    cell, _ = primitives.build(kit, name, *SWEEPS[kit.name][name])
     shapes = cell.flat()
     tap = cell.bbox(["tap"])
     width, height = hand["outer"]
@@ -630,7 +641,7 @@ def test_pair_sides_share_one_centroid(drawings, kit, name):
     ("sg13g2", 635, 2), ("sg13g2", 980, 2),
 ], indirect=["kit"])
 def test_pair_widths_either_side_of_a_contact_step_draw(kit, width, rows):
-    library.build(kit, "edge", "diff_pair", pair_params(kit.name, width=width, rows=rows, fingers=4, length=500))
+    primitives.build(kit, "edge", "diff_pair", pair_params(kit.name, width=width, rows=rows, fingers=4, length=500))
 
 
 # two-row pairs of wide fingers from a random draw whose middle diffusion broke the latch-up distance in
@@ -642,10 +653,10 @@ WIDE_P = dict(type="p", length=5195, fingers=16, rows=2, dummies=2, top="metal4"
 
 @pytest.mark.parametrize("params, width, rule", [(WIDE_N, 11905, "LU.2"), (WIDE_P, 10960, "LU.3")])
 def test_diffusion_too_far_from_the_ring_is_refused(sky130, params, width, rule):
-    library.build(sky130, "near", "diff_pair", dict(params, width=width - sky130.grid))
+    primitives.build(sky130, "near", "diff_pair", dict(params, width=width - sky130.grid))
     with pytest.raises(ValueError, match=rf"lies 15000 nm from the guard ring's contacts, not less than 15000 nm "
                                          rf"\(rule {rule.replace('.', '[.]')}\)"):
-        library.build(sky130, "far", "diff_pair", dict(params, width=width))
+        primitives.build(sky130, "far", "diff_pair", dict(params, width=width))
 
 
 # the middle of a square hole of side S lies on the 5 um row, (S + 2 * c) / 2 from the ring's contact centres, with
@@ -657,11 +668,11 @@ def test_diffusion_too_far_from_the_ring_is_refused(sky130, params, width, rule)
 ], indirect=["kit"], ids=KITS)
 def test_a_grown_ring_can_break_the_latch_up_distance(kit, near, far, rule):
     params = mos_params(kit.name, width=5000, fingers=4)
-    library.build(kit, "grown", "mos", dict(params, ring_size=(near, near)))
+    primitives.build(kit, "grown", "mos", dict(params, ring_size=(near, near)))
     limit = kit.rule("tap.nactive_distance")
     with pytest.raises(ValueError, match=rf"lies {limit} nm from the guard ring's contacts, not less than {limit} nm "
                                          rf"\(rule {re.escape(rule)}\)"):
-        library.build(kit, "grown", "mos", dict(params, ring_size=(far, far)))
+        primitives.build(kit, "grown", "mos", dict(params, ring_size=(far, far)))
 
 
 # two units of two fingers and the middle dummy lie between the sides' centres: 5 gate pitches of length + 170 +
@@ -676,7 +687,7 @@ def test_centroid_reader_sees_a_split_pattern(kit, pitch, tmp_path, monkeypatch)
 
     monkeypatch.setattr(diff_pair_module, "row_nets", split)
     params = pair_params(kit.name)
-    views.write_views(*library.build(kit, "split", "diff_pair", params), tmp_path)
+    views.write_views(*primitives.build(kit, "split", "diff_pair", params), tmp_path)
     gap, _ = centroid_gap(Drawing(kit, tmp_path / "gds" / "split.gds"))
     assert gap == 5 * pitch
 
@@ -722,13 +733,13 @@ def contacts_per_column(cell):
 ], indirect=["kit"])
 def test_end_columns_get_half_the_contacts(kit, width, full, half):
     # one dummy at each end: columns are dummy, end, inner ..., end, dummy
-    cell, _ = library.build(kit, "row", "mos", mos_params(kit.name, width=width, fingers=4, dummies=1))
+    cell, _ = primitives.build(kit, "row", "mos", mos_params(kit.name, width=width, fingers=4, dummies=1))
     counts = contacts_per_column(cell)
     assert counts == [full, half, full, full, full, half, full]
 
 
 def test_single_finger_keeps_every_contact(kit):
-    cell, _ = library.build(kit, "row", "mos", mos_params(kit.name, width=2000, fingers=1, dummies=1))
+    cell, _ = primitives.build(kit, "row", "mos", mos_params(kit.name, width=2000, fingers=1, dummies=1))
     assert contacts_per_column(cell) == [6, 6, 6, 6]
 
 
@@ -821,7 +832,7 @@ def test_gate_length_of_an_odd_grid_count_draws(kit, primitive, params):
         params = mos_params(kit.name, **ODD[kit.name], **params)
     else:
         params = mirror_params(kit.name, length=ODD[kit.name]["length"], **params)
-    cell, _ = library.build(kit, "odd", primitive, params)
+    cell, _ = primitives.build(kit, "odd", primitive, params)
     for rects in cell.flat().values():
         assert all(value % kit.grid == 0 for rect in rects for value in (rect.x0, rect.y0, rect.x1, rect.y1))
 
@@ -872,7 +883,7 @@ def spacings(array):
 @pytest.mark.parametrize("name", RINGED)
 def test_large_cut_arrays_keep_the_wider_spacing(name):
     kit = kits.load("sg13g2")
-    cell, _ = library.build(kit, name, *SWEEPS["sg13g2"][name])
+    cell, _ = primitives.build(kit, name, *SWEEPS["sg13g2"][name])
     shapes = cell.flat()
     params = SWEEPS["sg13g2"][name][1]
     ring = params.get("ring_width") or kit.ring_width

@@ -7,7 +7,7 @@ import pytest
 
 from bench_reading import bench_figures, ngspice_figures, one_figure
 from jarlay import kit as kits
-from jarlay import library, views
+from jarlay import library, primitives, views
 from jarlay.circuit import Subckt
 from jarlay.primitives.resistor_string import designed_resistance, resistor_string
 
@@ -117,7 +117,10 @@ BAD = {
         (dict(width=300), r"width 300 nm is below 350 nm, the narrowest .* \(rules rpm\.1b to rpm\.1f\)", "narrow"),
         (dict(width=1000), r"width 1000 nm is not one of the widths 350, 690, 1410, 2850, 5730 nm .*"
                            r"\(rules rpm\.1b to rpm\.1f\)", "between widths"),
-        (dict(length=400), r"length 400 nm is below the sky130_fd_pr__res_high_po minimum of 500 nm", "short"),
+        # below the model's 500 nm and the 510 nm that Magic needs, the larger is reported
+        (dict(length=400), r"length 400 nm is below 510 nm, .* \(rules rpm\.1b to rpm\.1f, licon\.8a\)", "short"),
+        (dict(length=-510), r"length -510 nm is below 510 nm, .* \(rules rpm\.1b to rpm\.1f, licon\.8a\)",
+         "negative"),
         (dict(length=505), r"length 505 nm is below 510 nm, .* \(rules rpm\.1b to rpm\.1f, licon\.8a\)",
          "short for magic"),
         (dict(top="metal3", pad=480), r"pad 480 nm is below 490 nm, the smallest metal3 stack \(rule m3\.6\)",
@@ -147,11 +150,16 @@ CASES = [(kit_name, changes, message, case) for kit_name in KITS for changes, me
 @pytest.mark.parametrize("kit_name, changes, message", [case[:3] for case in CASES],
                          ids=[f"{case[0]}-{case[3]}" for case in CASES])
 def test_bad_parameters_write_nothing(tmp_path, monkeypatch, capsys, kit_name, changes, message):
-    monkeypatch.setitem(library.PRIMITIVES, "resistor_string", resistor_string)
+    monkeypatch.setitem(primitives.PRIMITIVES, "resistor_string", resistor_string)
     monkeypatch.setattr(library, "sweep", lambda kit: {"bad": ("resistor_string", string_params(kit_name, **changes))})
     assert views.main(["--kit", kit_name, "--out", str(tmp_path)]) == 1
     assert re.search(message, capsys.readouterr().err)
     assert [path for path in tmp_path.rglob("*") if path.is_file()] == []
+
+
+@pytest.mark.parametrize("kit_name, length", [("sky130", 510), ("sg13g2", 500)])
+def test_the_reported_least_length_is_drawn(kit_name, length):
+    resistor_string(kits.load(kit_name), "least", **string_params(kit_name, length=length))
 
 
 @pytest.mark.parametrize("kit_name", KITS)

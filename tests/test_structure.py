@@ -1,3 +1,4 @@
+import ast
 import io
 import shutil
 import subprocess
@@ -540,6 +541,27 @@ def test_missing_layer(build, tmp_path, kit):
                                        f"{case.mos}: no active shapes on GDS layer {pair} outside pplus"]
     else:
         assert findings(kit, path) == [f"{case.mos}: no tap shapes on GDS layer {pair}"]
+
+
+# the check reads the sweep's tables as data and shares no code with the generators it judges
+
+def test_structure_loads_no_primitive():
+    code = ("import sys, jarlay.structure\n"
+            "print(*sorted(name for name in sys.modules if name.startswith('jarlay.primitives')))")
+    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert result.stdout.split() == []
+
+
+@pytest.mark.parametrize("module", ["structure", "library"])
+def test_source_imports_nothing_from_primitives(module):
+    tree = ast.parse((ROOT / "jarlay" / f"{module}.py").read_text())
+    imported = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            imported += [alias.name for alias in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            imported += [f"{node.module or ''}.{alias.name}" for alias in node.names]
+    assert [name for name in imported if "primitives" in name.split(".")] == []
 
 
 def test_unknown_kit(tmp_path, capsys):

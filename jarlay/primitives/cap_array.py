@@ -1,10 +1,7 @@
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, whole
+from ..library import PATTERNS
 from .via_stack import cut_array
-
-# active units row by row from the bottom; each pattern is its own image under a half turn, so both groups
-# share one centroid
-PATTERNS = {"1:1": ["ab", "ba"], "1:3": ["babb", "bbab"]}
 
 # exits and trunks keep these many bottom-plate spaces from the dummy ring; their coupling to the common
 # node is the same for both groups, which a 1:3 ratio does not cancel (at one space a 50 fF unit read -0.26 %)
@@ -17,17 +14,15 @@ def check_unit(kit, name, width, length, pattern, dummies):
     smallest = kit.rule("mim.width")
     via = kit.rule(f"{mim['via']}.size") + 2 * kit.rule("mim.via_enclosure")
     plate = kit.rule(f"{mim['top']}.width")
+    needs = [(via, f"is too small for one MiM via, which needs {via} nm (rule {kit.cite('mim.via_enclosure')})"),
+             (smallest, f"is below the MiM minimum of {smallest} nm (rule {kit.cite('mim.width')})"),
+             (plate, f"is below {plate} nm, the narrowest {mim['top']} top plate "
+                     f"(rule {kit.cite(mim['top'] + '.width')})")]
+    least, reason = max(needs, key=lambda need: need[0])
     for value, what in ((width, "unit width"), (length, "unit length")):
         check_grid(kit, name, ((value, what),))
-        if value < via:
-            raise ValueError(f"{name}: {what} {value} nm is too small for one MiM via, which needs {via} nm "
-                             f"(rule {kit.cite('mim.via_enclosure')})")
-        if value < smallest:
-            raise ValueError(f"{name}: {what} {value} nm is below the MiM minimum of {smallest} nm "
-                             f"(rule {kit.cite('mim.width')})")
-        if value < plate:
-            raise ValueError(f"{name}: {what} {value} nm is below {plate} nm, the narrowest {mim['top']} top plate "
-                             f"(rule {kit.cite(mim['top'] + '.width')})")
+        if value < least:
+            raise ValueError(f"{name}: {what} {value} nm {reason}")
     if not isinstance(pattern, str) or pattern not in PATTERNS:
         raise ValueError(f"{name}: pattern '{pattern}' is not one of {', '.join(PATTERNS)}")
     if dummies < 1:
@@ -48,6 +43,25 @@ def outer_side(row, column, dummies, active_rows, columns):
     if row >= dummies + active_rows:
         return "top"
     return "left" if column < dummies else "right"
+
+
+def outward(row, column, side):
+    """the place of the unit next to a dummy on its outer side"""
+    if side in ("bottom", "top"):
+        return row + (1 if side == "top" else -1), column
+    return row, column + (1 if side == "right" else -1)
+
+
+def apart(a, b):
+    """the gap between two rectangles that lie side by side"""
+    return max(b.x0 - a.x1, a.x0 - b.x1, b.y0 - a.y1, a.y0 - b.y1)
+
+
+def between(a, b):
+    """the gap between two rectangles that face each other across one axis, over their common run"""
+    if a.x1 <= b.x0 or b.x1 <= a.x0:
+        return Rect(min(a.x1, b.x1), max(a.y0, b.y0), max(a.x0, b.x0), min(a.y1, b.y1))
+    return Rect(max(a.x0, b.x0), min(a.y1, b.y1), min(a.x1, b.x1), max(a.y0, b.y0))
 
 
 def dummy_tie(kit, rect, side, margin, via, inset):
@@ -71,6 +85,7 @@ def dummy_tie(kit, rect, side, margin, via, inset):
 
 def cap_array(kit, name, width, length, pattern, dummies=1):
     """unit MiM capacitors in a common-centroid pattern inside rings of dummy units; ports common a b"""
+    check_name(name)
     width, length = whole(name, NM, width=width, length=length)
     dummies, = whole(name, COUNT, dummies=dummies)
     check_unit(kit, name, width, length, pattern, dummies)
@@ -140,7 +155,12 @@ def cap_array(kit, name, width, length, pattern, dummies=1):
             grown, spot = dummy_tie(kit, rect, side, margin, tie_cut, inset)
             cell.add_rect(bottom, grown)
             cut_array(cell, kit, tie_cut, spot, 0, 0)
-            cell.add_rect(top, rect.union(spot.grow(overhang)))
+            tie_metal = cell.add_rect(top, rect.union(spot.grow(overhang)))
+            # an inner ring's tie metal can end nearer the next ring out than the top metal's space, which leaves
+            # a notch on each side of the strip between them, so the metal is drawn on to that ring's plate
+            outer = mims.get(outward(row, column, side))
+            if outer is not None and apart(tie_metal, outer) < kit.rule(f"{top}.space"):
+                cell.add_rect(top, between(rect, outer))
             continue
 
         if index == 0:

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import COUNT, Cell, Rect, whole
+from ..layout import COUNT, Cell, Rect, check_name, whole
 from .mos import (PAD_NM, bus_ports, check_device, draw_row, dummy_devices, finish, parse_type,
                   row_parameters)
 from .via_stack import cut_array
@@ -15,6 +15,7 @@ def unit_pattern(ratio):
 def current_mirror(kit, name, type, width, length, fingers, ratio, dummies, top="metal2",
                    ring_width=None, ring_size=None):
     """reference and output units in one row, the reference diode-connected; ports ref out s b"""
+    check_name(name)
     width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     ratio, = whole(name, COUNT, ratio=ratio)

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import COUNT, Cell, Rect, whole
+from ..layout import COUNT, Cell, Rect, check_name, whole
 from .mos import (PAD_NM, Row, bus_size, check_device, column_centres, draw_row,
                   dummy_devices, finish, gate_left, parse_type, port_stack, row_length, row_parameters)
 from .via_stack import cut_array, cut_count, enclosures
@@ -71,6 +71,7 @@ def draw_half(cell, kit, kind, width, length, unit, dummies, pad, names, extent,
 def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal2", ring_width=None,
               ring_size=None):
     """common-centroid pair, ABBA on one row or ABBA over BAAB on two, shared source; ports da db ga gb s b"""
+    check_name(name)
     width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     rows, = whole(name, COUNT, rows=rows)
@@ -87,16 +88,17 @@ def diff_pair(kit, name, type, width, length, fingers, rows, dummies, top="metal
         raise ValueError(f"{name}: {fingers} fingers per side give units of {unit} on one row, which put da on "
                          f"both end columns and db on none, so the drains would not see equal wiring; "
                          f"fingers per side on one row must be a multiple of 4")
-    check_device(kit, name, kind, width, length, fingers, dummies)
     # the half columns of one row (the ends, which serve side A, and the two beside the middle dummy) carry
     # exactly half the contacts of a column between two fingers, which loses one where the width holds an odd count
     below = kit.rule("contact.active_enclosure")
     contacts, size, space = cut_count(kit, "contact", width, below)
-    if rows == 1 and contacts < 2:
+    narrowest = None
+    if rows == 1:
         two = 2 * size + space + 2 * below
-        raise ValueError(f"{name}: finger width {width} nm holds a single contact a column, and the end columns of "
-                         f"one row must carry exactly half of an inner column's; use two rows or a finger width of "
-                         f"at least {two} nm (rule {kit.cite('contact.space')})")
+        narrowest = (two, f"is below {two} nm, the narrowest finger with two contacts a column, which the end "
+                          f"columns of one row need to carry exactly half of an inner column's; use two rows or a "
+                          f"finger width of at least {two} nm (rule {kit.cite('contact.space')})")
+    check_device(kit, name, kind, width, length, fingers, dummies, narrowest)
     even = contacts - contacts % 2 if rows == 1 else None
     split = rows == 1
     if not isinstance(top, str) or top not in PAD_NM:

@@ -1,11 +1,11 @@
 from dataclasses import dataclass, field
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, inside, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, inside, whole
+from ..library import TYPES
 from .guard_ring import contact_centres, draw_ring
 from .via_stack import cut_array, cut_count, draw_stack, local_cuts
 
-TYPES = {"n": "nmos", "p": "pmos"}
 RING = {"nmos": "substrate", "pmos": "nwell"}
 PAD_NM = {"metal2": 500, "metal3": 800, "metal4": 1200}
 
@@ -22,15 +22,22 @@ class Row:
     gates: list = field(default_factory=list)
 
 
-def check_device(kit, name, kind, width, length, fingers, dummies):
+def check_device(kit, name, kind, width, length, fingers, dummies, narrowest=None):
+    """sizes and counts of a row; narrowest, a (width in nm, reason) that the caller's layout needs, is held
+    together with the device's own least width, and the larger of the two is reported"""
     device = kit.device(kind)
-    w_min = max(round(device["w_min_um"] * 1000), kit.rule("mos.width"))
+    rule_min, model_min = kit.rule("mos.width"), round(device["w_min_um"] * 1000)
     l_min = round(device["l_min_um"] * 1000)
     w_max = round(device["finger_max_um"] * 1000)
     check_grid(kit, name, ((width, "finger width"), (length, "length")))
-    if width < w_min:
-        raise ValueError(f"{name}: finger width {width} nm is below the {device['model']} minimum of {w_min} nm "
-                         f"(rule {kit.cite('mos.width')})")
+    # the rule is named where the two agree
+    needs = [(rule_min, f"is below the diffusion minimum of {rule_min} nm (rule {kit.cite('mos.width')})"),
+             (model_min, f"is below the {device['model']} model's minimum of {model_min} nm")]
+    if narrowest is not None:
+        needs.append(narrowest)
+    least, reason = max(needs, key=lambda need: need[0])
+    if width < least:
+        raise ValueError(f"{name}: finger width {width} nm {reason}")
     if width > w_max:
         raise ValueError(f"{name}: finger width {width} nm is above the kit's finger cap of {w_max} nm")
     if length < l_min:
@@ -351,6 +358,7 @@ def parse_type(name, value):
 
 def mos(kit, name, type, width, length, fingers, dummies, top="metal2", ring_width=None, ring_size=None):
     """a row of fingers with dummies at both ends in its guard ring; ports d g s b"""
+    check_name(name)
     width, length, fingers, dummies, ring_width, ring_size = row_parameters(kit, name, width, length, fingers, dummies,
                                                                             ring_width, ring_size)
     kind = parse_type(name, type)

@@ -1,7 +1,7 @@
 import math
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, whole
+from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, whole
 from .guard_ring import contact_bands, draw_ring
 from .mos import PAD_NM, port_stack
 from .via_stack import cut_array, enclosures
@@ -43,15 +43,17 @@ def check_string(kit, name, width, length, units, dummies):
         raise ValueError(f"{name}: width {width} nm is not one of the widths {listed} nm that the kit lists for "
                          f"{device['model']} (rules {device['width_rules']})")
     minimum = round(device["l_min_um"] * 1000)
-    if length < minimum:
-        raise ValueError(f"{name}: length {length} nm is below the {device['model']} minimum of {minimum} nm")
+    needs = [(minimum, f"the {device['model']} minimum of {minimum} nm")]
     # where the contacts start at the body's edge, magic reads each terminal this far into the body and holds
     # the rest to the narrowest width
     end = kit.rule("contact.poly_enclosure_end")
-    if not device["silicide_block"] and length < min(widths) + 2 * end:
-        raise ValueError(f"{name}: length {length} nm is below {min(widths) + 2 * end} nm, the narrowest width "
-                         f"and {end} nm at each end that Magic reads as terminal (rules {device['width_rules']}, "
-                         f"{kit.cite('contact.poly_enclosure_end')})")
+    if not device["silicide_block"]:
+        read = min(widths) + 2 * end
+        needs.append((read, f"{read} nm, the narrowest width and {end} nm at each end that Magic reads as terminal "
+                            f"(rules {device['width_rules']}, {kit.cite('contact.poly_enclosure_end')})"))
+    least, reason = max(needs, key=lambda need: need[0])
+    if length < least:
+        raise ValueError(f"{name}: length {length} nm is below {reason}")
     for value, what in ((units, "units"), (dummies, "dummies")):
         if value < 1:
             raise ValueError(f"{name}: {what} {value} must be a whole number of at least 1")
@@ -124,6 +126,7 @@ def tap_heads(units, dummies):
 
 def resistor_string(kit, name, width, length, units, dummies, top="metal2", pad=None, ring_width=None):
     """units strips of p+ poly in series between dummies, in a substrate ring; ports t0 ... tN b"""
+    check_name(name)
     ring_width = kit.ring_width if ring_width is None else ring_width
     width, length, ring_width = whole(name, NM, width=width, length=length, ring_width=ring_width)
     units, dummies = whole(name, COUNT, units=units, dummies=dummies)

@@ -4,6 +4,21 @@ jarlay draws analog layout primitives, and the blocks made of them, for the SKY1
 
 The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a capless LDO, the stage's comparator pair and the whole stage tile. This checkout holds release 1 on both kits: the kit tables, the MOS row, guard rings, via stacks, the common-centroid differential pair, the interdigitated current mirror, the MiM unit-capacitor array and the poly resistor string. Each kit signs them off in two configurations, `signoff/devices_KIT.toml` (MOS row, pair and mirror) and `signoff/passives_KIT.toml` (capacitor arrays, resistor strings and the via stacks on the strings' heads). Release 2 has begun with the amplifier's sizing foundations: the bounds of its MDAC in sympy, gm/ID tables of each kit's core devices swept in ngspice, and a gain study of the two gain stages. No module under `jarlay/primitives/` names a kit: what differs between the kits (SG13G2 has no local interconnect, no nmos implant layer and wider spacing for large cut arrays, for example) is data in the kit table.
 
+## Use
+
+`pip install .` installs the package with its kit tables. A cell is drawn by calling its primitive with a kit and a legal cell name (letters, digits and underscores, starting with a letter), and its three views are written into `gds/`, `spice/` and `lef/` under a folder:
+
+```python
+from jarlay import kit, views
+from jarlay.primitives.diff_pair import diff_pair
+
+sky130 = kit.load("sky130")
+cell, subckt = diff_pair(sky130, "pair_n", type="n", width=2000, length=500, fingers=8, rows=2, dummies=1)
+views.write_views(cell, subckt, "out")
+```
+
+Sizes are whole nanometres (here 2 µm fingers of 0.5 µm length, 8 fingers a side on two rows). Bad parameters raise `ValueError` with the parameter and the rule named.
+
 ## Commands
 
 | Command | Does |
@@ -18,6 +33,7 @@ The first blocks are the residue amplifier of a 1.5-bit pipeline ADC stage, a ca
 | `make gmid-plots` | draws the gm/ID plots and writes the gm/ID datasheet `doc/datasheets/gmid.md` from the tables |
 | `make gain-study` | writes the gain study `doc/sizing/gain_study.md` from the tables, with one ngspice operating point a corner |
 | `make draw KIT=sg13g2 SEED=23 COUNT=80` | draws random mos, pair and mirror points (ring widths and ring sizes included) into `build/draw/sSEED/` and runs the sign-off's DRC, LVS and LEF checks on them, outside CI |
+| `make case KIT=sg13g2 CASE=tests/cases/cap_rings_sg13g2.json` | draws the points of a case file (a JSON list of name, primitive and parameters, all of one family) into `build/case/NAME/` and runs the same checks on them, outside CI |
 
 `.ci/run` runs `make test` on a clean clone with an empty HOME and installs what it uses.
 
@@ -52,9 +68,9 @@ The sign-off's LVS compares a MiM's area and not its W and L, and it does not co
 | `jarlay/kits/` | kit tables: layers, rules keyed by the kit's rule names, devices |
 | `jarlay/kit.py` | loads and checks a kit table |
 | `jarlay/layout.py`, `circuit.py`, `lef.py` | cells on an integer nanometre grid and the GDS, SPICE and LEF writers |
-| `jarlay/primitives/` | one module a primitive |
-| `jarlay/library.py` | the sweep of each kit: cell name to primitive and parameters |
-| `jarlay/structure.py` | the structure check |
+| `jarlay/primitives/` | one module a primitive, and in `__init__.py` the map of primitive names and `build`, which draws a sweep point |
+| `jarlay/library.py` | the sweep of each kit (cell name to primitive and parameters), and the row types and capacitor patterns that the primitives and the structure check both read, as data |
+| `jarlay/structure.py` | the structure check, which imports nothing from `jarlay/primitives/` |
 | `jarlay/sizing/` | the MDAC's bounds, the gm/ID sweeps and their lookup, their plots, and the gain study |
 | `benches/` | ngspice decks of the sign-off's benches |
 | `signoff/` | sign-off configurations, the locked limits and the open-items list `pending` |

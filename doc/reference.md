@@ -1,6 +1,6 @@
 # jarlay reference manual
 
-A primitive is a function of the kit table and its parameters that returns a cell and its subcircuit. Sizes are integer nanometres on the kit's 5 nm grid, and a shape off that grid is an error when it is made. Every size and count parameter is checked for its type before anything else is read. It must be a whole number (a Python or NumPy integer). A bool, string, float, NaN or infinity is refused with a `ValueError` that names the parameter and the value given, even where the float's value is whole (`420.0`). Rules are asked for by role (for example `contact.gate_space`), and the kit table maps each role to the value of a rule named as in the kit's rule manual (`licon.11` on SKY130), so every error message names the rule it breaks.
+A primitive is a function of the kit table and its parameters that returns a cell and its subcircuit. Sizes are integer nanometres on the kit's 5 nm grid, and a shape off that grid is an error when it is made. The cell name is checked first. SPICE, LEF and GDS must all take it as it is, so it holds ASCII letters, digits and underscores only and starts with a letter, and any other name is refused with the character and its position. Every size and count parameter is then checked for its type before anything else is read. It must be a whole number (a Python or NumPy integer). A bool, string, float, NaN or infinity is refused with a `ValueError` that names the parameter and the value given, even where the float's value is whole (`420.0`). Rules are asked for by role (for example `contact.gate_space`), and the kit table maps each role to the value of a rule named as in the kit's rule manual (`licon.11` on SKY130), so every error message names the rule it breaks. Where several rules set the least value of one size, the largest of them is reported with its rule, so the value given in the message is accepted.
 
 ## MOS row
 
@@ -34,7 +34,7 @@ The upper row of a two-row pair is the lower row turned by 180° with A and B sw
 
 Every end finger of one ABBA row belongs to side A, so one row is drawn so that each half of it is its own image with the sides swapped. A dummy gate, tied to the body by a local-interconnect strap down to the guard ring, splits the middle source column into two. The end columns and the two columns beside that dummy each serve one finger, and they carry half the contacts of a column between two fingers. The source bus is the farthest of the three buses (`da`, `db`, `s`, nearest first). It is fed from a metal2 bar beyond it, which meets the bus only at the two A-B boundary columns and carries the source port in its middle, so no source current crosses the middle of the row. Each finger then sees the same contacts, strap and via to the bus, and the same bus length to its feed point. Before this, one row had one middle source column and a source port in the middle of the bus. The end fingers of side A then saw half the strap and via current of the others, and the inner fingers of side B the shorter bus. The two effects have opposite signs. At 10 µA/µm the 3.97 µm nmos pair with 12 fingers a side read +0.213 mV at tt and the 7.86 µm pmos pair with 4 fingers +0.167 mV, where the drawing above gives +0.0009 and −0.0003 mV (the datasheet's run).
 
-The column between two fingers carries the most contacts that its width holds, and on one row an odd count loses one contact, so the half columns carry exactly half. One row therefore takes every width that holds two contacts (0.59 µm on SKY130), and a width of a single contact is refused with a pointer to two rows. A unit of odd size ends on drain columns, which on one row would put `da` on both end columns and `db` on none, so one row also takes only even units (fingers per side a multiple of 4). Two rows take any width and any unit size, because the upper row puts side B at the ends. With odd units the lower row's end columns are `da` and the upper row's `db`.
+The column between two fingers carries the most contacts that its width holds, and on one row an odd count loses one contact, so the half columns carry exactly half. One row therefore takes every width that holds two contacts (0.59 µm on SKY130, 0.64 µm on SG13G2), and a narrower width is refused with that width and a pointer to two rows, even below the device's own minimum. A unit of odd size ends on drain columns, which on one row would put `da` on both end columns and `db` on none, so one row also takes only even units (fingers per side a multiple of 4). Two rows take any width and any unit size, because the upper row puts side B at the ends. With odd units the lower row's end columns are `da` and the upper row's `db`.
 
 | Parameter | Meaning |
 |---|---|
@@ -93,6 +93,8 @@ The bottom plate of each active unit grows a band on the side away from the othe
 Wiring that both groups share does not cancel in a 1:3 ratio. Bus `a` leaves its row to the left and bus `b` to the right, each dropping to an exit one metal lower in the outer part of the band, at one height for both, and running to a trunk beyond the dummy columns. Exits keep two bottom-plate spaces (2.4 µm) from the dummy row and trunks four (4.8 µm) from the dummy columns. In a scratch run of Magic's extraction at one space each, the comparator's 50 fF units read −0.26 % for C2 over three C1. At the spacings drawn they read −0.04 %. Neither run is committed. The 1:1 arrays are not affected, because both of their groups have the same shared wiring.
 
 A dummy's two plates are tied together through the stack's own via between the two plate metals outside its MiM (via3 on SKY130, TopVia1 on SG13G2, never a MiM via), on a plate grown outwards, and its top plate joins the common straps, so a dummy is a shorted device on `common`. The dummy plates next to the row ends still couple to the end units' bottom plates. In the 1:3 pattern every end unit is in C2, and that coupling offsets part of the shared wiring's error, so the error depends on the unit's shape (the tall 3 × 6 µm units read +0.13 % in the same scratch run).
+
+A dummy of an inner ring grows its plate and tie vias toward the next ring out. The top metal over those vias reaches past its MiM by two MiM-to-via spaces, a via and the via's enclosure (2.04 µm on SG13G2), so on SG13G2 it would end 0.88 µm from the outer dummy's top plate, on both sides of the strap between them, where TM1.b asks for 1.64 µm. Where that gap is below the top metal's space, the tie metal is drawn on across the gap to the outer plate, as wide as the unit. SKY130 keeps 1.37 µm there against met4's 0.3 µm, so its arrays are drawn as before, which a test holds against digests taken before the change. The narrowest top-metal space of every array is then one column gap less any tie-metal overhang, 1.8 µm on SG13G2 and 1.35 µm on SKY130. The case `tests/cases/cap_rings_sg13g2.json` holds 14 SG13G2 arrays of two and three rings (units from 1.7 µm to 12.855 µm, both patterns). All 14 failed TM1.b in the sign-off's DRC before the change (32 to 176 markers a cell), and all 14 pass DRC, LVS and the LEF check after it. Both runs were made outside CI, before the change by `python -m jarlay.draw --case` with the sign-off's DRC alone, after it by `make case KIT=sg13g2`.
 
 | Parameter | Meaning |
 |---|---|
