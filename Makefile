@@ -67,9 +67,10 @@ draw: venv
 
 # the points of a case file through the same checks, outside CI
 CASE ?= tests/cases/cap_rings_sg13g2.json
+CASE_OUT = build/case/$(basename $(notdir $(CASE)))
 case: venv
-	$(PY) -m jarlay.draw --kit $(KIT) --case $(CASE) --out build/case/$(basename $(notdir $(CASE)))
-	signoff run build/case/$(basename $(notdir $(CASE)))/draw.toml --only drc,lvs,lef
+	$(PY) -m jarlay.draw --kit $(KIT) --case $(CASE) --out $(CASE_OUT)
+	signoff run $(CASE_OUT)/draw.toml --only drc,lvs,lef
 
 # the crossings of the specification's ranges, outside CI, with the bench of every primitive that has one.
 # at tt on one core, mirror takes 15 s and pair 29 s on sky130 (6 s and 8 s on sg13g2), caps 3 s and

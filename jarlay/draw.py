@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from . import kit as kits
+from . import primitives
 from .library import FAMILIES, TYPES
 from .primitives import PRIMITIVES
 from .primitives.guard_ring import min_ring_width
@@ -78,7 +79,7 @@ def draw_point(rng, kit):
 
 
 def default_inside(kit, name, primitive, params):
-    cell, _ = PRIMITIVES[primitive](kit, name, **dict(params, ring_size=None))
+    cell, _ = primitives.build(kit, name, primitive, dict(params, ring_size=None))
     ring = cell.bbox(["tap"])
     return [ring.width - 2 * params["ring_width"], ring.height - 2 * params["ring_width"]]
 
@@ -88,7 +89,7 @@ def build(kit, name, primitive, params, extra):
     if extra is not None:
         inside = default_inside(kit, name, primitive, params)
         params["ring_size"] = [size + more for size, more in zip(inside, extra)]
-    return PRIMITIVES[primitive](kit, name, **params)
+    return primitives.build(kit, name, primitive, params)
 
 
 def read_case(path):

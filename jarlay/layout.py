@@ -34,6 +34,11 @@ def check_name(name):
     return name
 
 
+def binding(needs):
+    """the (least value, reason) of needs that binds, the first listed where two are equal"""
+    return max(needs, key=lambda need: need[0])
+
+
 def whole(name, unit, **values):
     """the values as ints, in the order given; a bool, string, float, NaN or infinity is refused by name"""
     checked = []

@@ -1,5 +1,5 @@
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, whole
+from ..layout import COUNT, NM, Cell, Rect, binding, check_grid, check_name, whole
 from ..library import PATTERNS
 from .via_stack import cut_array
 
@@ -18,7 +18,7 @@ def check_unit(kit, name, width, length, pattern, dummies):
              (smallest, f"is below the MiM minimum of {smallest} nm (rule {kit.cite('mim.width')})"),
              (plate, f"is below {plate} nm, the narrowest {mim['top']} top plate "
                      f"(rule {kit.cite(mim['top'] + '.width')})")]
-    least, reason = max(needs, key=lambda need: need[0])
+    least, reason = binding(needs)
     for value, what in ((width, "unit width"), (length, "unit length")):
         check_grid(kit, name, ((value, what),))
         if value < least:

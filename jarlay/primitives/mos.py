@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, inside, whole
+from ..layout import COUNT, NM, Cell, Rect, binding, check_grid, check_name, inside, whole
 from ..library import TYPES
 from .guard_ring import contact_centres, draw_ring
 from .via_stack import cut_array, cut_count, draw_stack, local_cuts
@@ -35,7 +35,7 @@ def check_device(kit, name, kind, width, length, fingers, dummies, narrowest=Non
              (model_min, f"is below the {device['model']} model's minimum of {model_min} nm")]
     if narrowest is not None:
         needs.append(narrowest)
-    least, reason = max(needs, key=lambda need: need[0])
+    least, reason = binding(needs)
     if width < least:
         raise ValueError(f"{name}: finger width {width} nm {reason}")
     if width > w_max:

@@ -1,7 +1,7 @@
 import math
 
 from ..circuit import Subckt
-from ..layout import COUNT, NM, Cell, Rect, check_grid, check_name, whole
+from ..layout import COUNT, NM, Cell, Rect, binding, check_grid, check_name, whole
 from .guard_ring import contact_bands, draw_ring
 from .mos import PAD_NM, port_stack
 from .via_stack import cut_array, enclosures
@@ -51,7 +51,7 @@ def check_string(kit, name, width, length, units, dummies):
         read = min(widths) + 2 * end
         needs.append((read, f"{read} nm, the narrowest width and {end} nm at each end that Magic reads as terminal "
                             f"(rules {device['width_rules']}, {kit.cite('contact.poly_enclosure_end')})"))
-    least, reason = max(needs, key=lambda need: need[0])
+    least, reason = binding(needs)
     if length < least:
         raise ValueError(f"{name}: length {length} nm is below {reason}")
     for value, what in ((units, "units"), (dummies, "dummies")):
