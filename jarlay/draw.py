@@ -102,9 +102,10 @@ def read_case(path):
     if not isinstance(points, list) or not points:
         raise ValueError(f"case {path}: a list of points is expected")
     for index, point in enumerate(points):
-        if not isinstance(point, dict) or set(point) != keys or point["primitive"] not in PRIMITIVES:
-            raise ValueError(f"case {path}: point {index} must have exactly {', '.join(sorted(keys))} and a known "
-                             f"primitive, not {point!r}")
+        if (not isinstance(point, dict) or set(point) != keys or not isinstance(point["primitive"], str)
+                or point["primitive"] not in PRIMITIVES or not isinstance(point["params"], dict)):
+            raise ValueError(f"case {path}: point {index} must have exactly {', '.join(sorted(keys))}, a known "
+                             f"primitive and its parameters by name, not {point!r}")
     families = {FAMILIES[point["primitive"]] for point in points}
     if len(families) != 1:
         raise ValueError(f"case {path}: points of one family only, not {', '.join(sorted(families))}")

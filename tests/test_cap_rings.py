@@ -152,6 +152,8 @@ def test_case_points_draw():
     ("{}", "a list of points"),
     ('[{"name": "x", "primitive": "cap_array"}]', "point 0 must have"),
     ('[{"name": "x", "primitive": "nokit", "params": {}}]', "point 0 must have"),
+    ('[{"name": "x", "primitive": ["cap_array"], "params": {}}]', "point 0 must have"),
+    ('[{"name": "x", "primitive": "cap_array", "params": [7095]}]', "point 0 must have"),
     ('[{"name": "a", "primitive": "cap_array", "params": {}}, {"name": "b", "primitive": "mos", "params": {}}]',
      "points of one family"),
 ])
