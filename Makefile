@@ -9,7 +9,7 @@ BLOCK_KITS := sky130
 CONFIGS := $(foreach kit,$(KITS),signoff/devices_$(kit).toml signoff/passives_$(kit).toml) \
 	$(foreach kit,$(BLOCK_KITS),signoff/ota_$(kit).toml)
 
-.PHONY: all venv views structure lefs signoff test benchmark clean draw case gmid gmid-plots gain-study sizing datasheet-schematic
+.PHONY: all venv views structure lefs signoff test benchmark clean draw case gmid gmid-plots gain-study sizing datasheet-corners layout-picture
 
 all: venv
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done
@@ -25,6 +25,7 @@ $(VENV)/.installed: pyproject.toml
 views: venv
 	$(PY) -m jarlay.views --kit $(KIT) --out build
 	$(if $(filter $(KIT),$(BLOCK_KITS)),$(PY) -m jarlay.blocks.ota --kit $(KIT) --out build)
+	$(if $(filter $(KIT),$(BLOCK_KITS)),$(PY) -m jarlay.blocks.extract --kit $(KIT) --out build)
 
 structure: venv
 	$(PY) -m jarlay.structure --kit $(KIT) build/$(KIT)/gds
@@ -55,9 +56,15 @@ gain-study: $(GMID_STAMP)
 sizing: $(GMID_STAMP)
 	$(PY) -m jarlay.sizing.ota --kit $(KIT) --tables build/gmid --out designs
 
-# the amplifier's schematic datasheet and its plots, committed, from signoff sim runs at the 17 corners
-datasheet-schematic: views
+# the amplifier's datasheet and its plots, committed, from signoff sim runs at the 17 corners on the schematic and,
+# once the configuration names a layout, on the extracted netlist
+datasheet-corners: views
 	$(PY) -m jarlay.blocks.datasheet --kit $(KIT) --out doc/datasheets --commit "$$(git describe --always --dirty)"
+
+# a picture of the amplifier's layout, committed beside its datasheet
+layout-picture: views
+	$(PY) -m jarlay.blocks.picture --kit $(KIT) --gds build/$(KIT)/gds/ota.gds --cell ota \
+		--out doc/datasheets/ota_$(KIT)_layout.png --commit "$$(git describe --always --dirty)"
 
 test: venv $(GMID_STAMP)
 	@for kit in $(KITS); do $(MAKE) --no-print-directory views KIT=$$kit || exit 1; done

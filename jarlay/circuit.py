@@ -41,6 +41,9 @@ class Subckt:
         params.update(device["fixed_params"])
         self.devices.append(Device(f"XR{len(self.devices) + 1}", (a, b, bulk), device["model"], params))
 
+    def header(self):
+        return f"* {self.name}, written by jarlay from its parameters\n"
+
     def text(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for device in self.devices:
@@ -51,4 +54,4 @@ class Subckt:
 
 
 def write_spice(subckt, path):
-    path.write_text(f"* {subckt.name}, written by jarlay from its parameters\n" + subckt.text())
+    path.write_text(subckt.header() + subckt.text())

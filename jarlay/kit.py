@@ -5,8 +5,9 @@ from pathlib import Path
 
 KITS = Path(__file__).parent / "kits"
 
-SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "devices", "sizing")
+SECTIONS = ("kit", "layers", "stack", "rules", "arrays", "tracks", "devices", "sizing")
 LAYERS = ("active", "tap", "poly", "contact", "nwell", "nplus", "pplus", "poly_contact_implant")
+TRACK_FIELDS = ("direction", "pitch_um", "signal_um", "supply_um")
 KIT_FIELDS = ("name", "signoff_kit", "grid_nm", "vdd", "corners", "models", "ring_width_nm")
 DEVICE_FIELDS = {
     "nmos": ("model", "params", "unit", "w_min_um", "l_min_um", "finger_max_um", "sizing_finger_um", "op_device",
@@ -79,6 +80,23 @@ class Layer:
     @property
     def drawn(self):
         return bool(self.gds)
+
+
+@dataclass(frozen=True)
+class Track:
+    layer: str
+    direction: str
+    pitch: int
+    signal: int
+    supply: int
+
+    def at(self, index):
+        """the centre of track index; track 0 lies on the origin"""
+        return index * self.pitch
+
+    def index(self, nm, up=False):
+        """the track at or below nm, or at or above it"""
+        return -(-nm // self.pitch) if up else nm // self.pitch
 
 
 class Kit:
@@ -173,6 +191,25 @@ class Kit:
             if "threshold" not in entry or "space_um" not in entry:
                 raise KitError(f"kit {name}: [arrays] entry '{cut}' needs 'threshold' and 'space_um'")
             self.arrays[cut] = (int(entry["threshold"]), self._nm(entry["space_um"], f"arrays.{cut}"))
+
+        self.tracks = {}
+        for layer, entry in table["tracks"].items():
+            if layer not in self.routing:
+                raise KitError(f"kit {name}: [tracks] {layer} is not a routing metal of [stack]")
+            if sorted(entry) != sorted(TRACK_FIELDS):
+                raise KitError(f"kit {name}: [tracks] {layer} must give {', '.join(TRACK_FIELDS)}")
+            pitch, signal, supply = (self._nm(entry[field], f"tracks.{layer}.{field}")
+                                     for field in ("pitch_um", "signal_um", "supply_um"))
+            width, space = self.rules[f"{layer}.width"], self.rules[f"{layer}.space"]
+            if signal < width or pitch - signal < space or supply < signal or 2 * pitch - (signal + supply) // 2 < space:
+                raise KitError(f"kit {name}: [tracks] {layer} needs signal wires of at least {width} nm with "
+                               f"{space} nm between tracks, and a supply wire that keeps that space from the "
+                               f"tracks next but one (rules {self.cites[f'{layer}.width']}, "
+                               f"{self.cites[f'{layer}.space']})")
+            self.tracks[layer] = Track(layer, entry["direction"], pitch, signal, supply)
+        directions = sorted(track.direction for track in self.tracks.values())
+        if directions != ["horizontal", "vertical"]:
+            raise KitError(f"kit {name}: [tracks] needs one vertical and one horizontal metal, not {directions}")
 
         self.devices = table["devices"]
         for device, fields in DEVICE_FIELDS.items():

@@ -9,6 +9,8 @@ import gdstk
 TIMESTAMP = datetime.datetime(2026, 1, 1, 0, 0, 0)
 
 ORIENTATIONS = ("R0", "MX", "MY", "R180")
+# the GDS property that carries an instance's name, as Magic reads and writes it
+INSTANCE_NAME = 61
 
 
 class LayoutError(ValueError):
@@ -126,6 +128,7 @@ class Instance:
     dx: int
     dy: int
     orientation: str = "R0"
+    name: str = None
 
 
 @dataclass
@@ -167,11 +170,11 @@ class Cell:
         self.ports.append(Port(name, layer, rect))
         return rect
 
-    def place(self, cell, dx, dy, orientation="R0"):
+    def place(self, cell, dx, dy, orientation="R0", name=None):
         if orientation not in ORIENTATIONS:
             raise LayoutError(f"{self.name}: unknown orientation {orientation}")
         self.check(dx, dy)
-        self.instances.append(Instance(cell, int(dx), int(dy), orientation))
+        self.instances.append(Instance(cell, int(dx), int(dy), orientation, name))
 
     def flat(self):
         """{layer: [Rect]} with every instance flattened into this cell's coordinates."""
@@ -208,7 +211,8 @@ class Cell:
         for layer, rects in self.shapes.items():
             moved.shapes[layer] = [rect.moved(-box.x0, -box.y0) for rect in rects]
         moved.ports = [Port(port.name, port.layer, port.rect.moved(-box.x0, -box.y0)) for port in self.ports]
-        moved.instances = [Instance(i.cell, i.dx - box.x0, i.dy - box.y0, i.orientation) for i in self.instances]
+        moved.instances = [Instance(i.cell, i.dx - box.x0, i.dy - box.y0, i.orientation, i.name)
+                           for i in self.instances]
         return moved
 
 
@@ -226,8 +230,11 @@ def _gds_cell(cell, kit, made):
         child = _gds_cell(instance.cell, kit, made)
         rotation = 3.141592653589793 if instance.orientation in ("MY", "R180") else 0
         reflect = instance.orientation in ("MX", "MY")
-        out.add(gdstk.Reference(child, (instance.dx / 1000, instance.dy / 1000), rotation=rotation,
-                                x_reflection=reflect))
+        reference = gdstk.Reference(child, (instance.dx / 1000, instance.dy / 1000), rotation=rotation,
+                                    x_reflection=reflect)
+        if instance.name is not None:
+            reference.set_gds_property(INSTANCE_NAME, instance.name)
+        out.add(reference)
     return out
 
 

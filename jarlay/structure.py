@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -10,10 +11,18 @@ from . import library
 from .library import PATTERNS, TYPES
 
 SIDES = ("bottom", "top", "left", "right")
+BLOCK = "ota"
+DESIGNS = Path("designs")
+# the GDS property that carries an instance's name, as jarlay.layout writes it
+INSTANCE_NAME = 61
 
 
 class Finding(Exception):
     """a cell that cannot be judged any further"""
+
+
+class RecordError(Exception):
+    """a sizing record that does not load"""
 
 
 class Box(NamedTuple):
@@ -55,24 +64,31 @@ def where(rect):
     return f"({um(rect.x0)}, {um(rect.y0)}) um"
 
 
-class Layout:
-    """the top cell of one GDS, flattened, in integer nanometres; where the kit draws the tap and the device
-    diffusion on one GDS layer, diffusion gives the implants that each of the two lies inside (True) or
-    outside (False)"""
+def read(path):
+    try:
+        return gdstk.read_gds(str(path))
+    except (OSError, RuntimeError, ValueError) as error:
+        raise Finding(f"{path} cannot be read as GDS ({error})") from None
 
-    def __init__(self, path, name, kit, diffusion=None):
+
+def top_cell(gds, path, name):
+    tops = {cell.name: cell for cell in gds.top_level() if isinstance(cell, gdstk.Cell)}
+    if name not in tops:
+        found = ", ".join(sorted(tops)) or "none"
+        raise Finding(f"{path} has no top cell {name} (top cells: {found})")
+    return tops[name]
+
+
+class Layout:
+    """the shapes of a top cell, or of one reference to a cell in the coordinates of the cell that holds it,
+    flattened, in integer nanometres; where the kit draws the tap and the device diffusion on one GDS layer,
+    diffusion gives the implants that each of the two lies inside (True) or outside (False)"""
+
+    def __init__(self, source, scale, kit, diffusion=None):
+        self.source = source
+        self.scale = scale
         self.kit = kit
         self.diffusion = diffusion or {}
-        try:
-            gds = gdstk.read_gds(str(path))
-        except (OSError, RuntimeError, ValueError) as error:
-            raise Finding(f"{path} cannot be read as GDS ({error})") from None
-        tops = {cell.name: cell for cell in gds.top_level() if isinstance(cell, gdstk.Cell)}
-        if name not in tops:
-            found = ", ".join(sorted(tops)) or "none"
-            raise Finding(f"{path} has no top cell {name} (top cells: {found})")
-        self.top = tops[name]
-        self.scale = gds.unit / 1e-9
         self.cache = {}
 
     def polygons(self, layer):
@@ -82,8 +98,8 @@ class Layout:
                 pair = self.kit.layer(layer).gds
             except kits.KitError as error:
                 raise Finding(str(error)) from None
-            found = self.top.get_polygons(layer=pair[0], datatype=pair[1]) if pair else []
-            self.cache[layer] = [gdstk.Polygon(polygon.points * self.scale) for polygon in found]
+            found = self.source.get_polygons(layer=pair[0], datatype=pair[1]) if pair else []
+            self.cache[layer] = [gdstk.Polygon((polygon.points * self.scale).round()) for polygon in found]
         return self.cache[layer]
 
     def shapes(self, layer):
@@ -142,13 +158,13 @@ def implants(wanted):
     return " and ".join(f"{'inside' if inside else 'outside'} {implant}" for implant, inside in wanted.items())
 
 
-def row_kind(params):
+def row_kind(params, origin="the sweep"):
     if params["type"] not in TYPES:
-        raise Finding(f"the sweep gives type '{params['type']}', which is neither n nor p")
+        raise Finding(f"{origin} gives type '{params['type']}', which is neither n nor p")
     return TYPES[params["type"]]
 
 
-def diffusion_uses(kit, primitive, params):
+def diffusion_uses(kit, primitive, params, origin="the sweep"):
     """where the kit's tap and active layers share one GDS pair, the implants that tell the ring's tap from the
     rows' diffusion: a ring is a tie of the rows' own kind (a substrate tie around nmos and around a resistor
     string, an NWell tie around pmos) under that kind's tap implant, and a row lies under the device's implant"""
@@ -157,7 +173,7 @@ def diffusion_uses(kit, primitive, params):
     tap, active = kit.layer("tap").gds, kit.layer("active").gds
     if tap != active:
         return None
-    rows = None if primitive == "resistor_string" else row_kind(params)
+    rows = None if primitive == "resistor_string" else row_kind(params, origin)
     ring = kit.device(rows or "nmos")["tap_implant"]
     if rows is None:
         return {"tap": {ring: True} if ring else {}}
@@ -458,16 +474,16 @@ CHECKS = {"mos": (check_ring, check_rows), "current_mirror": (check_ring, check_
           "resistor_string": (check_ring, check_strings)}
 
 
-def check_cell(path, name, kit, primitive, params):
-    """the findings of one built cell"""
+def judge(source, scale, kit, primitive, params, origin="the sweep"):
+    """the findings of one cell's shapes, read from a top cell or from a reference to it"""
     if primitive not in CHECKS:
         return [f"primitive '{primitive}' has no structure check"]
     try:
-        layout = Layout(path, name, kit, diffusion_uses(kit, primitive, params))
+        layout = Layout(source, scale, kit, diffusion_uses(kit, primitive, params, origin))
     except (Finding, kits.KitError) as error:
         return [str(error)]
     except KeyError as error:
-        return [f"the sweep gives no parameter {error} for a {primitive}"]
+        return [f"{origin} gives no parameter {error} for a {primitive}"]
     findings = []
     for check in CHECKS[primitive]:
         try:
@@ -475,14 +491,108 @@ def check_cell(path, name, kit, primitive, params):
         except Finding as error:
             found = [str(error)]
         except KeyError as error:
-            found = [f"the sweep gives no parameter {error} for a {primitive}"]
+            found = [f"{origin} gives no parameter {error} for a {primitive}"]
         # a diffusion that cannot be placed stops both the ring and the row check, so its finding is kept once
         findings += [finding for finding in found if finding not in findings]
     return findings
 
 
+def check_cell(path, name, kit, primitive, params):
+    """the findings of one built cell"""
+    if primitive not in CHECKS:
+        return [f"primitive '{primitive}' has no structure check"]
+    try:
+        gds = read(path)
+        top = top_cell(gds, path, name)
+    except Finding as error:
+        return [str(error)]
+    return judge(top, gds.unit / 1e-9, kit, primitive, params)
+
+
+# residue amplifier
+
+def block_record(kit_name, designs=DESIGNS):
+    """the kit's amplifier sizing record, None where the kit has none"""
+    if not (Path(designs) / f"{BLOCK}_{kit_name}.toml").exists():
+        return None
+    # imported here, not at the top, because jarlay.blocks.ota loads the primitives; only its record
+    # reader is used
+    from .blocks import ota
+    try:
+        return ota.load_record(kit_name, designs)
+    except ota.RecordError as error:
+        raise RecordError(str(error)) from None
+
+
+def cell_of(reference):
+    """the name of the referenced cell; gdstk keeps only the name where the file does not hold the cell"""
+    return reference.cell if isinstance(reference.cell, str) else reference.cell.name
+
+
+def upright(reference):
+    """True where a reference is placed as R0, MX, MY or R180 at unit magnification"""
+    quarter = math.degrees(reference.rotation) / 90
+    return abs(reference.magnification - 1) < 1e-9 and abs(quarter - round(quarter)) < 1e-9 and round(quarter) % 2 == 0
+
+
+def check_block(path, kit, record):
+    """the findings of the block, each naming the block or one instance in it; every instance is judged on the
+    shapes of its own reference in the block's GDS"""
+    try:
+        gds = read(path)
+        top = top_cell(gds, path, BLOCK)
+    except Finding as error:
+        return [f"{BLOCK}: {error}"]
+    scale = gds.unit / 1e-9
+    instances = record["instance"]
+    findings, placed = [], {}
+
+    # references by instance name
+    for reference in top.references:
+        x, y = reference.origin
+        what = f"the reference to {cell_of(reference)} at ({um(round(x * scale))}, {um(round(y * scale))}) um"
+        name = reference.get_gds_property(INSTANCE_NAME)
+        if name is None:
+            findings.append(f"{BLOCK}: {what} carries no instance name (GDS property {INSTANCE_NAME})")
+            continue
+        # a GDS string of odd length is padded with a NUL, which gdstk keeps
+        name = name.rstrip("\0")
+        if name not in instances:
+            findings.append(f"{BLOCK}: {what} names instance '{name}', which the sizing record does not hold")
+        elif name in placed:
+            findings.append(f"{BLOCK}/{name}: {what} carries this instance name too")
+        else:
+            placed[name] = reference
+    if len(top.references) != len(instances):
+        findings.append(f"{BLOCK}: the top cell holds {len(top.references)} references for the {len(instances)} "
+                        f"instances of the sizing record")
+
+    # each instance on the shapes of its reference
+    for name, instance in instances.items():
+        where = f"{BLOCK}/{name}"
+        reference = placed.get(name)
+        if reference is None:
+            findings.append(f"{where}: no reference in the top cell carries this instance name")
+        elif "cell" not in instance:
+            findings.append(f"{where}: the sizing record gives no cell")
+        elif cell_of(reference) != instance["cell"]:
+            findings.append(f"{where}: the reference is to {cell_of(reference)}, the sizing record gives "
+                            f"{instance['cell']}")
+        elif isinstance(reference.cell, str):
+            findings.append(f"{where}: {path} holds no cell {instance['cell']}")
+        elif reference.repetition.size > 1:
+            findings.append(f"{where}: the reference is an array of {reference.repetition.size} copies")
+        elif not upright(reference):
+            findings.append(f"{where}: the reference is turned by {math.degrees(reference.rotation):g} degrees at "
+                            f"magnification {reference.magnification:g}, which the check does not judge")
+        else:
+            found = judge(reference, scale, kit, instance["primitive"], instance["params"], "the sizing record")
+            findings += [f"{where}: {text}" for text in found]
+    return findings
+
+
 def gather(paths, points):
-    """GDS files to check, and a finding for every path or sweep cell that is missing"""
+    """GDS files to check, and a finding for every path or expected cell that is missing"""
     files, findings = [], []
     for path in map(Path, paths):
         if path.is_dir():
@@ -497,18 +607,22 @@ def gather(paths, points):
     return files, findings
 
 
-def run(kit_name, paths, out=None):
+def run(kit_name, paths, out=None, designs=DESIGNS):
     """print every finding; the number of findings and of cells checked"""
     out = out or sys.stdout
     kit = kits.load(kit_name)
     points = library.sweep(kit_name)
-    files, findings = gather(paths, points)
+    record = block_record(kit_name, designs)
+    files, findings = gather(paths, [*points, BLOCK] if record else points)
     for finding in findings:
         print(finding, file=out)
     checked = 0
     for path in files:
         name = path.stem
-        if name not in points:
+        if record and name == BLOCK:
+            checked += 1
+            found = check_block(path, kit, record)
+        elif name not in points:
             found = [f"{name}: {path} is not a cell of the {kit_name} sweep"]
         else:
             checked += 1
@@ -522,13 +636,14 @@ def run(kit_name, paths, out=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jarlay.structure",
                                      description="check guard rings, MOS rows, capacitor rings and resistor "
-                                                 "strings of built GDS cells")
+                                                 "strings of built GDS cells and of the cells of the amplifier")
     parser.add_argument("--kit", required=True)
+    parser.add_argument("--designs", default=str(DESIGNS), help="folder of the amplifier's sizing records")
     parser.add_argument("paths", nargs="+", metavar="PATH", help="GDS files, or folders holding them")
     args = parser.parse_args(argv)
     try:
-        count, checked = run(args.kit, args.paths)
-    except kits.KitError as error:
+        count, checked = run(args.kit, args.paths, designs=args.designs)
+    except (kits.KitError, RecordError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     except KeyError as error:

@@ -83,13 +83,19 @@ def test_amplifier_configuration(kit):
     config = configuration(f"ota_{kit}")
     assert config["include"] == f"signoff/ota_{kit}.limits.toml"
     assert config["library"]["cells"] == ["ota"]
-    assert config["library"]["layout"] == ""
+    assert config["library"]["layout"] == "$views/gds/{cell}.gds"
+    assert config["library"]["lef"] == ["$views/lef/{cell}.lef"]
+    assert config["library"]["extracted"] == "$views/extracted/{cell}.spice"
     assert config["library"]["schematic"] == "$netlist/{cell}.spice"
-    assert config["vars"]["netlist"] == f"build/{kit}/spice"
+    assert config["vars"]["netlist"] == f"build/{kit}/spice" and config["vars"]["views"] == f"build/{kit}"
+    assert config["rebuilt"] == [{"committed": f"views/{kit}/ota.lef", "built": f"build/{kit}/lef/ota.lef"}]
     assert {bench["name"] for bench in config["bench"]} == OTA_BENCHES
     for bench in config["bench"]:
         assert bench["deck"] == f"benches/ota/{bench['name']}.sp" and (ROOT / bench["deck"]).is_file()
-    assert [fault["name"] for fault in config["fault"]] == ["cc_third"]
+    faults = {fault["name"]: fault for fault in config["fault"]}
+    assert {name: fault["fails"] for name, fault in faults.items()} == {
+        "cc_third": "spec:phase_margin", "cmfb_open_lvs": "lvs", "cmfb_open_range": "spec:output_range"}
+    assert faults["cmfb_open_lvs"]["patch"] == faults["cmfb_open_range"]["patch"] == "tests/faults/cmfb_open.patch"
     for fault in config["fault"]:
         assert fault["build"] == f"make views KIT={kit}"
         head = (ROOT / fault["patch"]).read_text().splitlines()[:5]
@@ -111,3 +117,18 @@ def test_make_test_signs_off_the_amplifier():
     makefile = (ROOT / "Makefile").read_text()
     assert "BLOCK_KITS := sky130" in makefile
     assert "$(foreach kit,$(BLOCK_KITS),signoff/ota_$(kit).toml)" in makefile
+
+
+def test_cmfb_open_patch_applies_to_the_layout_generator_only(tmp_path):
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / "cmfb_open.patch"
+    touched = [line.split()[1][2:] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
+    assert touched == ["jarlay/blocks/ota.py"]
+    (tmp_path / "jarlay" / "blocks").mkdir(parents=True)
+    shutil.copy(ROOT / "jarlay" / "blocks" / "ota.py", tmp_path / "jarlay" / "blocks")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode == 0 and "FAILED" not in done.stdout, done.stdout
+    added = [line[1:] for line in patch.read_text().splitlines() if line.startswith("+") and not line.startswith("+++")]
+    assert any("shapes[\"poly\"].remove" in line for line in added) and not any("subckt" in line for line in added)

@@ -272,3 +272,35 @@ def test_off_grid_rule_is_named(old, new, named):
 def test_off_grid_ring_width_is_named():
     with pytest.raises(kits.KitError, match=r"ring_width_nm = 0.362 um is not on the 5 nm grid"):
         edited("sg13g2", ("ring_width_nm = 360", "ring_width_nm = 362"))
+
+
+TRACK = 'metal3 = { direction = "vertical", pitch_um = 0.8, signal_um = 0.4, supply_um = 1.2 }'
+
+
+def test_tracks_are_data(sky130):
+    vertical = sky130.tracks["metal3"]
+    assert (vertical.direction, vertical.pitch, vertical.signal, vertical.supply) == ("vertical", 800, 400, 1200)
+    assert vertical.at(-3) == -2400 and vertical.index(-2401) == -4 and vertical.index(-2401, up=True) == -3
+
+
+@pytest.mark.parametrize("new, named", [
+    (TRACK.replace(", supply_um = 1.2", ""), "must give direction, pitch_um, signal_um, supply_um"),
+    # a signal wire under the metal's width, and tracks whose wires sit closer than its space
+    (TRACK.replace("signal_um = 0.4", "signal_um = 0.295"), "signal wires of at least 300 nm"),
+    (TRACK.replace("pitch_um = 0.8", "pitch_um = 0.695"), "300 nm between tracks"),
+    # a supply wire that comes within the space of the tracks next but one
+    (TRACK.replace("supply_um = 1.2", "supply_um = 2.205"), "tracks next but one"),
+    (TRACK.replace('"vertical"', '"horizontal"'), "one vertical and one horizontal"),
+    (TRACK.replace("metal3 =", "li ="), "not a routing metal"),
+], ids=["field", "narrow wire", "close tracks", "wide supply", "one direction", "not routing"])
+def test_bad_tracks_are_named(new, named):
+    with pytest.raises(kits.KitError, match=named):
+        edited("sky130", (TRACK, new))
+
+
+@pytest.mark.parametrize("new", [
+    TRACK.replace("signal_um = 0.4", "signal_um = 0.3").replace("pitch_um = 0.8", "pitch_um = 0.6"),
+    TRACK.replace("supply_um = 1.2", "supply_um = 2.2"),
+], ids=["narrowest", "widest supply"])
+def test_tracks_at_their_limits_load(new):
+    edited("sky130", (TRACK, new))

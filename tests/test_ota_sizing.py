@@ -233,8 +233,15 @@ def test_removed_sensing_capacitors_lose_the_common_mode_margin(record, tmp_path
     (designs / "ota_sky130.toml").write_text(text[:start] + text[end + 2:])
     netlist = ROOT / "build" / "tests" / "ota_no_sense_cap"
     shutil.rmtree(netlist, ignore_errors=True)
-    assert block.main(["--kit", "sky130", "--designs", str(designs), "--out", str(netlist)]) == 0
-    runs = characterise.simulate("signoff/ota_sky130.toml", "cmfb", corners=["tt"],
+    # the floorplan places the capacitors, so only the netlist is written
+    kit = kits.load("sky130")
+    trimmed = block.load_record("sky130", designs)
+    subckt, cells = block.block(kit, trimmed)
+    (netlist / "sky130" / "spice").mkdir(parents=True)
+    (netlist / "sky130" / "spice" / "ota.spice").write_text(block.spice_text(subckt, cells, "sky130"))
+    with pytest.raises(block.RecordError, match="the record lacks sense_cap"):
+        block.layout(kit, trimmed, block.cells(kit, trimmed))
+    runs = characterise.simulate("signoff/ota_sky130.toml", "cmfb", corners=["tt"], schematic=True,
                                  defines={"netlist": str(netlist.relative_to(ROOT) / "sky130" / "spice"),
                                           "tag": "-test_no_sense_cap"})
     assert runs["tt", ""]["cmfb_pm_deg"] < 45

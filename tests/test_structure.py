@@ -1,5 +1,7 @@
 import ast
 import io
+import math
+import os
 import shutil
 import subprocess
 import sys
@@ -11,9 +13,13 @@ import pytest
 
 from jarlay import kit as kits
 from jarlay import library, structure, views
+from jarlay.blocks import ota
 
 ROOT = Path(__file__).resolve().parents[1]
 KITS = ("sky130", "sg13g2")
+# kits whose amplifier has a sizing record, as in the Makefile
+BLOCK_KITS = ("sky130",)
+DESIGNS = ROOT / "designs"
 
 
 class Case:
@@ -65,19 +71,26 @@ FAMILIES = {"mos": "devices", "pmos": "devices", "mirror": "devices", "pair": "d
 
 @pytest.fixture(scope="module")
 def build(tmp_path_factory):
-    """the GDS folder of a kit, with the families asked for built into it"""
+    """the GDS folder of a kit, with the families asked for built into it; the family block is the amplifier"""
     out = tmp_path_factory.mktemp("views")
     done = {}
 
     def make(kit, *families):
         for family in families:
-            if (kit, family) not in done:
+            if (kit, family) not in done and family == "block":
+                ota.write(kit, out, DESIGNS)
+                done[kit, family] = 0
+            elif (kit, family) not in done:
                 cells = [word for name in library.family(kit, family) for word in ("--cell", name)]
                 done[kit, family] = views.main(["--kit", kit, "--out", str(out), *cells])
             assert done[kit, family] == 0, f"the {family} of {kit} do not build"
         return out / kit / "gds"
 
     return make
+
+
+def every_family(kit):
+    return ("devices", "passives", "block") if kit in BLOCK_KITS else ("devices", "passives")
 
 
 def gds_of(build, case, role):
@@ -87,7 +100,7 @@ def gds_of(build, case, role):
 
 def findings(kit, *paths):
     out = io.StringIO()
-    count, _ = structure.run(kit, [str(path) for path in paths], out)
+    count, _ = structure.run(kit, [str(path) for path in paths], out, DESIGNS)
     lines = out.getvalue().splitlines()
     assert count == len(lines)
     return lines
@@ -176,10 +189,11 @@ def notch(top, case, side):
 
 @pytest.mark.parametrize("kit", KITS)
 def test_every_built_cell_passes(build, capsys, kit):
-    folder = build(kit, "devices", "passives")
-    assert structure.main(["--kit", kit, str(folder)]) == 0
+    folder = build(kit, *every_family(kit))
+    assert structure.main(["--kit", kit, "--designs", str(DESIGNS), str(folder)]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == [f"structure: {len(CASES[kit].sweep)} cells of kit {kit} checked, no finding"]
+    count = len(CASES[kit].sweep) + (kit in BLOCK_KITS)
+    assert out == [f"structure: {count} cells of kit {kit} checked, no finding"]
 
 
 # planted faults in copies of built cells
@@ -500,7 +514,7 @@ def test_string_in_an_open_ring(build, tmp_path, kit):
 @pytest.mark.parametrize("kit", KITS)
 def test_missing_and_stray_gds(build, tmp_path, kit):
     case = CASES[kit]
-    built = build(kit, "devices", "passives")
+    built = build(kit, *every_family(kit))
     folder = tmp_path / "gds"
     shutil.copytree(built, folder)
     (folder / f"{case.mirror}.gds").unlink()
@@ -608,3 +622,194 @@ def test_planted_fault(tmp_path, kit, fault, family, says, hit):
     for name in reached:
         assert any(line.startswith(f"{name}: ") and says in line for line in lines), name
     assert all(line.split(":")[0] in reached for line in lines)
+
+
+# the amplifier, judged from its sizing record and the references in its GDS
+
+def named(top):
+    """the references of the block's top cell by instance name"""
+    return {reference.get_gds_property(structure.INSTANCE_NAME).rstrip("\0"): reference
+            for reference in top.references}
+
+
+def edited_block(build, kit, tmp_path, change):
+    """a copy of the built block with change(library, top cell, references by name) applied"""
+    gds = gdstk.read_gds(str(build(kit, "block") / "ota.gds"))
+    top = next(cell for cell in gds.cells if cell.name == "ota")
+    change(gds, top, named(top))
+    path = tmp_path / "ota.gds"
+    gds.write_gds(str(path))
+    return path
+
+
+def in_block(reference, side):
+    """a cell's left or right side as it lies in the block, where a half turn (R180 and MY) swaps the two"""
+    turned = round(math.degrees(reference.rotation)) % 360 == 180
+    return {"left": "right", "right": "left"}.get(side) if turned else side
+
+
+def where_placed(reference):
+    x, y = reference.origin
+    return f"({um(round(x * 1000))}, {um(round(y * 1000))}) um"
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_passes(build, kit):
+    path = build(kit, "block") / "ota.gds"
+    assert findings(kit, path) == []
+    top = next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "ota")
+    assert sorted(named(top)) == sorted(ota.load_record(kit, DESIGNS)["instance"])
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_cell_edited_in_the_block(build, tmp_path, kit):
+    """the left ring side cut from the cell of pbias_sink and cmfb_tail inside ota.gds, not from its own file"""
+    case = CASES[kit]
+    cell = ota.load_record(kit, DESIGNS)["instance"]["pbias_sink"]["cell"]
+    sides = {}
+
+    def change(gds, top, references):
+        cut_side(next(found for found in gds.cells if found.name == cell), case, "left")
+        sides.update({name: in_block(references[name], "left") for name in ("pbias_sink", "cmfb_tail")})
+
+    lines = findings(kit, edited_block(build, kit, tmp_path, change))
+    assert lines == [f"ota/{name}: guard ring is open on the {side} side (no tap across it)"
+                     for name, side in sides.items()]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_instance_missing(build, tmp_path, kit):
+    path = edited_block(build, kit, tmp_path, lambda gds, top, references: top.remove(references["bias"]))
+    count = len(ota.load_record(kit, DESIGNS)["instance"])
+    assert findings(kit, path) == [f"ota: the top cell holds {count - 1} references for the {count} instances of "
+                                   f"the sizing record",
+                                   "ota/bias: no reference in the top cell carries this instance name"]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_reference_of_no_instance(build, tmp_path, kit):
+    placed = []
+
+    def change(gds, top, references):
+        references["pair"].set_gds_property(structure.INSTANCE_NAME, "stray")
+        placed.append(references["pair"])
+
+    lines = findings(kit, edited_block(build, kit, tmp_path, change))
+    reference = placed[0]
+    assert lines == [f"ota: the reference to {reference.cell.name} at {where_placed(reference)} names instance "
+                     f"'stray', which the sizing record does not hold",
+                     "ota/pair: no reference in the top cell carries this instance name"]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_reference_without_a_name(build, tmp_path, kit):
+    placed = []
+
+    def change(gds, top, references):
+        references["sense"].delete_gds_property(structure.INSTANCE_NAME)
+        placed.append(references["sense"])
+
+    lines = findings(kit, edited_block(build, kit, tmp_path, change))
+    reference = placed[0]
+    assert lines == [f"ota: the reference to {reference.cell.name} at {where_placed(reference)} carries no "
+                     f"instance name (GDS property 61)",
+                     "ota/sense: no reference in the top cell carries this instance name"]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_reference_to_another_cell(build, tmp_path, kit):
+    """cmfb_tail placed as the cell of pbias, at its own place and with its own name"""
+    record = ota.load_record(kit, DESIGNS)["instance"]
+
+    def change(gds, top, references):
+        old = references["cmfb_tail"]
+        other = next(cell for cell in gds.cells if cell.name == record["pbias"]["cell"])
+        new = gdstk.Reference(other, old.origin, old.rotation, old.magnification, old.x_reflection)
+        new.set_gds_property(structure.INSTANCE_NAME, "cmfb_tail")
+        top.remove(old)
+        top.add(new)
+
+    assert findings(kit, edited_block(build, kit, tmp_path, change)) == [
+        f"ota/cmfb_tail: the reference is to {record['pbias']['cell']}, the sizing record gives "
+        f"{record['cmfb_tail']['cell']}"]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_name_on_two_references(build, tmp_path, kit):
+    placed = []
+
+    def change(gds, top, references):
+        references["cc_n"].set_gds_property(structure.INSTANCE_NAME, "cc_p")
+        placed.append(references["cc_n"])
+
+    lines = findings(kit, edited_block(build, kit, tmp_path, change))
+    reference = placed[0]
+    assert sorted(lines) == sorted([f"ota/cc_p: the reference to {reference.cell.name} at {where_placed(reference)} "
+                                    f"carries this instance name too",
+                                    "ota/cc_n: no reference in the top cell carries this instance name"])
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_garbled_gds(tmp_path, kit):
+    path = tmp_path / "ota.gds"
+    path.write_bytes(bytes(range(256)) * 4)
+    lines = findings(kit, path)
+    assert len(lines) == 1 and lines[0].startswith(f"ota: {path} cannot be read as GDS")
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_gds_missing(build, tmp_path, kit):
+    folder = tmp_path / "gds"
+    shutil.copytree(build(kit, *every_family(kit)), folder)
+    (folder / "ota.gds").unlink()
+    assert findings(kit, folder) == [f"ota: no GDS in {folder}"]
+
+
+@pytest.mark.parametrize("kit", [kit for kit in KITS if kit not in BLOCK_KITS])
+def test_block_of_a_kit_without_a_record(build, tmp_path, kit):
+    path = tmp_path / "ota.gds"
+    shutil.copy(build(BLOCK_KITS[0], "block") / "ota.gds", path)
+    assert findings(kit, path) == [f"ota: {path} is not a cell of the {kit} sweep"]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+def test_block_record_garbled(build, tmp_path, capsys, kit):
+    designs = tmp_path / "designs"
+    designs.mkdir()
+    (designs / f"ota_{kit}.toml").write_text("[amplifier\n")
+    assert structure.main(["--kit", kit, "--designs", str(designs), str(build(kit, "block") / "ota.gds")]) == 2
+    assert f"error: sizing record {designs / f'ota_{kit}.toml'} does not parse" in capsys.readouterr().err
+
+
+BLOCK_FAULTS = [("ring_side", "guard ring is open on the {} side", RINGED, "right"),
+                ("mirror_dummy", "gap at the {} end", ("current_mirror",), "left")]
+
+
+@pytest.mark.parametrize("kit", BLOCK_KITS)
+@pytest.mark.parametrize("fault, says, kinds, side", BLOCK_FAULTS, ids=[fault for fault, *_ in BLOCK_FAULTS])
+def test_planted_fault_in_block(tmp_path, kit, fault, says, kinds, side):
+    """every instance of ota that the patch reaches has the finding, and no other instance has any"""
+    for folder in ("jarlay", "designs"):
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
+    environment = {**os.environ, "PYTHONPATH": str(tmp_path)}
+
+    def run(module, *args):
+        return subprocess.run([sys.executable, "-m", module, "--kit", kit, *args], cwd=tmp_path, env=environment,
+                              capture_output=True, text=True)
+
+    built = run("jarlay.blocks.ota", "--out", "build")
+    assert built.returncode == 0, built.stderr
+    path = tmp_path / "build" / kit / "gds" / "ota.gds"
+    result = run("jarlay.structure", str(path))
+    assert result.returncode == 1, result.stdout
+    lines = result.stdout.splitlines()
+    references = named(next(cell for cell in gdstk.read_gds(str(path)).cells if cell.name == "ota"))
+    instances = ota.load_record(kit, tmp_path / "designs")["instance"]
+    reached = [name for name, instance in instances.items() if instance["primitive"] in kinds]
+    assert reached
+    for name in reached:
+        expected = says.format(in_block(references[name], side))
+        assert any(line.startswith(f"ota/{name}: ") and expected in line for line in lines), name
+    assert all(line.split(":")[0] in [f"ota/{name}" for name in reached] for line in lines)

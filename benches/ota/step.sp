@@ -10,8 +10,9 @@ X1 vdd 0 inp inn outp outn ib vcm cm cm ota
 CLp outp 0 1p
 CLn outn 0 1p
 
-* cs bottom plates at -0.5 V differential, stepped to +0.5 V at 5 ns and back at 85 ns
-Vstep step 0 pulse(-0.5 0.5 5n 0.2n 0.2n 79.8n 1)
+* cs bottom plates at -0.5 V differential, stepped to +0.5 V at 5 ns and back at 65 ns, each edge given
+* 60 ns to settle against the limit of 40 ns
+Vstep step 0 pulse(-0.5 0.5 5n 0.2n 0.2n 59.8n 1)
 Eplate_p plate_p cmin step 0 0.5
 Eplate_n plate_n cmin step 0 -0.5
 Cs_p inp plate_p 0.5p
@@ -29,22 +30,22 @@ Lsum_p drive_p inp 1e9
 Lsum_n drive_n inn 1e9
 
 .control
-tran 10p 165n 0 50p
+tran 10p 125n 0 200p
 let vod = v(outp) - v(outn)
 meas tran before find vod at=4.9n
-meas tran high find vod at=84.9n
-meas tran low find vod at=165n
+meas tran high find vod at=64.9n
+meas tran low find vod at=125n
 let step_v = high - before
 
 * within 0.5 % of the step of each edge
 let residual_rise = abs(vod - high)/abs(high - before)
 let residual_fall = abs(vod - low)/abs(high - low)
-meas tran settled_rise when residual_rise=0.005 cross=last from=5n to=84.9n
-meas tran settled_fall when residual_fall=0.005 cross=last from=85n to=165n
+meas tran settled_rise when residual_rise=0.005 cross=last from=5n to=64.9n
+meas tran settled_fall when residual_fall=0.005 cross=last from=65n to=125n
 let rise_ns = 1e9*(settled_rise - 5n)
-let fall_ns = 1e9*(settled_fall - 85n)
+let fall_ns = 1e9*(settled_fall - 65n)
 let settle_ns = (rise_ns + fall_ns + abs(rise_ns - fall_ns))/2
-meas tran idd find i(vdd) at=165n
+meas tran idd find i(vdd) at=125n
 let idd_ma = -1000*idd
 
 * slew rate of the rising edge between 20 % and 80 % of its step, for the settling estimate

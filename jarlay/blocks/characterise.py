@@ -56,6 +56,10 @@ def simulate(config, bench, corners=(), at=None, defines=None, schematic=True, r
     # exit 1 is a missed row, whose runs still printed their figures
     if done.returncode not in (0, 1) or "Not a sign-off" not in done.stdout:
         raise CharacteriseError(f"{' '.join(command)} exited {done.returncode}: {(done.stderr or done.stdout)[-800:]}")
+    # signoff sim falls back to the schematic for a cell with no layout, and says so only on its last line
+    verdict = next((line for line in done.stdout.splitlines() if line.startswith("Not a sign-off")), "")
+    if not schematic and "Extracted netlists" not in verdict:
+        raise CharacteriseError(f"{' '.join(command)} did not simulate the extracted netlist: {verdict}")
     runs = parse(done.stdout, bench)
     if not runs:
         raise CharacteriseError(f"{' '.join(command)} printed no run of {bench}: {done.stdout[-800:]}")

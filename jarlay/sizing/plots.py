@@ -10,6 +10,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 from PIL import Image
+from PIL.PngImagePlugin import PngInfo
 
 from jarlay import kit as kits
 from jarlay.sizing import gmid
@@ -186,12 +187,15 @@ def figure(kit_name, device, tables, vdd, kind):
     return png_bytes(pixels)
 
 
-def png_bytes(pixels, dpi=DPI):
-    """an RGBA drawing as PNG; a palette of 64 colours keeps a plot near a quarter of its RGBA size, and Pillow
-    writes no date or version"""
-    image = Image.fromarray(pixels).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+def png_bytes(pixels, dpi=DPI, colors=64, text=None):
+    """an RGBA drawing as PNG, with text chunks from a dict; a palette of 64 colours keeps a plot near a quarter of
+    its RGBA size, and Pillow writes no date or version"""
+    image = Image.fromarray(pixels).convert("RGB").quantize(colors=colors, method=Image.Quantize.MEDIANCUT)
+    info = PngInfo()
+    for key, value in (text or {}).items():
+        info.add_text(key, value)
     buffer = io.BytesIO()
-    image.save(buffer, format="PNG", optimize=True, dpi=(dpi, dpi))
+    image.save(buffer, format="PNG", optimize=True, dpi=(dpi, dpi), pnginfo=info)
     return buffer.getvalue()
 
 

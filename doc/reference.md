@@ -146,6 +146,19 @@ Metal on every level from `bottom` to `top` over one rectangle, and on every cut
 
 Every port is labelled in the top cell on its metal's label datatype over a shape of that metal, with the pin shape on the pin datatype. The views of a run are written together or not at all. A bad parameter raises `ValueError` naming the parameter, the value and the rule, and `python -m jarlay.views` then exits non-zero without leaving a file. Every view is first written beside its place and moved in once all are written. An output folder that can't be created or written gives one line on stderr naming the folder and the reason (`error: can't write build/sky130/gds: Not a directory`), exit status 1, and no view. Folders that the run made are removed again. A view file gets the mode that the umask gives a new file.
 
+## Structure check
+
+`make structure KIT=sky130` runs `python -m jarlay.structure --kit sky130 build/sky130/gds`, which reads every built GDS with gdstk and judges its shapes against the parameters of the library sweep (`jarlay/library.py`), never against the generators' placement. The check imports nothing from `jarlay/primitives/`. A file that can't be read, a sweep cell without a GDS, a GDS of a cell outside the sweep and a check that can't run are findings. The command exits with status 1 on any finding, and with status 2 on an unknown kit or a sizing record that does not load.
+
+| Cell | Judged |
+|---|---|
+| `mos`, `current_mirror`, `diff_pair` | every guard ring side (tap, cuts and conductors up to metal1), and each row's diffusion width, gate count, dummies at both ends and in the middle of a one-row pair, gate length and pitch |
+| `cap_array` | unit size, and the full grid of units with the dummy ring |
+| `resistor_string` | every guard ring side, strip count, size and pitch, and the dummy strip at each side |
+| `ota` | each instance of the sizing record, judged as its primitive on the shapes of its reference in `ota.gds` |
+
+On a kit with an amplifier sizing record (`designs/ota_KIT.toml`), `ota.gds` is judged as a block from the record and the GDS references, and the check then expects it in a GDS folder. The top cell `ota` must hold one reference for each `[instance.NAME]` table, to the record's `cell` and with the instance name in GDS property 61. Each instance is judged with the record's `primitive` and `params` on the shapes of the referenced cell as placed in the block, and its findings are named after it (`ota/pair: guard ring is open on the right side`). Positions and sides are given in the block's coordinates, so the right ring side of a cell placed MY is reported as its left side. A record instance without a reference, a reference without a name or with a name that the record does not hold, a reference to another cell and a reference count other than the instance count are findings too. The top cell's own shapes are not judged.
+
 ## Sizing
 
 The residue amplifier is sized by code from the bounds of its MDAC and from gm/ID tables of each kit's core devices. Every pair, mirror and row of a block is drawn with fingers of the kit's `sizing_finger_um` (5 µm for both devices on both kits), and the tables are swept at that finger width, so they hold for every device of a block.
@@ -187,7 +200,7 @@ Two properties of the models limit the lookup. The SKY130 pmos has a subthreshol
 
 ## Residue amplifier
 
-The residue amplifier `ota` is a fully differential two-stage Miller OTA with resistor-averaged common-mode feedback, for the 1.5-bit MDAC at 10 MS/s. On SKY130 it is sized by code into a committed sizing record, and its netlist is written from that record as instances of release-1 cells. Its layout is not drawn yet, so only its schematic is simulated. SG13G2 has no amplifier plan in the sizing yet, and `make sizing KIT=sg13g2` is refused.
+The residue amplifier `ota` is a fully differential two-stage Miller OTA with resistor-averaged common-mode feedback, for the 1.5-bit MDAC at 10 MS/s. On SKY130 it is sized by code into a committed sizing record, and its netlist and layout are both written from that record as instances of release-1 cells. The sign-off judges every row on the extracted layout at the 17 locked corners. SG13G2 has no amplifier plan in the sizing yet, and `make sizing KIT=sg13g2` is refused.
 
 ### Ports
 
@@ -300,7 +313,46 @@ A design whose prediction misses `dc_gain`, `unity_gain_frequency`, `phase_margi
 
 ### Netlist
 
-`make views KIT=sky130` also runs `python -m jarlay.blocks.ota --kit sky130 --out build`, which reads the record and writes `build/sky130/spice/ota.spice`. The file holds the subcircuit `ota`, with one `X` line for each instance of the record, and then the subcircuit of each cell once, written by its primitive from the record's parameters. No element of the block is ideal. The record is refused when it is missing or does not parse, when its kit is another, when `vcm_in` or `ibias_ua` is not a number, when an instance names an unknown primitive, a cell that its parameters do not give or nets that are not its cell's ports, when the primitive refuses a parameter, and when a port of `ota` is left unconnected. The error names the instance and the field, the exit status is 1, and no file is written. The GDS and LEF views of `ota` come with the layout step.
+`make views KIT=sky130` also runs `python -m jarlay.blocks.ota --kit sky130 --out build`, which reads the record and writes `build/sky130/spice/ota.spice`. The file holds the subcircuit `ota`, with one `X` line for each instance of the record, and then the subcircuit of each cell once, written by its primitive from the record's parameters. No element of the block is ideal. The record is refused when it is missing or does not parse, when its kit is another, when `vcm_in` or `ibias_ua` is not a number, when an instance names an unknown primitive, a cell that its parameters do not give or nets that are not its cell's ports, when the primitive refuses a parameter, and when a port of `ota` is left unconnected. The error names the instance and the field, the exit status is 1, and no file is written. The same command draws the layout and writes `build/sky130/gds/ota.gds` and `build/sky130/lef/ota.lef` (see Layout), and all three views are written or none.
+
+### Layout
+
+The layout is drawn from the record and the cells that the netlist is written from. Every instance is placed as a reference to its release-1 cell, with its instance name in GDS property 61, and the top cell holds routing alone: metal3 columns and metal4 rows on the kit's tracks, the vias between them and down to the cells' metal2 buses, and the via stacks of the ring ties and of the capacitor arrays' trunks. The tracks are data of the kit table (`[tracks]`): on both kits a pitch of 0.8 µm, signal wires of 0.4 µm and supply wires of 1.2 µm. The vertical axis x = 0 lies on a track, and the cells of the centre column are centred on it.
+
+| Row, from the top | Instances |
+|---|---|
+| 1 | `pbias` |
+| 2 | `long_load` |
+| 3 | `short_load` |
+| 4 | `rz_p`, `second`, `rz_n`, with `cc_p` and `cc_n` outside the supply trunks beside rows 1 to 4 |
+| 5 | `pair` |
+| 6 | `bias` |
+| 7 | `source` |
+| 8 | `sense`, `cmfb_load` over `pbias_sink`, `cmfb_pair` over `cmfb_tail`, `sense_cap` |
+
+Each cell keeps its own guard ring. Between the rows lie channels for metal4 rows, and each cell is placed so that the strap over its ring's top band lies on a track. The nulling resistors are turned so that t0 faces the first-stage outputs above and t1 the Miller capacitors' common plates below. The capacitor arrays are turned so that their common plates face the centre, and the sensing string and its capacitors so that their taps and common plate face the channel above the bottom row. No signal wire crosses a capacitor array, and the common plate is reached by a metal4 stub at the array's edge.
+
+The two halves' signals (the first-stage outputs, the outputs, the Miller nodes and the inputs) are drawn by one piece of code for each side, with x mirrored. The one-row pairs carry `da` and `db` on buses at different heights, so a column into such a cell lands on its own net's bus, and the images of the two halves differ in column length only. `test_each_wire_of_the_left_half_has_its_image` holds this. The first-stage outputs run on one column a side from the long loads down to the pair, and a metal4 jog reaches the second stage's gate join. The outputs run on one column a side through both drain buses of the second stage and of its current sources.
+
+The supplies are drawn as trees. A trunk pair (vdd and vss, 1.2 µm) runs down each side of the second stage's current sources' gate joins. Each cell's ring is tied by one via stack at the end of its top band nearest its trunk, and a strap over that band reaches one trunk. Each source bus on a supply gets one drop, and each two-row pair one via on its source join. Only the top strap joins the two vdd trunks, and only the current sources' strap joins the two vss trunks. Magic turns every loop of a wide net into a dense resistor mesh, and with loops in the supplies one `step` run at tt took over ten minutes.
+
+| Port | Pin |
+|---|---|
+| `vdd` | metal4, on the top strap over `pbias` |
+| `vss` | metal3, at the foot of the left vss trunk |
+| `inp`, `inn` | metal4, the left and right ends of the row under the pair |
+| `ibias` | metal4, the left end of the row under the mirror |
+| `outp`, `outn` | metal4, the left and right ends of the row above the bottom row |
+| `cm_gate`, `vcm` | metal3, at the bottom edge under the CMFB pair |
+| `cm_sense` | metal3, at the bottom edge on the axis |
+
+The block is 142.79 × 157.36 µm (22469 µm²), over the stretch row `area` of 20000 µm². Its LEF is committed as `views/sky130/ota.lef` and held to the built one by a `[[rebuilt]]` entry, and `make layout-picture KIT=sky130` draws it. An instance whose cell does not draw stops the build with the instance named, and no view is written.
+
+### Extraction
+
+`make views KIT=sky130` ends with `python -m jarlay.blocks.extract --kit sky130`, which runs Magic on `build/sky130/gds/ota.gds` with `jarlay/blocks/extract.tcl` and writes `build/sky130/extracted/ota.spice`. The GDS is flattened and extracted with every labelled net's resistance network unsimplified, except the supplies, and every capacitance to the substrate and between nets. The subcircuit takes the schematic's port order, a net's pieces are named `NET__PIECE`, and the parasitics are sorted by their nodes, so that a rebuilt netlist differs only in Magic's last digit. A missing Magic, a failed run, a netlist without exactly one subcircuit, with other ports than the schematic's or with no device, fail with one line on stderr, and no file is written.
+
+The configuration names this netlist as `extracted`, so the sign-off simulates it and checks that it matches the schematic and holds at least half of Magic's capacitance (it holds the same 1554.7 fF as the sign-off's own extraction). The sign-off's own rc netlist of the block reduces Magic's 16,363 nodes to 1,919, in cliques of up to 194 resistors from 1 Ω to 2·10^13 Ω. ngspice took 35 ms a factorization on it, KLU stopped with "timestep too small", and one `step` run at tt did not end within 10 minutes. Magic's unreduced netlist ran the same `step` in 74 s with KLU. The supplies' rings and straps hold most of its resistors, and without them a `range` run at tt took 29 s instead of over 3 minutes, while `swing_vpp` moved from 2.784 to 2.793 Vpp. The configuration sets `options = "klu"` for every simulation.
 
 ### Benches
 
@@ -311,11 +363,19 @@ Every bench deck places `ota` on nets of its own and reads only its ports and it
 | `ac` | open loop, with the differential DC operating point held by a 1 GH inductor in the feedback path | `gain_db`, `ugf_mhz`, `pm_deg`, `cm_error_mv`, `idd_ma` |
 | `loop` | Tian's probe in antiphase on both outputs, in the differential unity-gain loop and in the β = 0.5 loop with Cs = Cf = 0.5 pF, against an open-loop ac run | `probe_ugf_error_pct`, `probe_pm_error_deg`, `loop_pm_deg`, `idd_ma` |
 | `cmfb` | common-mode loop broken by Tian's probe between `cm_sense` and `cm_gate`, differential DC held as in `ac` | `cmfb_gain_db`, `cmfb_ugf_mhz`, `cmfb_pm_deg`, `idd_ma` |
-| `step` | β = 0.5 loop with Cs = Cf = 0.5 pF, the Cs bottom plates stepped from −0.5 to +0.5 V differential at 5 ns and back at 85 ns, each edge settled to 0.5 % of its own step | `settle_ns` (worse edge), `step_v`, `idd_ma` |
+| `step` | β = 0.5 loop with Cs = Cf = 0.5 pF, the Cs bottom plates stepped from −0.5 to +0.5 V differential at 5 ns and back at 65 ns, each edge settled to 0.5 % of its own step within its 60 ns, at time steps of at most 0.2 ns | `settle_ns` (worse edge), `step_v`, `idd_ma` |
 | `range` | differential unity-gain loop, its reference swept from −vdd to vdd in 50 DC points; each output's own gain is its slope against the differential input along the sweep | `swing_vpp`, `idd_ma` |
 | `startup` | differential unity-gain loop, supply ramped from 0 V over 1 µs with every node started at 0 V, read at 11 µs | `cm_error_mv`, `idd_ma` |
 
-The benches `noise` and `offset` come with the characterisation step. The configuration `signoff/ota_sky130.toml` runs the six benches on the schematic at the 17 locked corners. It has no layout yet, so DRC, LVS and extraction do not apply, and the extracted item of each binding row is listed on `signoff/pending` until the layout step. The planted fault `cc_third` patches the record so that each Miller capacitor is a third of its size (`cc_ff` = 180), rebuilds the netlist with `make views KIT=sky130` and must fail `spec:phase_margin/schematic`. The fault `cmfb_open` comes with the layout step.
+The benches `noise` and `offset` come with the characterisation step. The configuration `signoff/ota_sky130.toml` runs the six benches on the extracted netlist at the 17 locked corners, after DRC, LVS with sizes, the sign-off's own extraction and the LEF check. Three planted faults are listed:
+
+| Fault | Patch | Must fail | Caught |
+|---|---|---|---|
+| `cc_third` | the record's Miller capacitors redrawn at a third of their size (`cc_ff` = 180) | `spec:phase_margin` | yes |
+| `cmfb_open_lvs` | `tests/faults/cmfb_open.patch`: the layout generator takes the body of the sensing string's unit from t5 to t6 out of the drawn cell | `lvs` | yes |
+| `cmfb_open_range` | the same patch | `spec:output_range` | no, listed on `signoff/pending` |
+
+The sign-off simulates no extracted netlist of a layout that fails LVS, so `cmfb_open_range` gets no value at any corner, and `signoff extract` refuses that layout as well. `test_an_open_sensing_string_narrows_the_range` stands in. It extracts the patched layout with the project's own flow, runs the `range` bench on it in ngspice, and needs `swing_vpp` under 1.0 Vpp while the unpatched netlist reaches 1.0 Vpp. Both faults rebuild the views with `make views KIT=sky130`, which extracts the patched layout again.
 
 Two more decks run on the schematic only and are not benches of the sign-off. `ota_inner` reads inner nets and a device current, and the dead-point case ties the inputs to the outputs:
 
@@ -323,3 +383,19 @@ Two more decks run on the schematic only and are not benches of the sign-off. `o
 |---|---|---|
 | `benches/schematic/ota_inner.sp` | the `ac` bench's circuit | `stage1_db`, `stage2_db`, `gain_db`, `ugf_mhz`, `pm_deg`, the pair's VDS `pair_vds_v`, `tail_v`, `drive_v`, the tail current `tail_ua`, `idd_ma` |
 | `tests/cases/ota_dead_point.sp` | at ss, −40 °C, 1.71 V from a `.nodeset` at 0 V, first with the inputs tied to the opposite outputs, then with the benches' own input arrangement from 0 V and from half the supply | the outputs and the supply current of each run, and the inputs of the tied one (`tied_*`, `bench_*`, `working_*`) |
+
+### Datasheet
+
+`make datasheet-corners KIT=sky130` runs `python -m jarlay.blocks.datasheet` and writes `doc/datasheets/ota_KIT.md` with its Bode and step plots. Each of the six benches is run by `signoff sim --schematic` at the 17 locked corners, and `ota_inner` at the same corners. Each bench's run at tt is then timed again alone, on one ngspice thread, from the command that the sign-off logged for it, and set against its CPU budget:
+
+| Bench | `ac` | `loop` | `cmfb` | `step` | `range` | `startup` |
+|---|---|---|---|---|---|---|
+| Budget (s) | 4 | 5 | 4 | 10 | 6 | 6 |
+
+Where `signoff/ota_KIT.toml` names a layout, `signoff extract signoff/ota_KIT.toml ota` first writes the extracted netlist `build/extracted/ota.spice`, and it refuses a layout that does not match the schematic. The six benches are then run without `--schematic` on that netlist at the same corners and timed the same way. A run that `signoff sim` reports as simulated on the schematic is refused. So is a bench whose netlist at tt holds other wiring than `build/extracted/ota.spice`, in all or at one of the four nets below, as when the GDS is rebuilt during the runs. The datasheet then gives each binding row's worst value, corner and margin on both netlists, and its value at every corner on both. It also gives the bounding box of the top cell `ota` in the GDS, read with gdstk, and the layout picture.
+
+The wiring of a net is the sum of the netlist's capacitors from the net or any of its pieces (`NET__*`) to any other net. It is read at `drive_p`, `drive_n`, `outp` and `outn`. The transistors and MiM capacitors of the extracted netlist are calls of their kit models, so those capacitors are wiring alone. The wiring is set against the sizing's C1 at the first-stage outputs and CL at the outputs at tt, computed by the sizer from the gm/ID tables and the record's sizes (see the table of nodes under Sizing record). The sizer's DC gain, f_u and phase margin at tt must then agree with the record's within 0.1 %.
+
+A row whose bench printed no value at a locked corner, or a value that is not a finite number, fails with the row, the netlist and the corner named. A failed extraction or simulation, a netlist without the subcircuit `ota` or without one of the four nets, a net with no capacitor, and a value that can't be read fail the same way. Every error gives one line on stderr and exit status 1, and no file is written.
+
+`make layout-picture KIT=sky130` runs `python -m jarlay.blocks.picture` and draws `build/KIT/gds/ota.gds` as `doc/datasheets/ota_KIT_layout.png`, 1600 pixels wide. The top cell is flattened, and diffusion, poly, local interconnect, each metal and the MiM are drawn in their own colours with some transparency, on axes in µm. The labels of the top cell are printed at their points. The PNG's comment names the command, the commit and the GDS. A missing or unreadable GDS, and one without the named top cell (`--cell`, by default `ota`), give one line on stderr and exit status 1, and no PNG is written. The datasheet draws the same picture of the layout that it extracts.
