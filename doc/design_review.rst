@@ -43,9 +43,9 @@ with the part it comes with.
        reference is chosen per kit for 0.15 V across the tail at ss, −40 °C
        and low supply (about 1.0 V on SKY130). A new binding row ``startup``
        is added. (The plan, sections Benches and Topology and budget.)
-     - On SKY130 the ``startup`` row holds at the 17 corners on the schematic
-       (``signoff run signoff/ota_sky130.toml``), and its extracted item comes
-       with the layout step. Every bench prints ``idd_ma``, which
+     - On SKY130 the ``startup`` row holds at the 17 corners on the extracted
+       layout (``signoff run signoff/ota_sky130.toml``, −8.0 mV at worst at
+       c5493f7). Every bench prints ``idd_ma``, which
        ``test_deck_reads_only_ports`` requires of each deck and
        ``test_bench_prints_every_figure`` reads at tt. The tail current comes
        from the schematic-only deck of the sizing tests (R17), and
@@ -65,7 +65,7 @@ with the part it comes with.
        middle tap, sized by ``ota.py`` (150 fF gave 55 to 64°). (The plan,
        section Topology and budget.)
      - On SKY130 the ``cmfb_phase_margin`` row holds at the 17 corners on the
-       schematic, and its extracted item comes with the layout step.
+       extracted layout (60.3° at worst at c5493f7).
        ``test_removed_sensing_capacitors_lose_the_common_mode_margin`` writes
        the netlist from the record without ``sense_cap`` and must find
        ``cmfb_pm_deg`` under 45° at tt. On SG13G2 both come with the SG13G2
@@ -80,9 +80,15 @@ with the part it comes with.
        each output's own gain stays within 6 dB of half the peak differential
        gain. It equals the differential span when the amplifier is balanced.
        (The plan, section Specification under Residue amplifier.)
-     - The planted fault ``cmfb_open``, as two entries on one patch
-       (``fails = "lvs"`` and ``fails = "spec:output_range"``), comes with the
-       layout step on SKY130 and with the SG13G2 amplifier on SG13G2.
+     - On SKY130 the planted fault ``cmfb_open`` takes the body of one unit
+       of the sensing string out of the layout, as two entries on one patch.
+       ``cmfb_open_lvs`` is caught by ``lvs``. The sign-off simulates no
+       extracted netlist of a layout that fails LVS, so ``cmfb_open_range``
+       is listed as a ``tool:`` row on ``signoff/pending``, and
+       ``test_an_open_sensing_string_narrows_the_range`` stands in: on the
+       patched layout's own extraction ``swing_vpp`` falls under 1.0 Vpp
+       (0.005 Vpp at tt) while the built layout's reaches 2.79 Vpp. On SG13G2
+       the fault comes with the SG13G2 amplifier.
    * - R4
      - The ``cmfb`` bench can't break the loop
      - The sign-off simulates one flat extracted subcircuit. A deck can attach
@@ -94,9 +100,10 @@ with the part it comes with.
        stage tile. (The plan, section Ports.)
      - The SKY130 netlist has the ports ``cm_sense`` and ``cm_gate``
        (``test_views_write_the_block``), and the ``cmfb`` bench breaks the
-       loop between them at the 17 corners on the schematic. The ``cmfb``
-       bench on the schematic and the extracted netlist, agreeing within 5°,
-       comes with the layout step.
+       loop between them at the 17 corners on the schematic and on the
+       extracted netlist. ``test_cmfb_margin_holds_after_extraction`` runs
+       the ``cmfb`` bench at tt through ``signoff sim`` on both and needs them
+       within 5° (69.2° on the schematic, 66.2° extracted, at c5493f7).
    * - R5
      - CI time does not close
      - 5 corners × 9 conditions gave 712 amplifier runs for both kits. With
@@ -109,8 +116,12 @@ with the part it comes with.
        becomes a closed-loop sweep of 40 to 60 points. (The plan, sections
        Specification, Benches and Build, tests and CI.)
      - CI wall time is watched in every closing note from this part on. The
-       bench times measured on the first extracted amplifier come with the
-       layout step.
+       datasheet sets each bench's CPU time at tt on the extracted amplifier
+       against its budget. Every bench is over its budget there, so the
+       ``step`` window was cut to 60 ns an edge at steps of at most 0.2 ns,
+       the extracted netlist keeps the supplies' capacitance and drops their
+       resistance, and the configuration runs ngspice with KLU; the 17
+       corners still all run.
    * - R6
      - ``mos_current_error`` at VGS = VDS = supply can't pass
      - SKY130 extraction puts 185 Ω per n-diffusion contact (585 Ω per
@@ -214,9 +225,8 @@ with the part it comes with.
        separately (``loop_phase_margin``). (The plan, section Benches.)
      - On SKY130 the ``loop`` bench judges the stretch rows
        ``probe_ugf_error`` and ``probe_pm_error`` and reports
-       ``loop_phase_margin`` at the 17 corners on the schematic. Their
-       extracted items come with the layout step, and on SG13G2 all three come
-       with the SG13G2 amplifier.
+       ``loop_phase_margin`` at the 17 corners on the extracted layout. On
+       SG13G2 all three come with the SG13G2 amplifier.
    * - R12
      - Wrong sheet resistance for res_high_po
      - The plan assumed about 2 kΩ/sq. The kit's model has 325 Ω/sq, and
@@ -301,8 +311,10 @@ with the part it comes with.
        refuses a device current, an inner net and a node inside the instance.
        The tail current and the stage gains come from the schematic-only deck
        ``benches/schematic/ota_inner.sp``, which only the sizing tests run.
-       The ``cmfb_open`` entry on ``spec:output_range``, caught with a figure,
-       comes with the layout step.
+       Under the ``cmfb_open`` fault the sign-off simulates no extracted
+       netlist at all, since that layout fails LVS, so the entry on
+       ``spec:output_range`` is a ``tool:`` row and its own test runs the
+       ``range`` bench, which reads only ports, on the patched extraction.
    * - R18
      - A crossing that misses a row could not be listed without failing CI
      - ``ota_sky130:spec:ROW`` is judged only at the locked corners, where the

@@ -392,9 +392,9 @@ Two more decks run on the schematic only and are not benches of the sign-off. `o
 |---|---|---|---|---|---|---|
 | Budget (s) | 4 | 5 | 4 | 10 | 6 | 6 |
 
-Where `signoff/ota_KIT.toml` names a layout, `signoff extract signoff/ota_KIT.toml ota` first writes the extracted netlist `build/extracted/ota.spice`, and it refuses a layout that does not match the schematic. The six benches are then run without `--schematic` on that netlist at the same corners and timed the same way. A run that `signoff sim` reports as simulated on the schematic is refused. So is a bench whose netlist at tt holds other wiring than `build/extracted/ota.spice`, in all or at one of the four nets below, as when the GDS is rebuilt during the runs. The datasheet then gives each binding row's worst value, corner and margin on both netlists, and its value at every corner on both. It also gives the bounding box of the top cell `ota` in the GDS, read with gdstk, and the layout picture.
+Where `signoff/ota_KIT.toml` names a layout, `signoff extract signoff/ota_KIT.toml ota -D own= --to build/extracted/named` first writes the sign-off's own extraction `build/extracted/named/ota.spice`, which keeps the schematic's net names, and it refuses a layout that does not match the schematic. The six benches are then run without `--schematic` at the same corners and timed the same way, on the configuration's own netlist (see Extraction). A run that `signoff sim` reports as simulated on the schematic is refused. So is a bench whose netlist at tt holds other wiring than `build/extracted/named/ota.spice` in the whole cell or at `outp` and `outn`, as when the GDS is rebuilt during the runs. The datasheet then gives each binding row's worst value, corner and margin on both netlists, and its value at every corner on both. It also gives the bounding box of the top cell `ota` in the GDS, read with gdstk, and the layout picture.
 
-The wiring of a net is the sum of the netlist's capacitors from the net or any of its pieces (`NET__*`) to any other net. It is read at `drive_p`, `drive_n`, `outp` and `outn`. The transistors and MiM capacitors of the extracted netlist are calls of their kit models, so those capacitors are wiring alone. The wiring is set against the sizing's C1 at the first-stage outputs and CL at the outputs at tt, computed by the sizer from the gm/ID tables and the record's sizes (see the table of nodes under Sizing record). The sizer's DC gain, f_u and phase margin at tt must then agree with the record's within 0.1 %.
+The wiring of a net is the sum of the netlist's capacitors from the net or any of its pieces (`NET__*`) to any other net. It is read from the sign-off's own extraction at `drive_p`, `drive_n`, `outp` and `outn`. The transistors and MiM capacitors of the extracted netlist are calls of their kit models, so those capacitors are wiring alone. The wiring is set against the sizing's C1 at the first-stage outputs and CL at the outputs at tt, computed by the sizer from the gm/ID tables and the record's sizes (see the table of nodes under Sizing record). The sizer's DC gain, f_u and phase margin at tt must then agree with the record's within 0.1 %.
 
 A row whose bench printed no value at a locked corner, or a value that is not a finite number, fails with the row, the netlist and the corner named. A failed extraction or simulation, a netlist without the subcircuit `ota` or without one of the four nets, a net with no capacitor, and a value that can't be read fail the same way. Every error gives one line on stderr and exit status 1, and no file is written.
 
