@@ -156,13 +156,12 @@ class Block:
 
     def pin(self, net, layer, wire, side):
         """a port at the outer end of a wire: its left or right end (side -1 or 1) or its lower end (side 0)"""
-        length = PIN
         if side < 0:
-            rect = Rect(wire.x0, wire.y0, wire.x0 + length, wire.y1)
+            rect = Rect(wire.x0, wire.y0, wire.x0 + PIN, wire.y1)
         elif side > 0:
-            rect = Rect(wire.x1 - length, wire.y0, wire.x1, wire.y1)
+            rect = Rect(wire.x1 - PIN, wire.y0, wire.x1, wire.y1)
         else:
-            rect = Rect(wire.x0, wire.y0, wire.x1, min(wire.y1, wire.y0 + length))
+            rect = Rect(wire.x0, wire.y0, wire.x1, min(wire.y1, wire.y0 + PIN))
         self.cell.port(net, layer, rect, draw=False)
 
     def net(self, name, port):
@@ -184,7 +183,7 @@ class Block:
         """dy that puts a cell's top at or under top, with the supply strap of its top band on a track"""
         cell = self.built[name][0]
         probe = Placed(name, cell, dx, 0, orientation)
-        if "b" not in cell.port_map() or not self.has_ring(name):
+        if not self.has_ring(name):
             return top - probe.box.y1
         strap = probe.band("top").y0 + TIE[1] // 2
         return self.pitch * ((top - probe.box.y1 + strap) // self.pitch) - strap
@@ -237,7 +236,7 @@ def place(block):
     top = block["source"].box.y0 - (CHANNELS["source"] + 2) * pitch
     middle = GAP // 2
     load = block.built["cmfb_load"][0].bbox()
-    placed = block.put("cmfb_load", -middle - load.width, block.below("cmfb_load", top, -middle - load.width))
+    block.put("cmfb_load", -middle - load.width, block.below("cmfb_load", top, -middle - load.width))
     block.put("cmfb_pair", middle, block.below("cmfb_pair", top, middle))
     block.channel["source"] = [max(block.strap("cmfb_load"), block.strap("cmfb_pair")) + (2 + index) * pitch
                                for index in range(CHANNELS["source"])]
@@ -247,11 +246,8 @@ def place(block):
     block.put("pbias_sink", dx, block.below("pbias_sink", lower, dx))
     dx = block.on_track("cmfb_tail", "g", middle + block.column_pitch)
     block.put("cmfb_tail", dx, block.below("cmfb_tail", lower, dx))
-    edge = block.trunk["vss"] - half - CAP_GAP
-    string = block.built["sense"][0].bbox()
-    dx = edge - string.width
+    dx = edge - block.built["sense"][0].bbox().width
     block.put("sense", dx, block.below("sense", top, dx, "MX"), "MX")
-    caps = block.built["sense_cap"][0].bbox()
     block.put("sense_cap", -edge, block.below("sense_cap", top, -edge, "MX"), "MX")
     return block
 
@@ -300,10 +296,9 @@ def wire_halves(block):
         out_y, zero_y = channel["second"][0], channel["second"][1]
         feet = [cc.port("a"), cc.port("b")]
         for foot in feet:
-            route.stack(kit.conductors[kit.conductors.index("metal1")], "metal3", foot)
+            route.stack("metal1", "metal3", foot)
             route.column(foot.cx, foot.cy, out_y)
             route.cross(foot.cx, out_y)
-        far = min(feet, key=lambda foot: abs(foot.cx))
         route.row(out_y, max(feet, key=lambda foot: abs(foot.cx)).cx, x)
         route.cross(x, out_y)
         pad = rz.port("t1")
