@@ -154,11 +154,13 @@ def test_wiring_refuses_a_missing_net_subcircuit_or_value(tmp_path):
 
 def test_wiring_table_sets_the_wiring_against_the_sizing():
     sized = {"c1": 11e-15, "cl": 1250e-15, "cgd": 9e-15, "cc": 540e-15, "load": 1e-12, "sense": 150e-15}
-    layout = {"netlist": CASE, "wiring": datasheet.wiring(CASE, datasheet.WIRED), "sizing": sized}
+    layout = {"netlist": CASE, "wiring": datasheet.wiring(CASE, datasheet.WIRED), "sizing": sized, "own": CASE,
+              "simulated": datasheet.wiring(CASE, ["outp", "outn"]), "totals": (1e-15, 2e-15)}
     lines = datasheet.wiring_lines("sky130", layout)
     # drive_p: 0.55 fF over C1 = 11 fF; outp: 4.25 fF over CL = 1250 fF, of which 1250 - 1000 - 150 are devices
-    assert binding_cells(lines, "drive_p") == ["drive_p", "0.55", "0.50", "3", "3", "11.0", "11.0", "5.0"]
-    assert binding_cells(lines, "outp") == ["outp", "4.25", "0.50", "4", "3", "1250.0", "100.0", "0.3"]
+    assert binding_cells(lines, "drive_p") == ["drive_p", "0.55", "0.50", "3", "3", "not named", "11.0", "11.0",
+                                               "5.0"]
+    assert binding_cells(lines, "outp") == ["outp", "4.25", "0.50", "4", "3", "4.25", "1250.0", "100.0", "0.3"]
 
 
 def test_the_area_is_the_box_against_its_stretch_row():

@@ -382,15 +382,18 @@ def characterise_layout(kit_name, record, gds, root=characterise.ROOT, tables=gm
     config = Path(root) / "signoff" / f"ota_{kit_name}.toml"
     netlist = extract(config, root)
     wired = wiring(netlist, WIRED)
+    own = Path(root) / "build" / kit_name / "extracted" / "ota.spice"
+    simulated = wiring(own, [net for net in WIRED if net in PORTS])
     cell = picture.top_cell(Path(root) / gds, "ota")
     (x0, y0), (x1, y1) = picture.bounding_box(cell)
     sized = sizing_capacitance(kit_name, record, tables)
     runs, folders, cpu = bench_runs(config, kit_name, "-datasheet-extracted", corners, root, schematic=False)
     for bench in BENCHES:
-        same_wiring(netlist, folders[bench]["tt"] / "cells.spice", f"the {bench} run at tt")
+        same_wiring(own, folders[bench]["tt"] / "cells.spice", f"the {bench} run at tt")
     title = netlist.read_text().split("\n", 1)[0].strip()
     return {"gds": gds, "netlist": EXTRACTED, "title": title, "runs": runs, "folders": folders, "cpu": cpu,
-            "wiring": wired, "cell": cell, "box_um": (x1 - x0, y1 - y0), "sizing": sized}
+            "wiring": wired, "simulated": simulated, "own": own.relative_to(root), "totals":
+            (total_wiring(own), total_wiring(netlist)), "cell": cell, "box_um": (x1 - x0, y1 - y0), "sizing": sized}
 
 
 def row_lines(rows, corners, views):
@@ -474,14 +477,19 @@ def wiring_lines(kit_name, layout):
              f"the source's gate-drain capacitance. Across the stage it counts Cc ({sized['cc'] * 1e15:.1f} fF) and "
              f"the second stage's gate-drain capacitance ({sized['cgd'] * 1e15:.2f} fF). Its figures below are "
              f"those at tt from the gm/ID tables and the sizes of `designs/ota_{kit_name}.toml`.", "",
-             "| Net | Wiring (fF) | Across the stage (fF) | Capacitors | Device terminals | Sizing at tt (fF) | "
-             "Devices in it (fF) | Wiring over sizing (%) |", "|---|---|---|---|---|---|---|---|"]
+             f"The benches simulate `{layout['own']}`, Magic's capacitance unreduced, which holds "
+             f"{layout['totals'][0] * 1e15:.1f} fF in all against {layout['totals'][1] * 1e15:.1f} fF in the "
+             f"sign-off's reduced netlist. It names only the ports, so its column is given at the outputs.", "",
+             "| Net | Wiring (fF) | Across the stage (fF) | Capacitors | Device terminals | Simulated netlist (fF) | "
+             "Sizing at tt (fF) | Devices in it (fF) | Wiring over sizing (%) |", "|---|---|---|---|---|---|---|---|---|"]
     for net, other in WIRED.items():
         entry = wired[net]
         total, devices = totals[net]
+        own = layout["simulated"].get(net)
+        own = f"{own['farads'] * 1e15:.2f}" if own else "not named"
         lines.append(f"| {net} | {entry['farads'] * 1e15:.2f} | {entry['to'].get(other, 0.0) * 1e15:.2f} | "
-                     f"{entry['capacitors']} | {entry['devices']} | {total * 1e15:.1f} | {devices * 1e15:.1f} | "
-                     f"{100 * entry['farads'] / total:.1f} |")
+                     f"{entry['capacitors']} | {entry['devices']} | {own} | {total * 1e15:.1f} | "
+                     f"{devices * 1e15:.1f} | {100 * entry['farads'] / total:.1f} |")
     lines.append("")
     return lines
 
