@@ -207,9 +207,21 @@ def test_a_run_that_fell_back_to_the_schematic_is_refused(monkeypatch):
 
 
 def test_cpu_seconds_are_those_of_the_logged_command(tmp_path):
+    # a run folder as the sign-off lays it out: NAME/spec/BENCH/CORNER, with NAME/spice/.spiceinit
+    folder = tmp_path / "spec" / "ac" / "tt"
+    folder.mkdir(parents=True)
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=4\nset ngbehavior=hsa\n")
     burn = "import time\nwhile time.process_time() < 0.5:\n    pass\n"
-    (tmp_path / "run.log.cmd").write_text(f"{shlex.quote(sys.executable)} -c {shlex.quote(burn)}\n")
-    assert 0.45 < characterise.cpu_seconds(tmp_path) < 0.8
+    (folder / "run.log.cmd").write_text(f"{shlex.quote(sys.executable)} -c {shlex.quote(burn)}\n")
+    assert 0.45 < characterise.cpu_seconds(folder) < 0.8
+    assert (folder / ".spiceinit").read_text() == "set num_threads=1\nset ngbehavior=hsa\n"
+
+
+def test_cpu_seconds_need_the_sign_offs_settings(tmp_path):
+    (tmp_path / "run.log.cmd").write_text("true\n")
+    with pytest.raises(characterise.CharacteriseError, match="the sign-off's ngspice settings"):
+        characterise.cpu_seconds(tmp_path)
 
 
 def test_a_run_on_another_extraction_is_refused(tmp_path):

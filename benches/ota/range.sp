@@ -25,8 +25,9 @@ op
 let idd_ma = -1000*i(vdd)
 print idd_ma
 
-* reference from -vdd to vdd in 50 points
-let step = 2*v(vdd)/49
+* reference from -vdd to vdd in 40 points, the fewest of the bench table, since each point falls back on gmin
+* stepping under the sign-off's ngspice settings
+let step = 2*v(vdd)/39
 let first = -v(vdd)
 let last = v(vdd) + step/2
 dc vref $&first $&last $&step

@@ -75,7 +75,13 @@ def run_folders(name, bench, root=ROOT):
 def cpu_seconds(folder):
     """ngspice CPU seconds of one run, by running its logged command again on one thread"""
     command = (Path(folder) / "run.log.cmd").read_text().strip()
-    (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+    # the sign-off runs ngspice with its own .spiceinit (hsa compatibility among others), which changes how
+    # often the kit models fall back on gmin stepping, so the run again reads the same lines
+    own = Path(folder).parents[2] / "spice" / ".spiceinit"
+    if not own.is_file():
+        raise CharacteriseError(f"no {own}, the sign-off's ngspice settings of the run in {folder}")
+    lines = [line for line in own.read_text().splitlines() if not line.strip().startswith("set num_threads")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(["set num_threads=1"] + lines) + "\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["bash", "-c", command + " > /dev/null 2>&1"], env=os.environ | {"OMP_NUM_THREADS": "1"})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -352,7 +352,7 @@ The block is 142.79 × 157.36 µm (22469 µm²), over the stretch row `area` of 
 
 `make views KIT=sky130` ends with `python -m jarlay.blocks.extract --kit sky130`, which runs Magic on `build/sky130/gds/ota.gds` with `jarlay/blocks/extract.tcl` and writes `build/sky130/extracted/ota.spice`. The GDS is flattened and extracted with every labelled net's resistance network unsimplified, except the supplies, and every capacitance to the substrate and between nets. The subcircuit takes the schematic's port order, a net's pieces are named `NET__PIECE`, and the parasitics are sorted by their nodes, so that a rebuilt netlist differs only in Magic's last digit. A missing Magic, a failed run, a netlist without exactly one subcircuit, with other ports than the schematic's or with no device, fail with one line on stderr, and no file is written.
 
-The configuration names this netlist as `extracted`, so the sign-off simulates it and checks that it matches the schematic and holds at least half of Magic's capacitance (it holds the same 1554.7 fF as the sign-off's own extraction). The sign-off's own rc netlist of the block reduces Magic's 16,363 nodes to 1,919, in cliques of up to 194 resistors from 1 Ω to 2·10^13 Ω. ngspice took 35 ms a factorization on it, KLU stopped with "timestep too small", and one `step` run at tt did not end within 10 minutes. Magic's unreduced netlist ran the same `step` in 74 s with KLU. The supplies' rings and straps hold most of its resistors, and without them a `range` run at tt took 29 s instead of over 3 minutes, while `swing_vpp` moved from 2.784 to 2.793 Vpp. The configuration sets `options = "klu"` for every simulation.
+The configuration names this netlist as `extracted`, so the sign-off simulates it and checks that it matches the schematic and holds at least half of Magic's capacitance. At 96adfb8 it held 1380.3 fF of capacitors, the sign-off's own reduced netlist 1073.9 fF, and Magic's netlist with the supplies' resistance 1554.7 fF, the difference to the last being the capacitance between pieces of one supply. The outputs carry 293 fF of wiring in it against 210 fF in the sign-off's. The sign-off's own rc netlist of the block reduces Magic's 16,363 nodes to 1,919, in cliques of up to 194 resistors from 1 Ω to 2·10^13 Ω. ngspice took 35 ms a factorization on it, KLU stopped with "timestep too small", and one `step` run at tt did not end within 10 minutes. Magic's unreduced netlist ran the same `step` in 74 s with KLU. The supplies' rings and straps hold most of its resistors, and without them a `range` run at tt took 29 s instead of over 3 minutes, while `swing_vpp` moved from 2.784 to 2.793 Vpp. The configuration sets `options = "klu"` for every simulation.
 
 ### Benches
 
@@ -364,7 +364,7 @@ Every bench deck places `ota` on nets of its own and reads only its ports and it
 | `loop` | Tian's probe in antiphase on both outputs, in the differential unity-gain loop and in the β = 0.5 loop with Cs = Cf = 0.5 pF, against an open-loop ac run | `probe_ugf_error_pct`, `probe_pm_error_deg`, `loop_pm_deg`, `idd_ma` |
 | `cmfb` | common-mode loop broken by Tian's probe between `cm_sense` and `cm_gate`, differential DC held as in `ac` | `cmfb_gain_db`, `cmfb_ugf_mhz`, `cmfb_pm_deg`, `idd_ma` |
 | `step` | β = 0.5 loop with Cs = Cf = 0.5 pF, the Cs bottom plates stepped from −0.5 to +0.5 V differential at 5 ns and back at 65 ns, each edge settled to 0.5 % of its own step within its 60 ns, at time steps of at most 0.2 ns | `settle_ns` (worse edge), `step_v`, `idd_ma` |
-| `range` | differential unity-gain loop, its reference swept from −vdd to vdd in 50 DC points; each output's own gain is its slope against the differential input along the sweep | `swing_vpp`, `idd_ma` |
+| `range` | differential unity-gain loop, its reference swept from −vdd to vdd in 40 DC points; each output's own gain is its slope against the differential input along the sweep | `swing_vpp`, `idd_ma` |
 | `startup` | differential unity-gain loop, supply ramped from 0 V over 1 µs with every node started at 0 V, read at 11 µs | `cm_error_mv`, `idd_ma` |
 
 The benches `noise` and `offset` come with the characterisation step. The configuration `signoff/ota_sky130.toml` runs the six benches on the extracted netlist at the 17 locked corners, after DRC, LVS with sizes, the sign-off's own extraction and the LEF check. Three planted faults are listed:
@@ -386,15 +386,15 @@ Two more decks run on the schematic only and are not benches of the sign-off. `o
 
 ### Datasheet
 
-`make datasheet-corners KIT=sky130` runs `python -m jarlay.blocks.datasheet` and writes `doc/datasheets/ota_KIT.md` with its Bode and step plots. Each of the six benches is run by `signoff sim --schematic` at the 17 locked corners, and `ota_inner` at the same corners. Each bench's run at tt is then timed again alone, on one ngspice thread, from the command that the sign-off logged for it, and set against its CPU budget:
+`make datasheet-corners KIT=sky130` runs `python -m jarlay.blocks.datasheet` and writes `doc/datasheets/ota_KIT.md` with its Bode and step plots. Each of the six benches is run by `signoff sim --schematic` at the 17 locked corners, and `ota_inner` at the same corners. Each bench's run at tt is then timed again alone, on one ngspice thread and with the sign-off's own ngspice settings (its `.spiceinit`, which selects the hsa compatibility mode), from the command that the sign-off logged for it, and set against its CPU budget:
 
 | Bench | `ac` | `loop` | `cmfb` | `step` | `range` | `startup` |
 |---|---|---|---|---|---|---|
 | Budget (s) | 4 | 5 | 4 | 10 | 6 | 6 |
 
-Where `signoff/ota_KIT.toml` names a layout, `signoff extract signoff/ota_KIT.toml ota -D own= --to build/extracted/named` first writes the sign-off's own extraction `build/extracted/named/ota.spice`, which keeps the schematic's net names, and it refuses a layout that does not match the schematic. The six benches are then run without `--schematic` at the same corners and timed the same way, on the configuration's own netlist (see Extraction). A run that `signoff sim` reports as simulated on the schematic is refused. So is a bench whose netlist at tt holds other wiring than `build/extracted/named/ota.spice` in the whole cell or at `outp` and `outn`, as when the GDS is rebuilt during the runs. The datasheet then gives each binding row's worst value, corner and margin on both netlists, and its value at every corner on both. It also gives the bounding box of the top cell `ota` in the GDS, read with gdstk, and the layout picture.
+Where `signoff/ota_KIT.toml` names a layout, `signoff extract signoff/ota_KIT.toml ota -D own= --to build/extracted/named` first writes the sign-off's own extraction `build/extracted/named/ota.spice`, which keeps the schematic's net names, and it refuses a layout that does not match the schematic. The six benches are then run without `--schematic` at the same corners and timed the same way, on the configuration's own netlist (see Extraction). A run that `signoff sim` reports as simulated on the schematic is refused. So is a bench whose netlist at tt holds other wiring than `build/KIT/extracted/ota.spice` in the whole cell or at `outp` and `outn`, as when the GDS is rebuilt during the runs. The datasheet then gives each binding row's worst value, corner and margin on both netlists, and its value at every corner on both. It also gives the bounding box of the top cell `ota` in the GDS, read with gdstk, and the layout picture.
 
-The wiring of a net is the sum of the netlist's capacitors from the net or any of its pieces (`NET__*`) to any other net. It is read from the sign-off's own extraction at `drive_p`, `drive_n`, `outp` and `outn`. The transistors and MiM capacitors of the extracted netlist are calls of their kit models, so those capacitors are wiring alone. The wiring is set against the sizing's C1 at the first-stage outputs and CL at the outputs at tt, computed by the sizer from the gm/ID tables and the record's sizes (see the table of nodes under Sizing record). The sizer's DC gain, f_u and phase margin at tt must then agree with the record's within 0.1 %.
+The wiring of a net is the sum of the netlist's capacitors from the net or any of its pieces (`NET__*`) to any other net. It is read from the sign-off's own extraction at `drive_p`, `drive_n`, `outp` and `outn`, and from the simulated netlist, which names only the ports, at `outp` and `outn`. The transistors and MiM capacitors of the extracted netlist are calls of their kit models, so those capacitors are wiring alone. The wiring is set against the sizing's C1 at the first-stage outputs and CL at the outputs at tt, computed by the sizer from the gm/ID tables and the record's sizes (see the table of nodes under Sizing record). The sizer's DC gain, f_u and phase margin at tt must then agree with the record's within 0.1 %.
 
 A row whose bench printed no value at a locked corner, or a value that is not a finite number, fails with the row, the netlist and the corner named. A failed extraction or simulation, a netlist without the subcircuit `ota` or without one of the four nets, a net with no capacitor, and a value that can't be read fail the same way. Every error gives one line on stderr and exit status 1, and no file is written.
 
