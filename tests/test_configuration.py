@@ -85,7 +85,7 @@ def test_amplifier_configuration(kit):
     assert config["library"]["cells"] == ["ota"]
     assert config["library"]["layout"] == "$views/gds/{cell}.gds"
     assert config["library"]["lef"] == ["$views/lef/{cell}.lef"]
-    assert config["library"]["extracted"] == "$views/extracted/{cell}.spice"
+    assert config["library"]["extracted"] == "$own" and config["vars"]["own"] == f"build/{kit}/extracted/{{cell}}.spice"
     assert config["library"]["schematic"] == "$netlist/{cell}.spice"
     assert config["vars"]["netlist"] == f"build/{kit}/spice" and config["vars"]["views"] == f"build/{kit}"
     assert config["rebuilt"] == [{"committed": f"views/{kit}/ota.lef", "built": f"build/{kit}/lef/ota.lef"}]
