@@ -8,13 +8,12 @@ import gdstk
 
 from . import kit as kits
 from . import library
+from .layout import INSTANCE_NAME
 from .library import PATTERNS, TYPES
 
 SIDES = ("bottom", "top", "left", "right")
 BLOCK = "ota"
 DESIGNS = Path("designs")
-# the GDS property that carries an instance's name, as jarlay.layout writes it
-INSTANCE_NAME = 61
 
 
 class Finding(Exception):

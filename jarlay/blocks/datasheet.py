@@ -22,7 +22,7 @@ INNER = "benches/schematic/ota_inner.sp"
 DPI = 100
 # the sign-off's own extraction, which keeps the schematic's net names; the benches run on the project's
 EXTRACTED = Path("build/extracted/named/ota.spice")
-PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "vcm", "cm_sense", "cm_gate")
+PORTS = block.PORTS
 # nets whose wiring is set against the sizing's C1 and CL, each with the node across the second stage from it
 WIRED = {"drive_p": "outp", "drive_n": "outn", "outp": "drive_p", "outn": "drive_n"}
 SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
